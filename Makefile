@@ -1,0 +1,56 @@
+# ovrail flow
+
+VENV ?= .venv
+PYTHON := PYTHONPATH=src $(VENV)/bin/python
+CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' cells/cells.toml)
+SITE := ovrail12t
+
+.PHONY: all setup template cells lef views signoff unit test clean
+
+all: signoff
+
+# Python environment
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet gdstk==1.0.2 lclayout==0.0.18 pytest
+	touch $@
+
+# Site LEF, tracks and lclayout's technology module
+template: setup
+	$(PYTHON) -m ovrail.template --out build/tech
+
+# Layouts
+cells: template
+	$(PYTHON) -m ovrail.cells --gds build/gds
+
+# Abstracts
+lef: template
+	$(PYTHON) -m ovrail.cells --gds build/gds --lef build/lef
+	cp build/tech/$(SITE).lef build/lef/$(SITE).lef
+
+# Committed views, copied by hand before a commit and never in CI
+views: lef
+	@if [ -n "$$CI" ]; then echo "views: not run in CI, which compares the committed views"; exit 1; fi
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+signoff: lef
+	signoff run signoff/ovrail.toml
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# The CI job: every stage with its time
+test:
+	@rm -f build/stages.txt
+	tools/stage.sh setup $(MAKE) --no-print-directory setup
+	tools/stage.sh unit $(MAKE) --no-print-directory unit
+	tools/stage.sh layout $(MAKE) --no-print-directory lef
+	tools/stage.sh signoff $(MAKE) --no-print-directory signoff
+	@echo "stage times:"; cat build/stages.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+* fill_1 schematic
+.SUBCKT fill_1 VGND VNB VPB VPWR
+.ENDS

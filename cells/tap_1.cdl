@@ -1,0 +1,3 @@
+* tap_1 schematic
+.SUBCKT tap_1 VGND VNB VPB VPWR
+.ENDS

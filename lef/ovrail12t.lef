@@ -1,0 +1,11 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE ovrail12t
+  SYMMETRY Y ;
+  CLASS CORE ;
+  SIZE 0.460 BY 4.080 ;
+END ovrail12t
+
+END LIBRARY

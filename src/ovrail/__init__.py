@@ -1,0 +1,3 @@
+"""ovrail standard cells"""
+
+__version__ = "0.1.0"
