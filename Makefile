@@ -5,7 +5,7 @@ PYTHON := PYTHONPATH=src $(VENV)/bin/python
 CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' cells/cells.toml)
 SITE := ovrail12t
 
-.PHONY: all setup template cells lef views signoff unit test clean
+.PHONY: all setup template cells lef views signoff unit test report pass-driver clean
 
 all: signoff
 
@@ -31,7 +31,7 @@ lef: template
 	$(PYTHON) -m ovrail.cells --gds build/gds --lef build/lef
 	cp build/tech/$(SITE).lef build/lef/$(SITE).lef
 
-# Committed views, copied by hand before a commit and never in CI
+# Committed views, copied before a commit and never in CI
 views: lef
 	@if [ -n "$$CI" ]; then echo "views: not run in CI, which compares the committed views"; exit 1; fi
 	mkdir -p lef
@@ -51,6 +51,15 @@ test:
 	tools/stage.sh layout $(MAKE) --no-print-directory lef
 	tools/stage.sh signoff $(MAKE) --no-print-directory signoff
 	@echo "stage times:"; cat build/stages.txt
+
+# Delay that Liberty leaves out when inv_1 drives the pass inputs of xor2tg_1
+pass-driver: cells
+	signoff extract signoff/ovrail.toml inv_1 xor2tg_1
+	$(PYTHON) benches/pass_driver.py --out build/pass_driver
+
+# doc/cells.md from the last make test
+report: setup
+	$(PYTHON) -m ovrail.report --out doc/cells.md
 
 clean:
 	rm -rf build

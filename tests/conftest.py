@@ -1,4 +1,4 @@
-"""Shared test helpers"""
+"""Shared test fixtures"""
 
 import sys
 from pathlib import Path

@@ -39,6 +39,10 @@ The n diffusion of every cell ends at y = 1.20 um and the p diffusion starts at 
 
 `cells/cells.toml` names the generator of each cell, and a generator that fails stops the build. `inv_1` and `xor2tg_1` were meant for lclayout. Its cells are LVS clean, but lclayout places the outer diffusion contact on the first li1 track, so the diffusion ends 0.085 um from the cell edge and breaks difftap.3 (0.27 um) against any neighbour; its `xor2tg_1` also brings internal met1 within 0.14 um of the VPWR rail (m1.2). Both cells are therefore drawn by gdstk from `cells/CELL.draw.toml`. The lclayout sources (`cells/CELL.layout.sp`, `cells/CELL.place.json`) and the generator stay in the project, and `tests/test_layout.py` keeps both cases as listed misses.
 
+## Pass inputs and timing
+
+A pass input (b and bn of a pass XOR) drives y through the transmission gates, so the cell that drives b also charges y's load, which Liberty cannot show. Measured on the extracted cells with `make pass-driver`, an `inv_1` driving b and bn with 10 fF on y adds 45 ps (rising) and 17 ps (falling) at tt to the static-timing sum. The a and b arcs of each pass XOR are therefore also to be characterised with `inv_1` driving b and bn, up to a stated largest load on y, and the difference is to ship as a late derate for each pass XOR, applied in the block's timing and stated in the datasheet. Until the characteriser exists this stands under `ovrail:liberty` in the pending list.
+
 ## Flow
 
 | Target | Does |
@@ -48,6 +52,8 @@ The n diffusion of every cell ends at y = 1.20 um and the p diffusion starts at 
 | `make cells` | GDS of every cell in `build/gds/` |
 | `make lef` | Magic abstracts in `build/lef/` |
 | `make views` | copies the built LEF into `lef/`; you run it before a commit, and CI never does |
+| `make pass-driver` | the delay that Liberty leaves out when `inv_1` drives b and bn of `xor2tg_1` |
+| `make report` | `doc/cells.md` from the last `make test` |
 | `make signoff` | `signoff run signoff/ovrail.toml` on the committed views |
 | `make test` | unit tests, layout, abstracts and sign-off, with stage times |
 
