@@ -2,7 +2,6 @@
 
 VENV ?= .venv
 PYTHON := PYTHONPATH=src $(VENV)/bin/python
-CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' cells/cells.toml)
 SITE := ovrail12t
 
 .PHONY: all setup template cells lef views signoff unit test report pass-driver clean
