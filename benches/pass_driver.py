@@ -93,6 +93,11 @@ def simulate(corner, folder):
     return values
 
 
+def inverter_resistance(values, edge):
+    """inv_1 output resistance from its delays into plain 10 and 20 fF loads."""
+    return (values[f"tplain20_{edge}"] - values[f"tplain10_{edge}"]) / (0.69 * 10e-15)
+
+
 def report(corner, values):
     ps = 1e12
     fF = 1e15
@@ -107,7 +112,7 @@ def report(corner, values):
     print(f"{'arc':<6}{'edge':<6}{'load fF':>8}{'inv ps':>8}{'xor ps':>8}{'sum ps':>8}"
           f"{'real ps':>9}{'missing':>9}{'0.69RC':>8}")
     for edge in EDGES:
-        resistance = (values[f"tplain20_{edge}"] - values[f"tplain10_{edge}"]) / (0.69 * 10e-15)
+        resistance = inverter_resistance(values, edge)
         for load in LOADS:
             inverter = values[f"tinv_{edge}"]
             xor = values[f"txor{load}_{edge}"]
@@ -126,7 +131,7 @@ def report(corner, values):
 
     # estimate inv_1 resistance from two plain loads
     for edge in EDGES:
-        resistance = (values[f"tplain20_{edge}"] - values[f"tplain10_{edge}"]) / (0.69 * 10e-15)
+        resistance = inverter_resistance(values, edge)
         slope = ((values[f"treal20_{edge}"] - values[f"tinv_{edge}"] - values[f"txor20_{edge}"])
                  - (values[f"treal2_{edge}"] - values[f"tinv_{edge}"] - values[f"txor2_{edge}"])) / 18e-15
         print(f"{corner}: inv_1 {edge} {resistance / 1e3:.2f} kohm from 10 and 20 fF "

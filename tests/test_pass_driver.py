@@ -68,3 +68,9 @@ def test_deck_takes_the_corner(tmp_path, monkeypatch):
     lib = [line for line in deck.splitlines() if line.startswith(".lib")]
     assert len(lib) == 1 and lib[0].endswith(" ss")
     assert f".include {tmp_path}/build/extracted/xor2tg_1.spice" in deck
+
+
+def test_resistance_matches_a_hand_calculation():
+    # 69 ps more delay for 10 fF more load is 0.69 x 10 kohm x 10 fF
+    values = {"tplain10_rise": 100e-12, "tplain20_rise": 169e-12}
+    assert bench.inverter_resistance(values, "rise") == pytest.approx(10e3)

@@ -66,3 +66,17 @@ def test_empty_stage_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(report.ReportError, match="lists no stage"):
         report.stage_times(path)
+
+
+def test_report_without_verdict_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"figures": {"xor2tg_1.wiring_fF": 3.3}}')
+    with pytest.raises(report.ReportError, match="no verdict"):
+        report.signoff_figures(path)
+
+
+def test_garbled_report_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"figures": ')
+    with pytest.raises(report.ReportError, match="cannot be read as JSON"):
+        report.signoff_figures(path)

@@ -5,9 +5,11 @@ import json
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from . import cells as cell_list
+from . import rules as rule_table
 
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
@@ -81,11 +83,16 @@ def signoff_figures(path):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"signoff report {path} does not exist; run make signoff first")
-    report = json.loads(path.read_text())
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} cannot be read as JSON: {error}") from None
     figures = report.get("figures") or {}
     if not figures:
         raise ReportError(f"{path} holds no figures; it is from a partial run")
-    return report.get("verdict"), figures
+    if not report.get("verdict"):
+        raise ReportError(f"{path} holds no verdict")
+    return report["verdict"], figures
 
 
 def commit():
@@ -98,7 +105,7 @@ def commit():
     return f"commit {run.stdout.strip()}{dirty}"
 
 
-def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores):
+def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores, site_width):
     lines = [
         "# Cell figures",
         "",
@@ -110,15 +117,19 @@ def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores):
         "| Cell | Sites | Width (um) | Area (um2) | Nearest kit cell | Its area (um2) | Ratio |",
         "|---|---|---|---|---|---|---|",
     ]
+    heights = set()
     for name, entry in listed.items():
         width, height = ours[name]
         kit_width, kit_height = kit[entry["kit_cell"]]
+        heights.add((height, kit_height))
         area, kit_area = width * height, kit_width * kit_height
-        lines.append(f"| `{name}` | {round(width / 0.46)} | {width:.2f} | {area:.3f} | `{entry['kit_cell']}` "
+        lines.append(f"| `{name}` | {round(width / site_width)} | {width:.2f} | {area:.3f} | `{entry['kit_cell']}` "
                      f"| {kit_area:.3f} | {area / kit_area:.2f} |")
+    rows = ", ".join(f"{ours_height:.2f} um tall here and {kit_height:.2f} um in the kit"
+                     for ours_height, kit_height in sorted(heights))
     lines += [
         "",
-        "Rows are 4.08 um tall here and 2.72 um in the kit. The kit's `xor2_1` takes a and b alone,",
+        f"Rows are {rows}. The kit's `xor2_1` takes a and b alone,",
         "while `xor2tg_1` takes both polarities of each input.",
         "",
         "## Wiring of xor2tg_1",
@@ -149,6 +160,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not os.environ.get("PDK_ROOT"):
         raise ReportError("PDK_ROOT is not set, so the kit's LEF cannot be read")
+    site_width = rule_table.load().site_width
     listed = cell_list.load_list("cells/cells.toml")
     ours = {}
     for name in listed:
@@ -159,9 +171,14 @@ def main(argv=None):
             raise ReportError(f"{name} or its kit cell {entry.get('kit_cell')} has no size")
     verdict, figures = signoff_figures("build/signoff/ovrail/report.json")
     y_wiring = wiring_on("build/signoff/ovrail/netlists/xor2tg_1.spice", "y")
-    write(args.out, listed, ours, kit, figures, verdict, y_wiring, stage_times("build/stages.txt"), args.cores)
+    write(args.out, listed, ours, kit, figures, verdict, y_wiring, stage_times("build/stages.txt"), args.cores,
+          site_width)
     print(f"report: wrote {args.out}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (ReportError, cell_list.BuildError, rule_table.RuleError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        sys.exit(1)
