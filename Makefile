@@ -3,8 +3,10 @@
 VENV ?= .venv
 PYTHON := PYTHONPATH=src $(VENV)/bin/python
 SITE := ovrail12t
+# ngspice sessions at once, one for each core that this process may use
+JOBS ?= $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 
-.PHONY: all setup template cells lef views signoff unit test report pass-driver clean
+.PHONY: all setup template cells lef extract lib verilog views signoff unit test report pass-driver clean
 
 all: signoff
 
@@ -14,7 +16,7 @@ setup: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet gdstk==1.0.2 lclayout==0.0.18 pytest
+	$(VENV)/bin/pip install --quiet gdstk==1.0.2 lclayout==0.0.18 liberty-parser==0.0.29 pytest
 	touch $@
 
 # Site LEF, tracks and lclayout's technology module
@@ -30,13 +32,27 @@ lef: template
 	$(PYTHON) -m ovrail.cells --gds build/gds --lef build/lef
 	cp build/tech/$(SITE).lef build/lef/$(SITE).lef
 
-# Committed views, copied before a commit and never in CI
-views: lef
-	@if [ -n "$$CI" ]; then echo "views: not run in CI, which compares the committed views"; exit 1; fi
-	mkdir -p lef
-	cp build/lef/*.lef lef/
+# Netlists that signoff extracts from the GDS, which the characteriser measures
+extract: lef
+	signoff extract signoff/ovrail.toml
 
-signoff: lef
+# Liberty at tt and ss
+lib: extract
+	$(PYTHON) -m ovrail.characterize --jobs $(JOBS) --out build/lib
+
+# Verilog models from the tt Liberty
+verilog: lib
+	$(PYTHON) -m ovrail.verilog --lib build/lib/ovrail_tt.lib --cells cells --out build/verilog
+
+# Committed views, copied before a commit and never in CI
+views: lef lib verilog
+	@if [ -n "$$CI" ]; then echo "views: not run in CI, which compares the committed views"; exit 1; fi
+	mkdir -p lef lib verilog
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+signoff: lef lib verilog
 	signoff run signoff/ovrail.toml
 
 unit: setup
@@ -48,7 +64,8 @@ test:
 	tools/stage.sh setup $(MAKE) --no-print-directory setup
 	tools/stage.sh unit $(MAKE) --no-print-directory unit
 	tools/stage.sh layout $(MAKE) --no-print-directory lef
-	tools/stage.sh signoff $(MAKE) --no-print-directory signoff
+	tools/stage.sh liberty $(MAKE) --no-print-directory verilog
+	tools/stage.sh signoff signoff run signoff/ovrail.toml
 	@echo "stage times:"; cat build/stages.txt
 
 # Delay that Liberty leaves out when inv_1 drives the pass inputs of xor2tg_1

@@ -2,10 +2,42 @@
 
 import shutil
 import subprocess
+import tomllib
 
 import pytest
 
-FAULTS = ["a_an_swapped_layout"]
+FAULTS = ["a_an_swapped_layout", "a_an_swapped"]
+
+
+def copy_cells(root, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "cells", copy / "cells")
+    return copy
+
+
+def apply(root, copy, name):
+    patch = root / "tests" / "faults" / f"{name}.patch"
+    return subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)],
+                          cwd=copy, capture_output=True, text=True)
+
+
+def pin_names(folder):
+    pins = tomllib.loads((folder / "cells" / "xor2tg_1.draw.toml").read_text())["pin"]
+    return {tuple(pin["box"]): pin["name"] for pin in pins}
+
+
+def devices(folder):
+    """Each device line of the xor2tg_1 schematic, by name."""
+    lines = (folder / "cells" / "xor2tg_1.cdl").read_text().splitlines()
+    return {line.split()[0]: line.split() for line in lines if line.startswith("X")}
+
+
+def assert_pins_swapped(root, copy):
+    before, after = pin_names(root), pin_names(copy)
+    changed = {box for box in before if before[box] != after[box]}
+    assert sorted(before[box] for box in changed) == ["a", "an"]
+    assert sorted(after[box] for box in changed) == ["a", "an"]
+    print(f"layout source: a and an exchanged on {len(changed)} pins")
 
 
 @pytest.mark.parametrize("name", FAULTS)
@@ -16,11 +48,8 @@ def test_patch_says_it_is_a_test_bug(root, name):
 
 @pytest.mark.parametrize("name", FAULTS)
 def test_patch_applies_to_a_copy(root, tmp_path, name):
-    copy = tmp_path / "copy"
-    shutil.copytree(root / "cells", copy / "cells")
-    patch = root / "tests" / "faults" / f"{name}.patch"
-    run = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)],
-                         cwd=copy, capture_output=True, text=True)
+    copy = copy_cells(root, tmp_path)
+    run = apply(root, copy, name)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "FAILED" not in run.stdout and "offset" not in run.stdout
     original = (root / "cells" / "xor2tg_1.draw.toml").read_text()
@@ -28,16 +57,43 @@ def test_patch_applies_to_a_copy(root, tmp_path, name):
     assert patched != original
 
 
-def test_swap_exchanges_only_a_and_an(root, tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(root / "cells", copy / "cells")
-    patch = root / "tests" / "faults" / "a_an_swapped_layout.patch"
-    subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    import tomllib
-    before = tomllib.loads((root / "cells" / "xor2tg_1.draw.toml").read_text())["pin"]
-    after = tomllib.loads((copy / "cells" / "xor2tg_1.draw.toml").read_text())["pin"]
-    names_before = {tuple(pin["box"]): pin["name"] for pin in before}
-    names_after = {tuple(pin["box"]): pin["name"] for pin in after}
-    changed = {box for box in names_before if names_before[box] != names_after[box]}
-    assert sorted(names_before[box] for box in changed) == ["a", "an"]
-    assert sorted(names_after[box] for box in changed) == ["a", "an"]
+def test_layout_swap_leaves_the_schematic(root, tmp_path):
+    copy = copy_cells(root, tmp_path)
+    assert apply(root, copy, "a_an_swapped_layout").returncode == 0
+    assert_pins_swapped(root, copy)
+    assert (copy / "cells" / "xor2tg_1.cdl").read_text() == (root / "cells" / "xor2tg_1.cdl").read_text()
+
+
+def test_swap_in_both_views(root, tmp_path):
+    copy = copy_cells(root, tmp_path)
+    assert apply(root, copy, "a_an_swapped").returncode == 0
+    assert_pins_swapped(root, copy)
+
+    # check that every gate on a or an moved to the other, and nothing else changed
+    before, after = devices(root), devices(copy)
+    assert before.keys() == after.keys()
+    swap = {"a": "an", "an": "a"}
+    for device, tokens in before.items():
+        assert tokens[2] in swap, f"{device} has its gate on {tokens[2]}"
+        assert after[device] == tokens[:2] + [swap[tokens[2]]] + tokens[3:]
+    print(f"schematic: gates of {', '.join(sorted(before))} exchanged between a and an")
+
+    # check that the port list is untouched
+    ports = [line for line in (copy / "cells" / "xor2tg_1.cdl").read_text().splitlines()
+             if line.upper().startswith(".SUBCKT")]
+    assert ports == [".SUBCKT xor2tg_1 a an b bn y VGND VNB VPB VPWR"]
+
+
+def test_swap_refuses_a_changed_schematic(root, tmp_path):
+    copy = copy_cells(root, tmp_path)
+    schematic = copy / "cells" / "xor2tg_1.cdl"
+    schematic.write_text(schematic.read_text().replace("XMN1 b an y", "XMN1 b b y"))
+    run = apply(root, copy, "a_an_swapped")
+    assert run.returncode != 0
+    assert "FAILED" in run.stdout
+
+
+def test_swap_refuses_a_copy_already_swapped(root, tmp_path):
+    copy = copy_cells(root, tmp_path)
+    assert apply(root, copy, "a_an_swapped").returncode == 0
+    assert apply(root, copy, "a_an_swapped").returncode != 0

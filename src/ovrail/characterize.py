@@ -1,0 +1,550 @@
+"""Liberty characteriser"""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells as cell_list
+from . import logic
+
+# the kit's own slew index, in ns, taken between 20 % and 80 % of the supply
+SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+LOW, HIGH = 0.2, 0.8
+MODELS = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+SUPPLIES = {"VPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "ground"}
+RESULT = re.compile(r"^([a-z]\w*)\s*=\s*(\S+)", re.MULTILINE)
+
+# transient timing, in ns: edge start, settling time after each edge, longest step
+START_NS = 0.1
+SETTLE_NS = 6.0
+# the pin capacitance and energy are taken at this slew
+CAP_SLEW = 2
+# an output within this share of the supply of its rail has settled
+SETTLED = 0.02
+# the settling time is sized for inv_1 at ss up to this load; the settle check still judges every run
+MAX_LOAD_PF = 0.2
+
+
+class CharacterizeError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Arc:
+    """One input toggled in one state of the other inputs."""
+    index: int
+    pin: str
+    output: str
+    state: dict
+    positive: bool
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    functions: dict
+    pairs: dict
+    pass_inputs: list
+    loads: list
+    slews: tuple = SLEWS_NS
+    trees: dict = field(default_factory=dict)
+
+    @property
+    def free(self):
+        """Inputs that are not the complement of another."""
+        return [pin for pin in self.inputs if pin not in self.pairs]
+
+    def partners(self, pin):
+        return [other for other, primary in self.pairs.items() if primary == pin]
+
+    def legal(self, state):
+        """A full input state from the free inputs, with each complement set."""
+        full = dict(state)
+        for other, primary in self.pairs.items():
+            full[other] = 1 - state[primary]
+        return full
+
+    def value(self, output, state):
+        return logic.evaluate(self.trees[output], self.legal(state))
+
+    def arcs(self):
+        found = []
+        for output in self.outputs:
+            for pin in self.free:
+                others = [name for name in self.free if name != pin]
+                for state in logic.states(others):
+                    low = self.value(output, state | {pin: 0})
+                    high = self.value(output, state | {pin: 1})
+                    if low != high:
+                        found.append(Arc(len(found), pin, output, state, positive=high > low))
+        return found
+
+
+# Inputs
+
+def load_corners(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterizeError(f"corner file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterizeError(f"{path}: cannot be read as TOML: {error}") from None
+    corners = {}
+    for entry in data.get("corner", []):
+        try:
+            corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                            float(entry["temp"]))
+        except KeyError as error:
+            raise CharacterizeError(f"{path}: a corner lacks {error.args[0]}") from None
+    if not corners:
+        raise CharacterizeError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def subckt_ports(netlist, name):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacterizeError(f"extracted netlist {netlist} does not exist; run signoff extract first")
+    text = netlist.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise CharacterizeError(f"{netlist}: no .subckt {name} line")
+    if not re.search(rf"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
+        raise CharacterizeError(f"{netlist}: .subckt {name} has no .ends")
+    return match[1].split()
+
+
+def make_cell(name, entry, netlist):
+    ports = subckt_ports(netlist, name)
+    pins = list(entry["inputs"]) + list(entry["outputs"])
+    missing = [pin for pin in pins + list(SUPPLIES) if pin not in ports]
+    if missing:
+        raise CharacterizeError(f"{netlist}: .subckt {name} lacks the ports {', '.join(missing)}")
+    extra = [port for port in ports if port not in pins and port not in SUPPLIES]
+    if extra:
+        raise CharacterizeError(f"{netlist}: .subckt {name} has ports {', '.join(extra)} "
+                                f"that cells/cells.toml does not list")
+    functions = entry.get("functions", {})
+    if sorted(functions) != sorted(entry["outputs"]):
+        raise CharacterizeError(f"cells/cells.toml: {name} needs one function for each output")
+    cell = Cell(name, ports, list(entry["inputs"]), list(entry["outputs"]), dict(functions),
+                dict(entry.get("pairs", {})), list(entry.get("pass_inputs", [])),
+                [float(load) for load in entry.get("loads_pf", [])])
+    for output, text in functions.items():
+        try:
+            tree = logic.parse(text)
+        except logic.FunctionError as error:
+            raise CharacterizeError(f"cells/cells.toml: {name}.{output}: {error}") from None
+        unknown = logic.variables(tree) - set(cell.free)
+        if unknown:
+            raise CharacterizeError(f"cells/cells.toml: {name}.{output} reads {', '.join(sorted(unknown))}, "
+                                    f"which are not free inputs")
+        cell.trees[output] = tree
+    for other, primary in cell.pairs.items():
+        if other not in cell.inputs or primary not in cell.inputs or primary in cell.pairs:
+            raise CharacterizeError(f"cells/cells.toml: {name} pairs {other} with {primary}, "
+                                    f"which must both be inputs, the second a free one")
+    if cell.arcs():
+        check_index(name, cell.loads)
+    return cell
+
+
+def check_index(name, loads):
+    if len(loads) != 7:
+        raise CharacterizeError(f"cells/cells.toml: {name} needs seven loads_pf, not {len(loads)}")
+    if loads[0] <= 0 or any(later <= earlier for earlier, later in zip(loads, loads[1:])):
+        raise CharacterizeError(f"cells/cells.toml: {name}: loads_pf must rise from above zero")
+    if loads[-1] > MAX_LOAD_PF:
+        raise CharacterizeError(f"cells/cells.toml: {name}: the largest load {loads[-1]} pF is past "
+                                f"{MAX_LOAD_PF} pF, for which the settling time is sized")
+
+
+# Deck
+
+def cap_slew(cell):
+    return cell.slews[min(CAP_SLEW, len(cell.slews) - 1)]
+
+
+def ramp_ns(slew_ns):
+    """Full swing time of a straight ramp whose 20-80 % time is the slew."""
+    return slew_ns / (HIGH - LOW)
+
+
+def window_ns(slew_ns):
+    """Time from the start to the second edge; the run lasts twice this."""
+    return START_NS + ramp_ns(slew_ns) + SETTLE_NS
+
+
+def pulse(slew_ns, vdd, inverted=False):
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    edge = ramp_ns(slew_ns)
+    width = window_ns(slew_ns) - START_NS - edge
+    return f"{low:g} {high:g} {START_NS:g}n {edge:.6g}n {edge:.6g}n {width:.6g}n {4 * window_ns(slew_ns):.6g}n"
+
+
+def instance(cell, label, nets):
+    ports = []
+    for port in cell.ports:
+        kind = SUPPLIES.get(port)
+        if kind == "supply":
+            ports.append(f"s_{label}")
+        elif kind == "ground":
+            ports.append("0")
+        else:
+            ports.append(nets[port])
+    return [f"Vs_{label} s_{label} 0 dc {{vdd}}", f"X{label} {' '.join(ports)} {cell.name}"]
+
+
+def static_nets(cell, state, label):
+    """Inputs held at a state, each from the shared rails hi and lo."""
+    full = cell.legal(state) if set(state) >= set(cell.free) else state
+    nets = {}
+    for pin in cell.inputs:
+        if pin in full:
+            nets[pin] = "hi" if full[pin] else "lo"
+    for output in cell.outputs:
+        nets[output] = f"{output}_{label}"
+    return nets
+
+
+def toggled_nets(cell, pin, state, source):
+    """The pin and its complements on one pulse source, the other inputs held."""
+    nets = {}
+    for other in cell.free:
+        if other == pin:
+            continue
+        value = state[other]
+        nets[other] = "hi" if value else "lo"
+        for partner in cell.partners(other):
+            nets[partner] = "lo" if value else "hi"
+    nets[pin] = source
+    for partner in cell.partners(pin):
+        nets[partner] = f"{source}n"
+    return nets
+
+
+def plan(cell):
+    """Every instance of the deck: timing, pin charge and leakage."""
+    timing = []
+    for arc in cell.arcs():
+        for column, load in enumerate(cell.loads):
+            timing.append((arc, column, load))
+    charge = []
+    for pin in cell.inputs:
+        primary = cell.pairs.get(pin, pin)
+        others = [name for name in cell.free if name != primary]
+        for number, state in enumerate(logic.states(others)):
+            charge.append((pin, primary, state, number))
+    leakage = list(logic.states(cell.free))
+    return timing, charge, leakage
+
+
+def deck(cell, corner, netlist, models):
+    timing, charge, leakage = plan(cell)
+    lines = [f"* {cell.name} characterisation at {corner.name}",
+             f".lib \"{models}\" {corner.process}",
+             f".include \"{netlist}\"",
+             f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g}",
+             "Vhi hi 0 dc {vdd}",
+             "Vlo lo 0 dc 0"]
+
+    # timing instances, one pulse source for each arc
+    for arc in cell.arcs():
+        lines.append(f"Vin_{arc.index} in_{arc.index} 0 PULSE({pulse(cell.slews[0], corner.vdd)})")
+        lines.append(f"Vin_{arc.index}n in_{arc.index}n 0 PULSE({pulse(cell.slews[0], corner.vdd, True)})")
+    for arc, column, load in timing:
+        label = f"t{arc.index}_{column}"
+        nets = toggled_nets(cell, arc.pin, arc.state, f"in_{arc.index}")
+        for output in cell.outputs:
+            nets[output] = f"{output}_{label}"
+        lines += instance(cell, label, nets)
+        for output in cell.outputs:
+            lines.append(f"C{output}_{label} {output}_{label} 0 {load:g}p")
+
+    # pin charge instances, each pin on its own source
+    for pin, primary, state, number in charge:
+        label = f"q{pin}_{number}"
+        nets = toggled_nets(cell, primary, state, f"qin_{label}")
+        if pin != primary:
+            nets[pin], nets[primary] = f"qin_{label}", f"qin_{label}n"
+        for output in cell.outputs:
+            nets[output] = f"{output}_{label}"
+        lines += instance(cell, label, nets)
+        lines.append(f"Vq_{label} qin_{label} 0 PULSE({pulse(cap_slew(cell), corner.vdd)})")
+        lines.append(f"Vq_{label}n qin_{label}n 0 PULSE({pulse(cap_slew(cell), corner.vdd, True)})")
+        for output in cell.outputs:
+            lines.append(f"C{output}_{label} {output}_{label} 0 {cell.loads[0]:g}p")
+
+    # leakage instances, one for each state
+    for number, state in enumerate(leakage):
+        label = f"l{number}"
+        lines += instance(cell, label, static_nets(cell, state, label))
+
+    lines += [".control", "set num_threads=1", "op"]
+    for number, _ in enumerate(leakage):
+        lines += [f"let leak_{number} = -i(vs_l{number})", f"print leak_{number}"]
+    if timing:
+        lines += transient_lines(cell, corner, timing, charge)
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transient_lines(cell, corner, timing, charge):
+    vdd = corner.vdd
+    half, low, high = vdd / 2, LOW * vdd, HIGH * vdd
+    lines = []
+    for row, slew in enumerate(cell.slews):
+        middle = window_ns(slew)
+        stop = 2 * middle
+        step = max(0.5e-3, min(slew / 20, 5e-3))
+        for arc in cell.arcs():
+            lines.append(f"alter @vin_{arc.index}[pulse] = [ {pulse(slew, vdd)} ]")
+            lines.append(f"alter @vin_{arc.index}n[pulse] = [ {pulse(slew, vdd, True)} ]")
+        lines.append(f"tran {step:.6g}n {stop:.6g}n")
+        for arc, column, load in timing:
+            label = f"t{arc.index}_{column}"
+            node = f"v({arc.output}_{label})"
+            name = f"{row}_{arc.index}_{column}"
+            for number, (edge, out_edge) in enumerate(edges(arc)):
+                span = f"from=0 to={middle:.6g}n" if number == 0 else f"from={middle:.6g}n to={stop:.6g}n"
+                settled = middle if number == 0 else stop
+                lines += [
+                    f"meas tran d{name}_{number} trig v(in_{arc.index}) val={half:g} {edge}=1 "
+                    f"targ {node} val={half:g} {out_edge}=1",
+                    f"meas tran s{name}_{number} trig {node} val={low if out_edge == 'rise' else high:g} "
+                    f"{out_edge}=1 targ {node} val={high if out_edge == 'rise' else low:g} {out_edge}=1",
+                    f"meas tran e{name}_{number} integ i(vs_{label}) {span}",
+                    f"meas tran w{name}_{number} avg i(vs_{label}) "
+                    f"from={settled - 0.5:.6g}n to={settled:.6g}n",
+                    f"meas tran v{name}_{number} find {node} at={settled - 0.001:.6g}n",
+                ]
+        if slew == cap_slew(cell):
+            for pin, primary, state, number in charge:
+                label = f"q{pin}_{number}"
+                lines += [f"meas tran qr_{label} integ i(vq_{label}) from=0 to={middle:.6g}n",
+                          f"meas tran qf_{label} integ i(vq_{label}) from={middle:.6g}n to={stop:.6g}n"]
+    return lines
+
+
+def edges(arc):
+    """Input edge and output edge of the first and second transitions."""
+    if arc.positive:
+        return [("rise", "rise"), ("fall", "fall")]
+    return [("rise", "fall"), ("fall", "rise")]
+
+
+# Run
+
+def parse_log(log, returncode, where):
+    errors = [line for line in log.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "failed" in line.lower()]
+    if returncode != 0 or errors:
+        detail = "\n".join(errors[:10]) or log[-2000:]
+        raise CharacterizeError(f"{where}: ngspice failed:\n{detail}")
+    values = {}
+    for name, text in RESULT.findall(log):
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise CharacterizeError(f"{where}: {name} reads {text!r}, not a number") from None
+    return values
+
+
+def expected(cell):
+    timing, charge, leakage = plan(cell)
+    names = [f"leak_{number}" for number, _ in enumerate(leakage)]
+    for row, _ in enumerate(cell.slews):
+        for arc, column, _ in timing:
+            for number in (0, 1):
+                names += [f"{kind}{row}_{arc.index}_{column}_{number}" for kind in "dsewv"]
+    for pin, _, _, number in charge:
+        names += [f"qr_q{pin}_{number}".lower(), f"qf_q{pin}_{number}".lower()]
+    return names
+
+
+def simulate(cell, corner, netlist, models, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    path = folder / f"{cell.name}.sp"
+    path.write_text(deck(cell, corner, Path(netlist).resolve(), models))
+    print(f"characterize: {cell.name} at {corner.name}: ngspice in {folder}", flush=True)
+    start = time.monotonic()
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    log = run.stdout + run.stderr
+    (folder / "ngspice.log").write_text(log)
+    where = f"{cell.name} at {corner.name} (see {folder / 'ngspice.log'})"
+    values = parse_log(log, run.returncode, where)
+    missing = [name for name in expected(cell) if name not in values]
+    if missing:
+        shown = ", ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
+        raise CharacterizeError(f"{where}: {len(missing)} measurements missing: {shown}")
+    print(f"characterize: {cell.name} at {corner.name}: {time.monotonic() - start:.0f} s", flush=True)
+    return values
+
+
+# Figures
+
+def settle_check(cell, corner, values):
+    """Each output must sit at its rail at the end of each edge's window."""
+    timing, _, _ = plan(cell)
+    for row, slew in enumerate(cell.slews):
+        for arc, column, load in timing:
+            for number, (_, out_edge) in enumerate(edges(arc)):
+                level = values[f"v{row}_{arc.index}_{column}_{number}"]
+                rail = corner.vdd if out_edge == "rise" else 0.0
+                if abs(level - rail) > SETTLED * corner.vdd:
+                    raise CharacterizeError(
+                        f"{cell.name} at {corner.name}: {arc.output} stands at {level:.3f} V at the end of "
+                        f"the {out_edge} window ({slew} ns, {load} pF); the window is too short")
+
+
+def tables(cell, corner, values):
+    """Delay, slew and energy tables of each arc, in ns and pJ, rows by slew."""
+    settle_check(cell, corner, values)
+    timing, _, _ = plan(cell)
+    power = {logic.condition(state): watts for state, watts in leakages(cell, corner, values)}
+    charges_load = not cell.pass_inputs
+    result = {}
+    for arc in cell.arcs():
+        figures = {key: [[None] * len(cell.loads) for _ in cell.slews] for key in
+                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        for row, slew in enumerate(cell.slews):
+            middle = window_ns(slew) * 1e-9
+            for _, column, load in [item for item in timing if item[0].index == arc.index]:
+                for number, (_, out_edge) in enumerate(edges(arc)):
+                    name = f"{row}_{arc.index}_{column}_{number}"
+                    delay, slew_out = values[f"d{name}"], values[f"s{name}"]
+                    if delay <= 0 or slew_out <= 0:
+                        raise CharacterizeError(f"{cell.name} at {corner.name}: arc {arc.pin} to {arc.output} "
+                                                f"gives delay {delay:.3e} s and slew {slew_out:.3e} s at "
+                                                f"{slew} ns, {load} pF")
+
+                    # energy from the supply, less leakage and the load's share where the supply charges it
+                    drawn = -values[f"e{name}"] * corner.vdd
+                    after = arc.state | {arc.pin: 1 - number}
+                    leak = power[logic.condition({key: after[key] for key in cell.free})] * 1e-9 * middle
+                    energy = drawn - leak
+                    if charges_load:
+                        energy -= 0.5 * load * 1e-12 * corner.vdd ** 2
+                    figures[f"cell_{out_edge}"][row][column] = delay * 1e9
+                    figures[f"{out_edge}_transition"][row][column] = slew_out * 1e9
+                    figures[f"{out_edge}_power"][row][column] = energy * 1e12
+        result[arc.index] = figures
+    return result
+
+
+def leakages(cell, corner, values):
+    """Leakage power of each state, in nW."""
+    return [(state, values[f"leak_{number}"] * corner.vdd * 1e9)
+            for number, state in enumerate(logic.states(cell.free))]
+
+
+def capacitances(cell, corner, values):
+    """Rise and fall pin capacitance in pF, the largest over the states of the other inputs."""
+    _, charge, _ = plan(cell)
+    found = {}
+    for pin, _, _, number in charge:
+        label = f"q{pin}_{number}"
+        rise = -values[f"qr_{label}".lower()] / corner.vdd * 1e12
+        fall = values[f"qf_{label}".lower()] / corner.vdd * 1e12
+        worst = found.get(pin, (-math.inf, -math.inf))
+        found[pin] = (max(worst[0], rise), max(worst[1], fall))
+    for pin, (rise, fall) in found.items():
+        if rise <= 0 or fall <= 0:
+            raise CharacterizeError(f"{cell.name} at {corner.name}: pin {pin} takes a charge of the wrong "
+                                    f"sign ({rise:.3e} and {fall:.3e} pF)")
+    return found
+
+
+def characterize(cell, corner, netlist, models, folder):
+    values = simulate(cell, corner, netlist, models, folder)
+    figures = {"leakage": [(logic.condition(state), power) for state, power in leakages(cell, corner, values)]}
+    if cell.arcs():
+        figures["tables"] = tables(cell, corner, values)
+        figures["capacitance"] = capacitances(cell, corner, values)
+    (Path(folder) / "figures.json").write_text(json.dumps(figures, indent=1))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterise the extracted cells into Liberty")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--list", default="cells/cells.toml")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--corner-file", default="signoff/ovrail.limits.toml")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--runs", default="build/characterize", help="one run folder per cell and corner")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+
+    from . import libfile
+
+    if not os.environ.get("PDK_ROOT"):
+        raise CharacterizeError("PDK_ROOT is not set, so ngspice cannot find the models")
+    models = Path(os.environ["PDK_ROOT"]) / MODELS
+    if not models.is_file():
+        raise CharacterizeError(f"the kit's models {models} do not exist")
+    corners = load_corners(args.corner_file)
+    unknown = [name for name in args.corners if name not in corners]
+    if unknown:
+        raise CharacterizeError(f"{args.corner_file} has no corner {', '.join(unknown)}")
+    try:
+        entries = cell_list.load_list(args.list)
+    except cell_list.BuildError as error:
+        raise CharacterizeError(str(error)) from None
+    names = args.cells or list(entries)
+    cells = {}
+    for name in names:
+        if name not in entries:
+            raise CharacterizeError(f"{name} is not in {args.list}")
+        cells[name] = make_cell(name, entries[name], Path(args.extracted) / f"{name}.spice")
+
+    # one ngspice session for each cell and corner
+    start = time.monotonic()
+    jobs = [(name, corner) for corner in args.corners for name in names]
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = {job: pool.submit(characterize, cells[job[0]], corners[job[1]],
+                                    Path(args.extracted) / f"{job[0]}.spice", models,
+                                    Path(args.runs) / job[1] / job[0]) for job in jobs}
+        results = {job: future.result() for job, future in futures.items()}
+    print(f"characterize: {len(jobs)} sessions in {time.monotonic() - start:.0f} s on {args.jobs} workers")
+
+    for corner in args.corners:
+        figures = {name: results[(name, corner)] for name in names}
+        path = libfile.write(Path(args.out) / f"ovrail_{corner}.lib", corners[corner], cells, figures,
+                             Path(args.lef), entries)
+        print(f"characterize: wrote {path}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except CharacterizeError as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        sys.exit(1)

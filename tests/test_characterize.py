@@ -1,0 +1,325 @@
+"""Liberty characteriser"""
+
+import csv
+import os
+import subprocess
+import sys
+
+import pytest
+
+from ovrail import characterize as ch
+from ovrail import libfile, logic
+
+from conftest import ROOT
+
+XOR_PORTS = ".subckt xor2tg_1 a an b bn y VGND VNB VPB VPWR\n"
+XOR_ENTRY = {"inputs": ["a", "an", "b", "bn"], "outputs": ["y"], "functions": {"y": "(a&!b) | (!a&b)"},
+             "pairs": {"an": "a", "bn": "b"}, "pass_inputs": ["b", "bn"],
+             "loads_pf": [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05]}
+INV_ENTRY = {"inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "(!A)"},
+             "loads_pf": [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05]}
+TT = ch.Corner("tt", "tt", 1.8, 27)
+needs_kit = pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
+
+
+def netlist(tmp_path, text=XOR_PORTS + ".ends xor2tg_1\n", name="xor2tg_1.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# Functions
+
+@pytest.mark.parametrize("text, values, expected", [
+    ("a|b&c", {"a": 0, "b": 1, "c": 0}, 0),
+    ("a|b&c", {"a": 1, "b": 0, "c": 0}, 1),
+    ("!a^b", {"a": 0, "b": 1}, 0),
+    ("(a&!b) | (!a&b)", {"a": 1, "b": 0}, 1),
+    ("a'", {"a": 1}, 0),
+    ("1", {}, 1),
+])
+def test_functions_follow_liberty_precedence(text, values, expected):
+    assert logic.evaluate(logic.parse(text), values) == expected
+
+
+@pytest.mark.parametrize("text", ["", "a &", "a $ b", "(a|b", "a b"])
+def test_garbled_function_fails(text):
+    with pytest.raises(logic.FunctionError):
+        logic.parse(text)
+
+
+# Cell set-up
+
+def test_xor_arcs_have_the_senses_of_the_function(tmp_path):
+    cell = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    arcs = [(arc.pin, arc.state, arc.positive) for arc in cell.arcs()]
+    assert arcs == [("a", {"b": 0}, True), ("a", {"b": 1}, False),
+                    ("b", {"a": 0}, True), ("b", {"a": 1}, False)]
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ch.CharacterizeError, match="does not exist; run signoff extract"):
+        ch.make_cell("xor2tg_1", XOR_ENTRY, tmp_path / "xor2tg_1.spice")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing here\n", "no .subckt xor2tg_1"),
+    (XOR_PORTS, "has no .ends"),
+    (".subckt xor2tg_1 a an b y VGND VNB VPB VPWR\n.ends\n", "lacks the ports bn"),
+    (".subckt xor2tg_1 a an b bn y z VGND VNB VPB VPWR\n.ends\n", "ports z"),
+])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    with pytest.raises(ch.CharacterizeError, match=message):
+        ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path, text))
+
+
+def test_function_of_a_complement_fails(tmp_path):
+    entry = XOR_ENTRY | {"functions": {"y": "an ^ b"}}
+    with pytest.raises(ch.CharacterizeError, match="reads an"):
+        ch.make_cell("xor2tg_1", entry, netlist(tmp_path))
+
+
+@pytest.mark.parametrize("loads, message", [
+    ([0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.2], None),
+    ([0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.2001], "past 0.2 pF"),
+    ([0.0, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05], "rise from above zero"),
+    ([0.0005, 0.002, 0.001, 0.005, 0.01, 0.02, 0.05], "rise from above zero"),
+    ([0.0005, 0.001, 0.002, 0.005, 0.01, 0.02], "seven loads_pf"),
+])
+def test_load_index_limits(tmp_path, loads, message):
+    entry = XOR_ENTRY | {"loads_pf": loads}
+    if message is None:
+        ch.make_cell("xor2tg_1", entry, netlist(tmp_path))
+    else:
+        with pytest.raises(ch.CharacterizeError, match=message):
+            ch.make_cell("xor2tg_1", entry, netlist(tmp_path))
+
+
+def test_corner_file_without_corners_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(ch.CharacterizeError, match="no \\[\\[corner\\]\\]"):
+        ch.load_corners(path)
+
+
+def test_locked_corners_load(root):
+    corners = ch.load_corners(root / "signoff" / "ovrail.limits.toml")
+    assert corners["ss"].process == "ss" and corners["tt"].vdd == 1.8
+
+
+# ngspice output
+
+def test_failed_run_fails():
+    with pytest.raises(ch.CharacterizeError, match="ngspice failed"):
+        ch.parse_log("d0_0_0_0 = 1e-11\n", 1, "xor2tg_1 at tt")
+
+
+def test_error_line_fails():
+    with pytest.raises(ch.CharacterizeError, match="ngspice failed"):
+        ch.parse_log("Error: measure d0_0_0_0 out of interval\n", 0, "xor2tg_1 at tt")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ch.CharacterizeError, match="not a number"):
+        ch.parse_log("d0_0_0_0 = nan(ind)x\n", 0, "xor2tg_1 at tt")
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exit 0", "measurements missing"),
+    ("echo 'leak_0 = 1e-12'; exit 0", "measurements missing"),
+    ("exit 3", "ngspice failed"),
+])
+def test_session_without_measurements_fails(tmp_path, monkeypatch, script, message):
+    stub = tmp_path / "bin"
+    stub.mkdir()
+    (stub / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
+    (stub / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stub}{os.pathsep}{os.environ['PATH']}")
+    cell = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    with pytest.raises(ch.CharacterizeError, match=message):
+        ch.simulate(cell, TT, tmp_path / "xor2tg_1.spice", tmp_path / "models", tmp_path / "run")
+
+
+# Figures
+
+def settled_values(cell, level):
+    values = {}
+    for row, _ in enumerate(cell.slews):
+        for arc in cell.arcs():
+            for column, _ in enumerate(cell.loads):
+                for number, (_, out_edge) in enumerate(ch.edges(arc)):
+                    rail = 1.8 if out_edge == "rise" else 0.0
+                    values[f"v{row}_{arc.index}_{column}_{number}"] = rail
+    return values
+
+
+@pytest.mark.parametrize("offset, fails", [(0.0359, False), (0.0361, True)])
+@pytest.mark.parametrize("rail", [0.0, 1.8])
+def test_output_just_past_the_settle_limit_fails(tmp_path, offset, fails, rail):
+    cell = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    values = settled_values(cell, None)
+    key = next(name for name, value in values.items() if value == rail)
+    values[key] = rail + offset if rail == 0.0 else rail - offset
+    if fails:
+        with pytest.raises(ch.CharacterizeError, match="window is too short"):
+            ch.settle_check(cell, TT, values)
+    else:
+        ch.settle_check(cell, TT, values)
+
+
+@pytest.mark.parametrize("first, second", [(2e-15, 3e-15), (3e-15, 2e-15)])
+def test_pin_capacitance_is_the_larger_state(tmp_path, first, second):
+    cell = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    values = {}
+    for pin, _, state, number in ch.plan(cell)[1]:
+        charge = {0: first, 1: second}[number] * 1.8
+        values[f"qr_q{pin}_{number}".lower()] = -charge
+        values[f"qf_q{pin}_{number}".lower()] = charge
+    found = ch.capacitances(cell, TT, values)
+    assert found["b"] == pytest.approx((3e-3, 3e-3))
+    assert found["an"] == pytest.approx((3e-3, 3e-3))
+
+
+def test_charge_of_the_wrong_sign_fails(tmp_path):
+    cell = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    values = {}
+    for pin, _, _, number in ch.plan(cell)[1]:
+        values[f"qr_q{pin}_{number}".lower()] = 1e-15
+        values[f"qf_q{pin}_{number}".lower()] = 1e-15
+    with pytest.raises(ch.CharacterizeError, match="wrong sign"):
+        ch.capacitances(cell, TT, values)
+
+
+# Liberty
+
+def test_liberty_carries_both_polarities(tmp_path):
+    cell = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    tables = {key: [[0.01 * (row + 1) + 0.001 * column for column in range(7)] for row in range(7)]
+              for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+                          "fall_power")}
+    figures = {"leakage": [("!a&!b", 1.0), ("!a&b", 2.0), ("a&!b", 2.0), ("a&b", 1.0)],
+               "capacitance": {pin: (0.002, 0.002) for pin in cell.inputs},
+               "tables": {arc.index: tables for arc in cell.arcs()}}
+    group = libfile.cell_group(cell, figures, 7.5072)
+    text = str(group)
+    assert text.count("timing ()") == 8
+    assert 'related_pin : "an";' in text and 'when : "!b";' in text
+    pin = next(item for item in group.groups if item.group_name == "pin" and item.args == ["y"])
+    senses = {(str(timing["related_pin"]), str(timing["when"])): timing["timing_sense"]
+              for timing in pin.groups if timing.group_name == "timing"}
+    assert senses[('"a"', '"!b"')] == "positive_unate"
+    assert senses[('"an"', '"!b"')] == "negative_unate"
+    assert senses[('"bn"', '"a"')] == "positive_unate"
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(libfile.LibertyError, match="does not exist"):
+        libfile.lef_area(tmp_path / "inv_1.lef")
+
+
+def test_garbled_lef_size_fails(tmp_path):
+    lef = tmp_path / "inv_1.lef"
+    lef.write_text("MACRO inv_1\n  SIZE 1.38 BY ;\nEND inv_1\n")
+    with pytest.raises(libfile.LibertyError, match="cannot read the SIZE"):
+        libfile.lef_area(lef)
+
+
+def test_command_line_names_the_problem(tmp_path, root):
+    env = dict(os.environ, PYTHONPATH=str(root / "src"))
+    run = subprocess.run([sys.executable, "-m", "ovrail.characterize", "inv_1", "--extracted", str(tmp_path),
+                          "--list", str(root / "cells" / "cells.toml"),
+                          "--corner-file", str(root / "signoff" / "ovrail.limits.toml")],
+                         cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "Traceback" not in run.stderr
+    assert run.stderr.startswith("characterize: ") and "inv_1.spice does not exist" in run.stderr
+
+
+# Cross-checks on ngspice
+
+@pytest.fixture(scope="module")
+def models():
+    path = os.path.join(os.environ.get("PDK_ROOT", ""), ch.MODELS)
+    if not os.path.isfile(path):
+        pytest.skip("the kit's models are not here")
+    return path
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory, models):
+    """inv_1 from its schematic, the largest load index the kit's own."""
+    folder = tmp_path_factory.mktemp("inv")
+    schematic = (ROOT / "cells" / "inv_1.cdl").read_text()
+    path = folder / "inv_1.spice"
+    path.write_text(schematic)
+    entry = INV_ENTRY | {"loads_pf": [0.0005, 0.0013352, 0.0035653, 0.0095206, 0.0254232, 0.0678883, 0.181284]}
+    cell = ch.make_cell("inv_1", entry, path)
+    cell.slews = (0.0531329,)
+    values = ch.simulate(cell, TT, path, models, folder / "run")
+    return cell, values
+
+
+@needs_kit
+def test_nor_starter_delays_match_the_published_figures(tmp_path, root, models):
+    # the reference's bench: tt, 27 C, 1.8 V, 10 fF, 50 ps edges, which are 30 ps between 20 and 80 %
+    fixture = (root / "tests" / "fixtures" / "published" / "nor2_1.sp").read_text()
+    wrapper = (root / "tests" / "cases" / "nor2_cell.sp").read_text()
+    path = netlist(tmp_path, fixture + wrapper, "nor2_cell.spice")
+    entry = {"inputs": ["a", "b"], "outputs": ["y"], "functions": {"y": "!(a|b)"},
+             "loads_pf": [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05]}
+    cell = ch.make_cell("nor2_cell", entry, path)
+    cell.loads = [0.01]
+    cell.slews = (0.03,)
+    values = ch.simulate(cell, TT, path, models, tmp_path / "run")
+    tables = ch.tables(cell, TT, values)
+    measured = {}
+    for arc in cell.arcs():
+        measured[f"Rise delay, input {arc.pin}"] = tables[arc.index]["cell_rise"][0][0] * 1e3
+        measured[f"Fall delay, input {arc.pin}"] = tables[arc.index]["cell_fall"][0][0] * 1e3
+    with open(root / "tests" / "fixtures" / "published" / "figures.csv") as handle:
+        published = {row["figure"]: float(row["published"]) for row in csv.DictReader(handle)
+                     if row["netlist"] == "nor2_1" and "delay" in row["figure"]}
+    assert sorted(published) == sorted(measured)
+    for figure, value in published.items():
+        print(f"nor2_1 {figure}: published {value} ps, measured {measured[figure]:.2f} ps")
+        assert measured[figure] == pytest.approx(value, rel=0.01)
+
+
+@needs_kit
+def test_pin_capacitance_matches_a_hand_calculation(inverter):
+    # oxide thickness and overlap capacitance as showmod prints them for the kit's tt models
+    cell, values = inverter
+    epsilon = 3.9 * 8.854e-12
+    nfet = epsilon / 4.148e-9 * 0.65e-6 * 0.15e-6 + 2 * 2.449e-10 * 0.65e-6
+    pfet = epsilon / 4.23e-9 * 1.0e-6 * 0.15e-6 + 2 * 5.249e-11 * 1.0e-6
+    hand = (nfet + pfet) * 1e12
+    rise, fall = ch.capacitances(cell, TT, values)["A"]
+    print(f"inv_1 A: hand {hand * 1e3:.3f} fF, charge over swing {rise * 1e3:.3f} and {fall * 1e3:.3f} fF")
+    assert rise == pytest.approx(hand, rel=0.2)
+    assert fall == pytest.approx(hand, rel=0.2)
+
+
+@needs_kit
+def test_leakage_matches_the_settled_transient(inverter):
+    # after the rising input edge A is high; its window's last 0.5 ns is settled
+    cell, values = inverter
+    leakage = dict((logic.condition(state), power) for state, power in ch.leakages(cell, TT, values))
+    for condition, number in (("A", 0), ("!A", 1)):
+        settled = -values[f"w0_0_0_{number}"] * 1.8 * 1e9
+        print(f"inv_1 leakage {condition}: operating point {leakage[condition]:.4f} nW, "
+              f"transient {settled:.4f} nW")
+        assert settled == pytest.approx(leakage[condition], rel=0.05)
+    assert leakage["A"] > 10 * leakage["!A"]
+
+
+@needs_kit
+def test_energy_matches_the_cv2_of_the_load(inverter):
+    # over a whole cycle the supply gives the load C V2, plus a few per cent inside the cell
+    cell, values = inverter
+    load = cell.loads[-1] * 1e-12
+    drawn = -(values["e0_0_6_0"] + values["e0_0_6_1"]) * 1.8
+    print(f"inv_1 at {load * 1e15:.1f} fF: {drawn * 1e15:.1f} fJ drawn a cycle, C V2 {load * 1.8 ** 2 * 1e15:.1f} fJ")
+    assert 1.0 < drawn / (load * 1.8 ** 2) < 1.05
+    tables = ch.tables(cell, TT, values)[0]
+    internal = tables["rise_power"][0][6] + tables["fall_power"][0][6]
+    assert internal * 1e-12 == pytest.approx(drawn - load * 1.8 ** 2, abs=2e-17)

@@ -17,7 +17,7 @@ The first command sets up the Python environment in `.venv`, draws every cell, w
 | Magic | abstracts (`tech/lef.tcl`), and inside `signoff` |
 | Netgen, KLayout, ngspice, OpenROAD | inside `signoff`, and later for characterisation and the block |
 | sky130A in `$PDK_ROOT` | device models, rule decks and the technology files |
-| Python 3.11 with `venv` | the `ovrail` package; `make setup` installs gdstk, lclayout and pytest from PyPI |
+| Python 3.11 with `venv` | the `ovrail` package; `make setup` installs gdstk, lclayout, liberty-parser and pytest from PyPI |
 
 `signoff` is a tool that the project needs and does not contain. A run is signed off only when its last line is `SIGNOFF PASS`. Until every part of the specification is built, the run ends `SIGNOFF OPEN`, and every failure that remains stands in `signoff/pending` with its reason. `.ci/run` prints that list after the run.
 
@@ -39,6 +39,39 @@ The n diffusion of every cell ends at y = 1.20 um and the p diffusion starts at 
 
 `cells/cells.toml` names the generator of each cell, and a generator that fails stops the build. `inv_1` and `xor2tg_1` were meant for lclayout. Its cells are LVS clean, but lclayout places the outer diffusion contact on the first li1 track, so the diffusion ends 0.085 um from the cell edge and breaks difftap.3 (0.27 um) against any neighbour; its `xor2tg_1` also brings internal met1 within 0.14 um of the VPWR rail (m1.2). Both cells are therefore drawn by gdstk from `cells/CELL.draw.toml`. The lclayout sources (`cells/CELL.layout.sp`, `cells/CELL.place.json`) and the generator stay in the project, and `tests/test_layout.py` keeps both cases as listed misses.
 
+## Liberty and Verilog
+
+`ovrail.characterize` measures every cell on the netlist that `signoff extract` writes into `build/extracted/`, with the kit's combined models. One single-threaded ngspice session covers one cell at one corner, in its own run folder under `build/characterize/CORNER/CELL/`, and `make lib` runs as many sessions at once as the cores it may use. The corners (tt and ss, 27 C, 1.8 V) are read from `signoff/ovrail.limits.toml`.
+
+| Item | How it is measured |
+|---|---|
+| Input edges | straight ramps; the slew index is the kit's (0.01 to 1.5 ns, 20 % to 80 %) |
+| Delay and transition | at 50 %, and between 20 % and 80 % of the supply, with no slew derating |
+| Load index | `loads_pf` of each cell in `cells/cells.toml`: the kit's `inv_1` index for `inv_1`, the kit's `xor2_1` index (to 76.9 fF) for `xor2tg_1` |
+| Arcs | one timing group for each input and each state of the other inputs, with its `when`; `an` and `bn` carry the arcs of `a` and `b` with the opposite sense, since each pair switches together |
+| Pin capacitance | charge over swing of the pin's own source, at a 0.0531 ns slew with each output on its smallest load, the largest over the states of the other inputs |
+| Leakage | from the operating point of each input state, drawn through VPWR and VPB |
+| Internal energy | supply energy of each edge less leakage, and less half the load's C V2 on each edge where the cell's own supplies charge the load, so rise plus fall is the cycle's energy less C V2 |
+
+The rails of `xor2tg_1` feed only its wells, because y is charged through b and bn. Its Liberty leakage (6 to 12 pW at tt) and energy (about 2 fJ an edge, of opposite signs on the two edges) are the wells' alone. At tt the operating point also draws about 445 pW from the inputs that hold b and bn, which no Liberty figure of the cell carries.
+
+`ovrail.verilog` writes a model of each cell from the tt Liberty. Each `specify` path takes cell_rise and cell_fall at the third slew and the third load of its table, as the file's first lines state. The paths are written as full connections (`+*>`), which equal parallel ones for one-bit ports, so that Yosys reads the same file with and without `-specify`.
+
+`tests/test_characterize.py` compares each kind of figure once with a second source:
+
+| Figure | Compared with | Result |
+|---|---|---|
+| Delay | the published starter of "Size the NOR to Match the NAND" (example 1), 10 fF, 50 ps edges | within 0.16 % on all four delays |
+| Pin capacitance | a hand sum of gate and overlap capacitance of `inv_1` from the models' oxide thickness and overlap values | 2.14 fF measured on the schematic, against 2.46 fF from the hand sum |
+| Leakage | the settled supply current of a transient run | within 0.1 % in both states of `inv_1` |
+| Energy | C V2 of the kit's largest `inv_1` load, 181.3 fF | 591.3 fJ drawn a cycle against 587.4 fJ |
+
+These figures come from the run of `make unit` on the commit that added them.
+
+## Support cells
+
+`tap_1` and `fill_1` have no logic, so `signoff` judges them by their leakage rows with `benches/tap.sp` and `benches/fill1.sp` in place of the logic and arc checks. Both read 0 nA, because Magic extracts no junction between the n-well and the substrate, so these rows do not measure the well's leakage. `benches/tie.sp` measures `conb_1` with 1 uA drawn from HI and fed into LO, and the return of each output within 50 mV of its rail after a 1.8 V step with 50 ps edges through 20 fF.
+
 ## Pass inputs and timing
 
 A pass input (b and bn of a pass XOR) drives y through the transmission gates, so the cell that drives b also charges y's load, which Liberty cannot show. Measured on the extracted cells with `make pass-driver`, an `inv_1` driving b and bn with 10 fF on y adds 45 ps (rising) and 17 ps (falling) at tt to the static-timing sum. The a and b arcs of each pass XOR are therefore also to be characterised with `inv_1` driving b and bn, up to a stated largest load on y, and the difference is to ship as a late derate for each pass XOR, applied in the block's timing and stated in the datasheet. Until the characteriser exists this stands under `ovrail:liberty` in the pending list.
@@ -51,19 +84,25 @@ A pass input (b and bn of a pass XOR) drives y through the transmission gates, s
 | `make template` | site LEF, track file and lclayout's technology module in `build/tech/` |
 | `make cells` | GDS of every cell in `build/gds/` |
 | `make lef` | Magic abstracts in `build/lef/` |
-| `make views` | copies the built LEF into `lef/`; you run it before a commit, and CI never does |
+| `make extract` | the netlists that `signoff extract` writes from the GDS, in `build/extracted/` |
+| `make lib` | Liberty at tt and ss in `build/lib/` |
+| `make verilog` | Verilog models in `build/verilog/` |
+| `make views` | copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`; you run it before a commit, and CI never does |
 | `make pass-driver` | the delay that Liberty leaves out when `inv_1` drives b and bn of `xor2tg_1` |
 | `make report` | `doc/cells.md` from the last `make test` |
 | `make signoff` | `signoff run signoff/ovrail.toml` on the committed views |
-| `make test` | unit tests, layout, abstracts and sign-off, with stage times |
+| `make test` | unit tests, layout and abstracts, Liberty and Verilog, and sign-off, with stage times |
 
-The sign-off reads the committed abstracts in `lef/`, and its `[[rebuilt]]` entry compares them with `build/lef/`, so a stale committed view fails CI.
+The sign-off reads the committed views in `lef/`, `lib/` and `verilog/`, and its `[[rebuilt]]` entries compare each with its twin in `build/`, so a stale committed view fails CI.
 
 ## Planted faults
 
+The specification's swap fault has two halves, each with its own patch and `[[fault]]` entry.
+
 | Fault | Patch | Must fail |
 |---|---|---|
-| a and an swapped in the layout source of `xor2tg_1` alone | `tests/faults/a_an_swapped_layout.patch` | `lvs` of `xor2tg_1` |
+| a and an swapped in the layout source of `xor2tg_1` alone (the LVS half) | `tests/faults/a_an_swapped_layout.patch` | `lvs` of `xor2tg_1` |
+| a and an swapped in the schematic and the layout source of `xor2tg_1` together, so y becomes the XNOR (the function half) | `tests/faults/a_an_swapped.patch` | `logic` |
 
 ## Listed misses
 
