@@ -80,3 +80,78 @@ def test_garbled_report_fails(tmp_path):
     path.write_text('{"figures": ')
     with pytest.raises(report.ReportError, match="cannot be read as JSON"):
         report.signoff_figures(path)
+
+
+# small table: rows by slew 0.01, 0.03, 0.07 ns and columns by load 0.001, 0.003 pF
+SLEWS = [0.01, 0.03, 0.07]
+LOADS = [0.001, 0.003]
+VALUES = [[1.0, 2.0], [3.0, 5.0], [7.0, 11.0]]
+
+
+def test_interpolation_between_indices():
+    # halfway on both axes: (1 + 2 + 3 + 5) / 4
+    assert report.interpolate(SLEWS, LOADS, VALUES, 0.02, 0.002) == pytest.approx(2.75, abs=1e-12)
+
+
+def test_interpolation_on_an_index():
+    assert report.interpolate(SLEWS, LOADS, VALUES, 0.03, 0.003) == pytest.approx(5.0, abs=1e-12)
+    # last slew, a quarter of the way along the loads: 7 + (11 - 7) / 4
+    assert report.interpolate(SLEWS, LOADS, VALUES, 0.07, 0.0015) == pytest.approx(8.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("slew, load, what", [(0.0700001, 0.002, "slew"), (0.02, 0.0030001, "load"),
+                                              (0.0099999, 0.002, "slew")])
+def test_point_past_the_index_fails(slew, load, what):
+    with pytest.raises(report.ReportError, match=f"the {what} .* lies outside the index"):
+        report.interpolate(SLEWS, LOADS, VALUES, slew, load)
+
+
+def two_arcs(root, name):
+    path = root / "tests" / "cases" / "report_two_arcs.lib"
+    library, cells = report.read_liberty(path, [name])
+    return report.cell_figures(library, cells[name], 0.01, 0.001, path)
+
+
+def test_worst_arc_is_the_first(root):
+    figures = two_arcs(root, "first_1")
+    assert figures["delay"] == (pytest.approx(0.05), "A to Y, negative unate, rise")
+    assert figures["transition"] == (pytest.approx(0.04), "A to Y, negative unate, rise")
+    assert figures["energy"] == (pytest.approx(0.006), "A to Y")
+    assert figures["capacitance"] == (0.003, "A")
+    assert figures["leakage"] == 0.5
+
+
+def test_worst_arc_is_the_second(root):
+    figures = two_arcs(root, "second_1")
+    assert figures["delay"] == (pytest.approx(0.05), "B to Y, when A, fall")
+    assert figures["transition"] == (pytest.approx(0.04), "B to Y, when A, fall")
+    assert figures["energy"] == (pytest.approx(0.006), "B to Y")
+    assert figures["capacitance"] == (0.003, "B")
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="Liberty .* does not exist"):
+        report.read_liberty(tmp_path / "none.lib", ["inv_1"])
+
+
+def test_missing_kit_cell_fails(root):
+    with pytest.raises(report.ReportError, match="has no cell absent_1"):
+        report.read_liberty(root / "tests" / "cases" / "report_two_arcs.lib", ["first_1", "absent_1"])
+
+
+def test_absent_physical_cell_is_left_out(root):
+    _, cells = report.read_liberty(root / "tests" / "cases" / "report_two_arcs.lib", ["first_1", "absent_1"],
+                                   optional=["absent_1"])
+    assert list(cells) == ["first_1"]
+
+
+def test_garbled_liberty_fails(root):
+    with pytest.raises(report.ReportError, match=r"report_garbled.lib:9: cannot be parsed as Liberty"):
+        report.read_liberty(root / "tests" / "cases" / "report_garbled.lib", ["broken_1"])
+
+
+def test_other_time_unit_fails(root, tmp_path):
+    path = tmp_path / "ps.lib"
+    path.write_text((root / "tests" / "cases" / "report_two_arcs.lib").read_text().replace('"1ns"', '"1ps"'))
+    with pytest.raises(report.ReportError, match="time_unit 1ps, not 1ns"):
+        report.read_liberty(path, ["first_1"])

@@ -2,7 +2,6 @@
 
 from pathlib import Path
 
-import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
@@ -27,11 +26,16 @@ def number(value):
     return float(f"{value:.7g}")
 
 
+def row(values):
+    # liberty-parser's own arrays keep six decimals, which loses small energies
+    return EscapedString(", ".join(f"{value:.7g}" for value in values))
+
+
 def table(kind, template, slews, loads, values):
     group = Group(kind, [template])
-    group.set_array("index_1", np.array([number(value) for value in slews]))
-    group.set_array("index_2", np.array([number(value) for value in loads]))
-    group.set_array("values", np.array([[number(value) for value in row] for row in values]))
+    group["index_1"] = [row(slews)]
+    group["index_2"] = [row(loads)]
+    group["values"] = [row(line) for line in values]
     return group
 
 
@@ -98,8 +102,8 @@ def header(corner):
         template = Group(kind, [name])
         template["variable_1"] = "input_transition_time" if "power" in kind else "input_net_transition"
         template["variable_2"] = "total_output_net_capacitance"
-        template.set_array("index_1", np.arange(1.0, 8.0))
-        template.set_array("index_2", np.arange(1.0, 8.0))
+        template["index_1"] = [row(range(1, 8))]
+        template["index_2"] = [row(range(1, 8))]
         library.groups.append(template)
     return library
 

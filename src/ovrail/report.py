@@ -8,10 +8,27 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
 from . import cells as cell_list
+from . import characterize as ch
 from . import rules as rule_table
 
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+OUR_LIBERTY = "lib/ovrail_tt.lib"
+# the kit's third slew, in ns, which is also where our pin capacitance and energy are taken
+POINT_SLEW = ch.SLEWS_NS[2]
+# the kit leaves its physical-only cells out of its Liberty
+PHYSICAL_CLASSES = ("WELLTAP", "SPACER")
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1nW"}
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLE = "total_output_net_capacitance"
+TABLES = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
+          "rise_transition": ("transition", "rise"), "fall_transition": ("transition", "fall")}
+CELL_START = r'^[ \t]*cell\s*\(\s*"?{}"?\s*\)\s*\{{'
 
 
 class ReportError(RuntimeError):
@@ -37,6 +54,230 @@ def lef_sizes(path):
         elif words[:1] == ["END"] and words[1:] == [macro]:
             macro = None
     return sizes
+
+
+def lef_classes(path):
+    """CLASS line of every macro in a LEF file, without the semicolon."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"LEF {path} does not exist")
+    classes = {}
+    macro = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["MACRO"]:
+            macro = words[1]
+        elif words[:1] == ["CLASS"] and macro is not None:
+            classes[macro] = " ".join(word for word in words[1:] if word != ";")
+        elif words[:1] == ["END"] and words[1:] == [macro]:
+            macro = None
+    return classes
+
+
+def plain(value):
+    return str(value.value) if isinstance(value, EscapedString) else str(value)
+
+
+def cut_cell(text, name, path):
+    """Offset and text of one cell group, or None when the file has no such cell."""
+    match = re.search(CELL_START.format(re.escape(name)), text, re.MULTILINE)
+    if not match:
+        return None
+    depth = 0
+    for position in range(match.end() - 1, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return match.start(), text[match.start():position + 1]
+    raise ReportError(f"{path}: the group of cell {name} never closes")
+
+
+def parse_part(text, offset, part, path):
+    """Parse one cut of a Liberty file, naming the file's own line on failure."""
+    try:
+        return parse_liberty(part)
+    except Exception as error:
+        line = text.count("\n", 0, offset) + getattr(error, "line_num", 0) + 1
+        detail = getattr(error, "e", error)
+        raise ReportError(f"{path}:{line}: cannot be parsed as Liberty ({detail!r})") from None
+
+
+def read_liberty(path, names, optional=()):
+    """Header and the named cells of a Liberty file, parsed; a cell in optional may be absent."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"Liberty {path} does not exist")
+    text = path.read_text()
+
+    # cut the header and the wanted cells, since the kit's file is too large to parse whole
+    first = re.search(CELL_START.format(r"[^\")]+"), text, re.MULTILINE)
+    if not first:
+        raise ReportError(f"{path} holds no cell group")
+    library = parse_part(text, 0, text[:first.start()] + "}\n", path)
+    if library.group_name != "library":
+        raise ReportError(f"{path} does not begin with a library group")
+    for name in names:
+        found = cut_cell(text, name, path)
+        if found is None and name not in optional:
+            raise ReportError(f"{path} has no cell {name}")
+        if found is not None:
+            library.groups.append(parse_part(text, *found, path))
+
+    # units that the figures below assume
+    for key, unit in UNITS.items():
+        if plain(library.get(key)) != unit:
+            raise ReportError(f"{path} has {key} {plain(library.get(key))}, not {unit}")
+    load_unit = library.get("capacitive_load_unit")
+    if not load_unit or float(load_unit[0]) != 1.0 or plain(load_unit[1]).lower() != "pf":
+        raise ReportError(f"{path} has capacitive_load_unit {load_unit}, not 1 pf")
+
+    cells = {}
+    for group in library.get_groups("cell"):
+        cells[plain(group.args[0])] = group
+    return library, cells
+
+
+def conditions(library, path):
+    """Temperature and voltage of the default operating conditions."""
+    name = plain(library.get("default_operating_conditions"))
+    for group in library.get_groups("operating_conditions"):
+        if plain(group.args[0]) == name:
+            try:
+                return float(group["temperature"]), float(group["voltage"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}: operating conditions {name} lack a temperature or voltage") from None
+    raise ReportError(f"{path} has no operating conditions named {name!r}")
+
+
+def bracket(index, value, what):
+    """Entry below a value and the fraction of the way to the next; never past either end."""
+    if len(index) < 2 or np.any(np.diff(index) <= 0):
+        raise ReportError(f"the {what} index {list(index)} is not rising with two entries or more")
+    if not index[0] <= value <= index[-1]:
+        raise ReportError(f"the {what} {value} lies outside the index {index[0]} to {index[-1]}, "
+                          f"and a table is never extrapolated")
+    lower = min(int(np.searchsorted(index, value, side="right")) - 1, len(index) - 2)
+    return lower, (value - index[lower]) / (index[lower + 1] - index[lower])
+
+
+def interpolate(slews, loads, values, slew, load):
+    """Bilinear interpolation of a table with rows by slew and columns by load."""
+    slews, loads, values = (np.asarray(item, dtype=float) for item in (slews, loads, values))
+    if values.shape != (len(slews), len(loads)):
+        raise ReportError(f"a table of {values.shape} values does not match its indices of "
+                          f"{len(slews)} and {len(loads)} entries")
+    row, down = bracket(slews, slew, "slew")
+    column, across = bracket(loads, load, "load")
+    corner = values[row:row + 2, column:column + 2]
+    return float((1 - down) * (1 - across) * corner[0, 0] + down * (1 - across) * corner[1, 0]
+                 + (1 - down) * across * corner[0, 1] + down * across * corner[1, 1])
+
+
+def table_at(library, table, slew, load, where):
+    # the template must put slew first and load second
+    template = plain(table.args[0]) if table.args else None
+    variables = None
+    for kind in ("lu_table_template", "power_lut_template"):
+        for group in library.get_groups(kind):
+            if plain(group.args[0]) == template:
+                variables = (plain(group.get("variable_1")), plain(group.get("variable_2")))
+    if variables is None:
+        raise ReportError(f"{where}: {table.group_name} names template {template}, which is not in the library")
+    if variables[0] not in SLEW_VARIABLES or variables[1] != LOAD_VARIABLE:
+        raise ReportError(f"{where}: template {template} has variables {variables}, not slew then load")
+
+    try:
+        slews, loads = table.get_array("index_1").ravel(), table.get_array("index_2").ravel()
+        values = table.get_array("values")
+    except Exception:
+        raise ReportError(f"{where}: {table.group_name} lacks readable indices or values") from None
+    try:
+        return interpolate(slews, loads, values, slew, load)
+    except ReportError as error:
+        raise ReportError(f"{where}: {table.group_name}: {error}") from None
+
+
+def arc_name(group, output):
+    when = group.get("when")
+    sense = group.get("timing_sense")
+    condition = f"when {plain(when)}" if when else plain(sense).replace("_", " ") if sense else None
+    return ", ".join(part for part in (f"{plain(group.get('related_pin'))} to {output}", condition) if part)
+
+
+def worst(candidates):
+    """Largest value and its label; the first of equal values is kept."""
+    best = None
+    for value, label in candidates:
+        if best is None or value > best[0]:
+            best = (value, label)
+    return best
+
+
+def load_point(cell, path):
+    """Third entry of the load index that every table of the cell shares."""
+    name = plain(cell.args[0])
+    points = set()
+    for pin in cell.get_groups("pin"):
+        for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
+            for table in group.groups:
+                try:
+                    loads = table.get_array("index_2").ravel()
+                except Exception:
+                    raise ReportError(f"{path}: a {table.group_name} table of {name} "
+                                      "has no readable load index") from None
+                if len(loads) < 3:
+                    raise ReportError(f"{path}: {name} has a load index of {len(loads)} entries, fewer than 3")
+                points.add(float(loads[2]))
+    if len(points) > 1:
+        raise ReportError(f"{path}: the tables of {name} do not share one load index")
+    return points.pop() if points else None
+
+
+def cell_figures(library, cell, slew, load, path):
+    """Worst delay, transition, energy at one point, with input capacitance and leakage."""
+    name = plain(cell.args[0])
+    leakage = cell.get("cell_leakage_power")
+    if leakage is None:
+        raise ReportError(f"{path}: {name} has no cell_leakage_power")
+    figures = {"leakage": float(leakage), "delay": None, "transition": None, "capacitance": None, "energy": None}
+
+    pins = cell.get_groups("pin")
+    inputs = [(float(pin["capacitance"]), plain(pin.args[0]))
+              for pin in pins if plain(pin.get("direction")) == "input" and pin.get("capacitance") is not None]
+    if any(plain(pin.get("direction")) == "input" and pin.get("capacitance") is None for pin in pins):
+        raise ReportError(f"{path}: an input of {name} has no capacitance")
+    figures["capacitance"] = worst(inputs)
+
+    timing = {"delay": [], "transition": []}
+    energies = []
+    if load is None and any(pin.get_groups("timing") or pin.get_groups("internal_power") for pin in pins):
+        raise ReportError(f"{path}: {name} has tables, but no load was given to read them at")
+    for pin in pins:
+        output = plain(pin.args[0])
+        for group in pin.get_groups("timing"):
+            arc = arc_name(group, output)
+            where = f"{path}: {name} arc {arc}"
+            for kind, (figure, edge) in TABLES.items():
+                table = group.get_groups(kind)
+                if len(table) != 1:
+                    raise ReportError(f"{where} has {len(table)} {kind} tables, not one")
+                timing[figure].append((table_at(library, table[0], slew, load, where), f"{arc}, {edge}"))
+        for group in pin.get_groups("internal_power"):
+            arc = arc_name(group, output)
+            where = f"{path}: {name} power of {arc}"
+            total = 0.0
+            for kind in ("rise_power", "fall_power"):
+                table = group.get_groups(kind)
+                if len(table) != 1:
+                    raise ReportError(f"{where} has {len(table)} {kind} tables, not one")
+                total += table_at(library, table[0], slew, load, where)
+            energies.append((total, arc))
+    if bool(timing["delay"]) != bool(energies):
+        raise ReportError(f"{path}: {name} has timing without internal power, or the reverse")
+    figures.update(delay=worst(timing["delay"]), transition=worst(timing["transition"]), energy=worst(energies))
+    return figures
 
 
 def wiring_on(netlist, net):
@@ -95,6 +336,96 @@ def signoff_figures(path):
     return report["verdict"], figures
 
 
+def timing_rows(listed, our_path, kit_path, kit_lef):
+    """Our figures and the kit's for every listed cell, with both sets of operating conditions."""
+    classes = lef_classes(kit_lef)
+    physical = [entry["kit_cell"] for entry in listed.values()
+                if any(kind in classes.get(entry["kit_cell"], "").split() for kind in PHYSICAL_CLASSES)]
+    our_library, our_cells = read_liberty(our_path, list(listed))
+    kit_library, kit_cells = read_liberty(kit_path, [entry["kit_cell"] for entry in listed.values()], physical)
+
+    rows = []
+    for name, entry in listed.items():
+        load = load_point(our_cells[name], our_path)
+        ours = cell_figures(our_library, our_cells[name], POINT_SLEW, load, our_path)
+        kit = None
+        if entry["kit_cell"] in kit_cells:
+            kit = cell_figures(kit_library, kit_cells[entry["kit_cell"]], POINT_SLEW, load, kit_path)
+            if (kit["delay"] is None) != (ours["delay"] is None):
+                raise ReportError(f"{name} and {entry['kit_cell']} do not both have timing arcs")
+        rows.append((name, entry["kit_cell"], load, ours, kit))
+    return rows, conditions(our_library, our_path), conditions(kit_library, kit_path)
+
+
+def shown(figure, scale, digits):
+    if figure is None:
+        return "-"
+    value, label = figure
+    return f"{value * scale:.{digits}f} ({label})"
+
+
+def timing_section(rows, ours, kit, heights, stages):
+    liberty = [(seconds, status) for name, seconds, status in stages if name == "liberty"]
+    if not liberty:
+        raise ReportError("the stage times hold no liberty stage, so the characterisation time is unknown")
+    seconds, status = liberty[-1]
+    lines = [
+        "## Timing and power at tt against the kit",
+        "",
+        f"Our figures come from the committed `{OUR_LIBERTY}` and the kit's from `{Path(KIT_LIBERTY).name}`. "
+        f"Delay, transition and switching energy are read at one point, an input slew of {POINT_SLEW} ns "
+        "(the third entry of the kit's slew index) and the third load of our cell's own index, given in the table. "
+        "Both sets of tables are interpolated bilinearly at that slew and load and are never extrapolated.",
+        "",
+        "Delay and transition are the largest over every arc of the cell, named with its output edge. "
+        "Input capacitance is the largest over the input pins. Switching energy is the largest sum of the "
+        "rise and fall energy of one internal power group. Cells without an arc show leakage alone.",
+        "",
+        "| Cell | Kit cell | Load (fF) | Delay (ps) | Kit delay (ps) | Transition (ps) | Kit transition (ps) "
+        "| Input cap (fF) | Kit input cap (fF) | Leakage (nW) | Kit leakage (nW) | Energy (fJ) | Kit energy (fJ) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    absent = []
+    for name, kit_cell, load, our_figures, kit_figures in rows:
+        cells = [f"`{name}`", f"`{kit_cell}`", "-" if load is None else f"{load * 1000:.3f}"]
+        if kit_figures is None:
+            absent.append(f"`{kit_cell}`")
+        for key, scale, digits in (("delay", 1000, 1), ("transition", 1000, 1), ("capacitance", 1000, 2),
+                                   ("leakage", None, None), ("energy", 1000, 3)):
+            for figures in (our_figures, kit_figures):
+                if figures is None:
+                    cells.append("not in its Liberty" if key == "leakage" else "-")
+                elif key == "leakage":
+                    cells.append(f"{figures[key]:.3g}")
+                else:
+                    cells.append(shown(figures[key], scale, digits))
+        lines.append("| " + " | ".join(cells) + " |")
+
+    rows_text = ", ".join(f"{our_height:.2f} um tall against {kit_height:.2f} um in the kit"
+                          for our_height, kit_height in sorted(heights))
+    supply = f"both at {ours[1]:g} V" if ours[1] == kit[1] else f"at {kit[1]:g} V and {ours[1]:g} V"
+    lines += [
+        "",
+        f"The kit's corner is at {kit[0]:g} C and ours at {ours[0]:g} C, {supply}. Our rows are {rows_text}.",
+        "`xor2tg_1` takes both polarities of each input, and its pass devices touch no rail, so its Liberty "
+        "leakage and switching energy, measured at the rails, show only the wells. The charge for y flows in "
+        "through b and bn from the cells that drive them. The kit's `xor2_1` is a static gate that draws both "
+        "from its own rails.",
+    ]
+    if absent:
+        lines.append(f"The kit's Liberty holds no welltap or spacer cell, so {' and '.join(absent)} "
+                     "have no kit figures.")
+    exit_text = "" if status == 0 else f" and exited with status {status}"
+    lines += [
+        "",
+        f"Characterisation runs in the `liberty` stage, which took {seconds} s{exit_text} in the run of "
+        "`make test` named above. That stage draws and extracts the cells, characterises them at tt and ss "
+        "and writes the Verilog models.",
+        "",
+    ]
+    return lines
+
+
 def commit():
     run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if run.returncode != 0:
@@ -105,7 +436,7 @@ def commit():
     return f"commit {run.stdout.strip()}{dirty}"
 
 
-def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores, site_width):
+def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores, site_width, timing):
     lines = [
         "# Cell figures",
         "",
@@ -132,6 +463,10 @@ def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores, sit
         f"Rows are {rows}. The kit's `xor2_1` takes a and b alone,",
         "while `xor2tg_1` takes both polarities of each input.",
         "",
+    ]
+    rows, our_conditions, kit_conditions = timing
+    lines += timing_section(rows, our_conditions, kit_conditions, heights, stages)
+    lines += [
         "## Wiring of xor2tg_1",
         "",
         "| Figure | Value |",
@@ -157,6 +492,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write doc/cells.md from the last make test")
     parser.add_argument("--out", default="doc/cells.md")
     parser.add_argument("--cores", default="0,1")
+    parser.add_argument("--stages", default="build/stages.txt")
     args = parser.parse_args(argv)
     if not os.environ.get("PDK_ROOT"):
         raise ReportError("PDK_ROOT is not set, so the kit's LEF cannot be read")
@@ -171,8 +507,10 @@ def main(argv=None):
             raise ReportError(f"{name} or its kit cell {entry.get('kit_cell')} has no size")
     verdict, figures = signoff_figures("build/signoff/ovrail/report.json")
     y_wiring = wiring_on("build/signoff/ovrail/netlists/xor2tg_1.spice", "y")
-    write(args.out, listed, ours, kit, figures, verdict, y_wiring, stage_times("build/stages.txt"), args.cores,
-          site_width)
+    timing = timing_rows(listed, OUR_LIBERTY, Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY,
+                         Path(os.environ["PDK_ROOT"]) / KIT_LEF)
+    write(args.out, listed, ours, kit, figures, verdict, y_wiring, stage_times(args.stages), args.cores,
+          site_width, timing)
     print(f"report: wrote {args.out}")
 
 
