@@ -475,7 +475,7 @@ def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores, sit
         f"| Extracted wiring capacitance on y | {y_wiring:.3f} fF |",
         "",
         "The wiring on y is the sum of the extracted capacitors that touch y in the netlist that `signoff` extracts and simulates.",
-        "The plan's 60 ps delay row at ss leaves room for about 2 fF of wiring on y at this sizing.",
+        "The specification's 60 ps delay row at ss leaves room for about 2 fF of wiring on y at this sizing.",
         "",
         "## Stage times",
         "",
@@ -484,7 +484,7 @@ def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores, sit
     ]
     lines += [f"| {name} | {seconds} | {status} |" for name, seconds, status in stages]
     total = sum(seconds for _, seconds, _ in stages)
-    lines += ["", f"`make test` took {total} s in all, against the plan's budget of 60 minutes on 2 cores.", ""]
+    lines += ["", f"`make test` took {total} s in all, against the specification's budget of 60 minutes on 2 cores.", ""]
     Path(out).write_text("\n".join(lines))
 
 
