@@ -61,6 +61,7 @@ unit: setup
 # The CI job: every stage with its time
 test:
 	@rm -f build/stages.txt
+	@mkdir -p build && git describe --always --dirty --abbrev=7 > build/commit.txt 2>/dev/null || echo unknown > build/commit.txt
 	tools/stage.sh setup $(MAKE) --no-print-directory setup
 	tools/stage.sh unit $(MAKE) --no-print-directory unit
 	tools/stage.sh layout $(MAKE) --no-print-directory lef

@@ -155,3 +155,20 @@ def test_other_time_unit_fails(root, tmp_path):
     path.write_text((root / "tests" / "cases" / "report_two_arcs.lib").read_text().replace('"1ns"', '"1ps"'))
     with pytest.raises(report.ReportError, match="time_unit 1ps, not 1ns"):
         report.read_liberty(path, ["first_1"])
+
+
+def test_commit_of_the_run(tmp_path):
+    path = tmp_path / "commit.txt"
+    path.write_text("655590f\n")
+    assert report.commit(path) == "commit 655590f"
+    path.write_text("655590f-dirty\n")
+    assert report.commit(path) == "commit 655590f with uncommitted changes"
+
+
+@pytest.mark.parametrize("text", [None, "unknown\n", ""])
+def test_missing_or_garbled_commit_fails(tmp_path, text):
+    path = tmp_path / "commit.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(report.ReportError):
+        report.commit(path)

@@ -426,14 +426,17 @@ def timing_section(rows, ours, kit, heights, stages):
     return lines
 
 
-def commit():
-    run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if run.returncode != 0:
-        return "an unknown commit"
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/cells.md"],
-                            capture_output=True, text=True)
-    dirty = " with uncommitted changes" if status.stdout.strip() else ""
-    return f"commit {run.stdout.strip()}{dirty}"
+def commit(path="build/commit.txt"):
+    """The commit that make test ran on, as it recorded it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} does not exist; run make test first")
+    described = path.read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", described):
+        raise ReportError(f"{path} names no commit: {described!r}")
+    if described.endswith("-dirty"):
+        return f"commit {described[:-6]} with uncommitted changes"
+    return f"commit {described}"
 
 
 def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores, site_width, timing):

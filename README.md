@@ -66,7 +66,7 @@ The rails of `xor2tg_1` feed only its wells, because y is charged through b and 
 | Leakage | the settled supply current of a transient run | within 0.1 % in both states of `inv_1` |
 | Energy | C V2 of the kit's largest `inv_1` load, 181.3 fF | 591.3 fJ drawn a cycle against 587.4 fJ |
 
-These figures come from the run of `make unit` on the commit that added them.
+These figures were printed by `pytest -s tests/test_characterize.py` on commit f7a5c91.
 
 ## Support cells
 
