@@ -6,7 +6,7 @@ SITE := ovrail12t
 # ngspice sessions at once, one for each core that this process may use
 JOBS ?= $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 
-.PHONY: all setup template cells lef extract lib verilog views signoff unit test report pass-driver clean
+.PHONY: all setup template cells lef extract lib verilog views block taps signoff unit test report pass-driver clean
 
 all: signoff
 
@@ -52,7 +52,16 @@ views: lef lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-signoff: lef lib verilog
+# Parity block: netlist, place and route on the committed views, stream-out
+block: lef
+	$(PYTHON) -m ovrail.block --out block/parity.v
+	$(PYTHON) -m ovrail.route --out build/block
+
+# The template's tap rule on the routed block
+taps:
+	$(PYTHON) -m ovrail.taps build/block/parity.def
+
+signoff: lef lib verilog block
 	signoff run signoff/ovrail.toml
 
 unit: setup
@@ -66,6 +75,7 @@ test:
 	tools/stage.sh unit $(MAKE) --no-print-directory unit
 	tools/stage.sh layout $(MAKE) --no-print-directory lef
 	tools/stage.sh liberty $(MAKE) --no-print-directory verilog
+	tools/stage.sh block $(MAKE) --no-print-directory block taps
 	tools/stage.sh signoff signoff run signoff/ovrail.toml
 	@echo "stage times:"; cat build/stages.txt
 

@@ -1,6 +1,6 @@
 # Abstract view of one cell
 # Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tech/lef.tcl
-# with OVRAIL_CELL, OVRAIL_GDS, OVRAIL_LEF, OVRAIL_SITE, OVRAIL_WIDTH, OVRAIL_HEIGHT, OVRAIL_INPUTS, OVRAIL_OUTPUTS and OVRAIL_TIES_WELLS set.
+# with OVRAIL_CELL, OVRAIL_CLASS, OVRAIL_GDS, OVRAIL_LEF, OVRAIL_SITE, OVRAIL_WIDTH, OVRAIL_HEIGHT, OVRAIL_INPUTS, OVRAIL_OUTPUTS and OVRAIL_TIES_WELLS set.
 
 set cell $env(OVRAIL_CELL)
 set inputs $env(OVRAIL_INPUTS)
@@ -60,7 +60,7 @@ foreach name [concat $inputs $outputs $supplies] {
     }
 }
 
-property LEFclass CORE
+property LEFclass $env(OVRAIL_CLASS)
 property LEFsite $env(OVRAIL_SITE)
 property LEFsymmetry "X Y"
 

@@ -57,3 +57,33 @@ def test_gds_without_boundary_fails(tmp_path, root):
     library.write_gds(path)
     with pytest.raises(cells.BuildError, match="no placement boundary"):
         cells.cell_width(path, table)
+
+
+LEF_PIN = """  PIN an
+    DIRECTION INPUT ;
+    PORT
+      LAYER li1 ;
+        RECT 1.435 2.130 1.695 2.620 ;
+      LAYER met1 ;
+        RECT 0.145 2.270 1.665 2.500 ;
+    END
+  END an
+  PIN VPWR
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.995 1.840 4.165 ;
+    END
+  END VPWR
+"""
+
+
+def test_cuts_inside_a_signal_pin_join_it():
+    boxes = [(1.435, 2.3, 1.605, 2.47), (1.525, 3.995, 1.695, 4.165), (0.39, 0.41, 0.56, 0.58)]
+    text = cells.add_cuts(LEF_PIN, boxes, ["an"])
+    an = text[:text.index("END an")]
+    assert "LAYER mcon ;\n        RECT 1.435 2.300 1.605 2.470 ;" in an
+    assert "0.390" not in text and "RECT 1.525 3.995" not in text
+
+
+def test_cuts_leave_a_pin_without_cuts_alone():
+    assert cells.add_cuts(LEF_PIN, [], ["an"]) == LEF_PIN

@@ -73,10 +73,18 @@ def test_garbled_netlist_fails(tmp_path, text, message):
         ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path, text))
 
 
-def test_function_of_a_complement_fails(tmp_path):
-    entry = XOR_ENTRY | {"functions": {"y": "an ^ b"}}
-    with pytest.raises(ch.CharacterizeError, match="reads an"):
+def test_function_of_an_unknown_pin_fails(tmp_path):
+    entry = XOR_ENTRY | {"functions": {"y": "c ^ b"}}
+    with pytest.raises(ch.CharacterizeError, match="reads c"):
         ch.make_cell("xor2tg_1", entry, netlist(tmp_path))
+
+
+def test_function_of_the_pass_circuit_gives_the_xor_arcs(tmp_path):
+    entry = XOR_ENTRY | {"functions": {"y": "(!a&an&b) | (a&!an&bn)"}}
+    cell = ch.make_cell("xor2tg_1", entry, netlist(tmp_path))
+    arcs = [(arc.pin, arc.state, arc.positive) for arc in cell.arcs()]
+    assert arcs == [("a", {"b": 0}, True), ("a", {"b": 1}, False),
+                    ("b", {"a": 0}, True), ("b", {"a": 1}, False)]
 
 
 @pytest.mark.parametrize("loads, message", [

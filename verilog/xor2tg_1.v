@@ -38,7 +38,7 @@ module xor2tg_1 (
     supply1 VPWR;
 `endif
 
-    assign y = a & ~b | ~a & b;
+    assign y = ~a & an & b | a & ~an & bn;
 
     specify
         if (~b) (a +*> y) = (0.0446, 0.0408);

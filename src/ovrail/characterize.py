@@ -156,10 +156,10 @@ def make_cell(name, entry, netlist):
             tree = logic.parse(text)
         except logic.FunctionError as error:
             raise CharacterizeError(f"cells/cells.toml: {name}.{output}: {error}") from None
-        unknown = logic.variables(tree) - set(cell.free)
+        unknown = logic.variables(tree) - set(cell.inputs)
         if unknown:
             raise CharacterizeError(f"cells/cells.toml: {name}.{output} reads {', '.join(sorted(unknown))}, "
-                                    f"which are not free inputs")
+                                    f"which are not inputs")
         cell.trees[output] = tree
     for other, primary in cell.pairs.items():
         if other not in cell.inputs or primary not in cell.inputs or primary in cell.pairs:

@@ -1,0 +1,53 @@
+# Parity block place and route
+# Run from the project's root: openroad -exit -no_init block/flow.tcl
+# Environment: OVRAIL_NETLIST, OVRAIL_OUT, OVRAIL_TRACKS (the template's track file), PLATFORM_DIR
+
+set out $::env(OVRAIL_OUT)
+file mkdir $out
+
+# Technology, library and netlist
+source block/link.tcl
+
+# Floorplan: a wide core, so that each row holds several taps
+initialize_floorplan -site ovrail12t -die_area {0 0 68.08 32.64} -core_area {3.68 4.08 64.40 28.56}
+source $::env(OVRAIL_TRACKS)
+place_pins -hor_layers met3 -ver_layers met2 -min_distance 0.92
+
+# Taps, staggered between rows
+tapcell -distance 14 -tapcell_master tap_1
+
+# Supply grid: met1 rails on the cells' rails, met4 straps
+add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
+add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -name CORE -power VPWR -ground VGND
+define_pdn_grid -name grid -voltage_domains CORE -pins met4
+add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.6 -offset 13.8
+add_pdn_connect -grid grid -layers {met1 met4}
+pdngen
+
+# Placement
+global_placement -density 0.5
+detailed_placement
+check_placement -verbose
+
+# Routing on met1 to met4; li1 only to reach the pins
+set_routing_layers -signal met1-met4
+global_route -allow_congestion -verbose
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 1
+check_antennas -report_file $out/antenna.rpt
+
+# Area before fill
+report_design_area
+
+# Fill the rows
+filler_placement fill_1
+check_placement
+
+write_db $out/parity.odb
+write_def $out/parity.def
+write_verilog $out/parity_final.v
+puts "flow: wrote $out/parity.odb and $out/parity.def"

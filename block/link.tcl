@@ -1,0 +1,15 @@
+# Parity block netlist link
+# Run from the project's root: openroad -exit -no_init block/link.tcl, with the environment of block/flow.tcl
+
+set platform $::env(PLATFORM_DIR)
+read_lef $platform/lef/sky130_fd_sc_hd.tlef
+read_lef $::env(OVRAIL_LEF_DIR)/ovrail12t.lef
+foreach lef [lsort [glob $::env(OVRAIL_LEF_DIR)/*.lef]] {
+    if {[file tail $lef] ne "ovrail12t.lef"} {
+        read_lef $lef
+    }
+}
+read_liberty lib/ovrail_tt.lib
+read_verilog $::env(OVRAIL_NETLIST)
+link_design parity
+puts "link: [llength [get_cells *]] instances"

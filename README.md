@@ -15,7 +15,10 @@ The first command sets up the Python environment in `.venv`, draws every cell, w
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and the planted faults |
 | Magic | abstracts (`tech/lef.tcl`), and inside `signoff` |
-| Netgen, KLayout, ngspice, OpenROAD | inside `signoff`, and later for characterisation and the block |
+| Netgen, KLayout, ngspice, OpenROAD | inside `signoff`; ngspice for characterisation, OpenROAD for the block |
+| Yosys | the proof that the block computes parity, and the Verilog models' tests |
+| KLayout's Python module in `$PYTHON_EXE` | the block's stream-out |
+| the sky130hd platform in `$FLOW_HOME/platforms/sky130hd` | the technology LEF and KLayout layer map of the block |
 | sky130A in `$PDK_ROOT` | device models, rule decks and the technology files |
 | Python 3.11 with `venv` | the `ovrail` package; `make setup` installs gdstk, lclayout, liberty-parser and pytest from PyPI |
 
@@ -72,6 +75,25 @@ These figures were printed by `pytest -s tests/test_characterize.py` on commit f
 
 `tap_1` and `fill_1` have no logic, so `signoff` judges them by their leakage rows with `benches/tap.sp` and `benches/fill1.sp` in place of the logic and arc checks. Both read 0 nA, because Magic extracts no junction between the n-well and the substrate, so these rows do not measure the well's leakage. `benches/tie.sp` measures `conb_1` with 1 uA drawn from HI and fed into LO, and the return of each output within 50 mV of its rail after a 1.8 V step with 50 ps edges through 20 fF.
 
+## Parity block
+
+`block/parity.v` is a 16-input parity tree of 15 `xor2tg_1`, written by `ovrail.block`. Each input comes with its complement (`x0` to `x15`, `xn0` to `xn15`), and the outputs are the parity `p` and its complement `pn`. A node that feeds the next level's a side drives a directly and an through one `inv_1`. A node that feeds the b side drives bn through one `inv_1` and b through a second, so every pass input is driven by a restoring gate. The root ends in an `inv_1` pair. One `conb_1` ties off a spare `xor2tg_1` and a spare `inv_1` for later repairs, so the tree itself has no constant input. `tests/test_block.py` proves with Yosys, over all 65,536 input patterns, that the netlist computes the parity of its inputs with the cells' Verilog models, and shows that the proof fails on a netlist with a complement swapped within a leaf or between two leaves.
+
+`make block` links the netlist (a warning from linking stops the flow), then runs `block/flow.tcl` in OpenROAD on the committed LEF and Liberty with the kit's sky130hd technology LEF: rows of `ovrail12t` in a core of 60.72 by 24.48 um, the template's tracks, `tapcell -distance 14` with `tap_1`, met1 rails and met4 straps, placement, routing on met1 to met4 with li1 for pin access only, the antenna check and `fill_1` as filler. `block/stream.py` then streams `build/block/parity.gds` with each cell's own GDS through KLayout. `make taps` holds every row of the routed DEF to the template's tap rule.
+
+| Figure | Value |
+|---|---|
+| Core area | 1486.4 um2 (6 rows of 132 sites) |
+| Cells, taps included, before fill | 291 um2, 20 % of the core |
+| Instances | 16 `xor2tg_1`, 24 `inv_1`, 1 `conb_1`, 16 `tap_1`, and `fill_1` in the rest |
+| Routed wire | 626 um, with no routing and no antenna violation |
+| Taps | 27.6 um apart in the inner rows and 13.8 um in the outer rows; the largest row end is 27.83 um |
+| `routed` in `signoff` | DRC in KLayout and Magic and LVS clean |
+
+These figures come from `make block taps` on the commit that added the block; the flow itself takes about 2 s. The `routed` check does not judge the block's timing, antennas or density. The block does not yet use the rival XORs, `buf_2`, `diode_2`, `decap_4`, `fill_2` or `spare_1`, nor the pass-input derate, and it has no timing constraints.
+
+Magic writes no cut layers into a LEF, so `ovrail.cells` adds the mcon cuts inside each signal pin's li1 to that pin. Without them the router dropped an mcon that overlapped the cell's own by 5 nm on the an pin of `xor2tg_1`, which both DRC decks rejected. `tap_1` is written as `CORE WELLTAP` and `fill_1` as `CORE SPACER`.
+
 ## Pass inputs and timing
 
 A pass input (b and bn of a pass XOR) drives y through the transmission gates, so the cell that drives b also charges y's load, which Liberty cannot show. Measured on the extracted cells with `make pass-driver`, an `inv_1` driving b and bn with 10 fF on y adds 45 ps (rising) and 17 ps (falling) at tt to the static-timing sum. The a and b arcs of each pass XOR are therefore also to be characterised with `inv_1` driving b and bn, up to a stated largest load on y, and the difference is to ship as a late derate for each pass XOR, applied in the block's timing and stated in the datasheet. Until the characteriser exists this stands under `ovrail:liberty` in the pending list.
@@ -87,11 +109,13 @@ A pass input (b and bn of a pass XOR) drives y through the transmission gates, s
 | `make extract` | the netlists that `signoff extract` writes from the GDS, in `build/extracted/` |
 | `make lib` | Liberty at tt and ss in `build/lib/` |
 | `make verilog` | Verilog models in `build/verilog/` |
+| `make block` | the parity netlist, its place and route, and `build/block/parity.gds` |
+| `make taps` | the template's tap rule on `build/block/parity.def` |
 | `make views` | copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`; you run it before a commit, and CI never does |
 | `make pass-driver` | the delay that Liberty leaves out when `inv_1` drives b and bn of `xor2tg_1` |
 | `make report` | `doc/cells.md` from the last `make test` |
 | `make signoff` | `signoff run signoff/ovrail.toml` on the committed views |
-| `make test` | unit tests, layout and abstracts, Liberty and Verilog, and sign-off, with stage times |
+| `make test` | unit tests, layout and abstracts, Liberty and Verilog, the block and its taps, and sign-off, with stage times |
 
 The sign-off reads the committed views in `lef/`, `lib/` and `verilog/`, and its `[[rebuilt]]` entries compare each with its twin in `build/`, so a stale committed view fails CI.
 
@@ -103,6 +127,7 @@ The specification's swap fault has two halves, each with its own patch and `[[fa
 |---|---|---|
 | a and an swapped in the layout source of `xor2tg_1` alone (the LVS half) | `tests/faults/a_an_swapped_layout.patch` | `lvs` of `xor2tg_1` |
 | a and an swapped in the schematic and the layout source of `xor2tg_1` together, so y becomes the XNOR (the function half) | `tests/faults/a_an_swapped.patch` | `logic` |
+| one tap of the routed block moved 1 um past the template's tap pitch, with no new routing | `tests/faults/move_tap.py` on the copy's DEF | `make taps` |
 
 ## Listed misses
 
