@@ -3,6 +3,8 @@
 VENV ?= .venv
 PYTHON := PYTHONPATH=src $(VENV)/bin/python
 SITE := ovrail12t
+# Where to look after a run
+WHERE = echo "the sign-off's items are in build/signoff/ovrail/report.json, the open items in signoff/pending, the stage times of make test in build/stages.txt"
 # ngspice sessions at once, one for each core that this process may use
 JOBS ?= $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 
@@ -14,9 +16,13 @@ all: signoff
 setup: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
+	@echo "setup: creating the virtual environment in $(VENV)"
 	python3 -m venv $(VENV)
+	@echo "setup: upgrading pip"
 	$(VENV)/bin/pip install --quiet --upgrade pip
+	@echo "setup: installing gdstk, lclayout, liberty-parser and pytest from PyPI, which takes about half a minute"
 	$(VENV)/bin/pip install --quiet gdstk==1.0.2 lclayout==0.0.18 liberty-parser==0.0.29 pytest
+	@echo "setup: done"
 	touch $@
 
 # Site LEF, tracks and lclayout's technology module
@@ -58,26 +64,28 @@ block: lef
 	$(PYTHON) -m ovrail.route --out build/block
 
 # The template's tap rule on the routed block
-taps:
+taps: block
 	$(PYTHON) -m ovrail.taps build/block/parity.def
 
-signoff: lef lib verilog block
-	signoff run signoff/ovrail.toml
+# Sign-off of the committed views, with the files to read afterwards
+signoff: lef lib verilog block taps
+	@status=0; signoff run signoff/ovrail.toml || status=$$?; $(WHERE); exit $$status
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# The CI job: every stage with its time
+# The CI job: every stage once, with its time; -o keeps a later stage from redrawing the cells
 test:
 	@rm -f build/stages.txt
 	@mkdir -p build && git describe --always --dirty --abbrev=7 > build/commit.txt 2>/dev/null || echo unknown > build/commit.txt
 	tools/stage.sh setup $(MAKE) --no-print-directory setup
 	tools/stage.sh unit $(MAKE) --no-print-directory unit
 	tools/stage.sh layout $(MAKE) --no-print-directory lef
-	tools/stage.sh liberty $(MAKE) --no-print-directory verilog
-	tools/stage.sh block $(MAKE) --no-print-directory block taps
+	tools/stage.sh liberty $(MAKE) --no-print-directory -o lef verilog
+	tools/stage.sh block $(MAKE) --no-print-directory -o lef block taps
 	tools/stage.sh signoff signoff run signoff/ovrail.toml
 	@echo "stage times:"; cat build/stages.txt
+	@$(WHERE)
 
 # Delay that Liberty leaves out when inv_1 drives the pass inputs of xor2tg_1
 pass-driver: cells

@@ -164,3 +164,7 @@ if __name__ == "__main__":
     except BenchError as error:
         print(f"pass_driver: {error}", file=sys.stderr)
         sys.exit(1)
+    except OSError as error:
+        print(f"pass_driver: {error.filename}: {error.strerror}" if error.filename else f"pass_driver: {error}",
+              file=sys.stderr)
+        sys.exit(1)

@@ -1,5 +1,10 @@
 """Cell list and build driver"""
 
+import os
+import shutil
+import subprocess
+import sys
+
 import pytest
 
 from ovrail import cells, draw, rules
@@ -33,12 +38,36 @@ def test_missing_ports_fail(tmp_path):
         cells.load_list(path)
 
 
+def build(root, listed, gds, *names):
+    environment = dict(os.environ, PYTHONPATH=str(root / "src"))
+    print(f"cells: building {' '.join(names)} from {listed}")
+    run = subprocess.run([sys.executable, "-m", "ovrail.cells", *names, "--list", str(listed), "--gds", str(gds)],
+                         cwd=root, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    print(run.stdout + run.stderr)
+    return run
+
+
 def test_failing_generator_stops_the_build(tmp_path, root):
-    table = rules.load(root / "tech" / "rules.toml")
-    entry = {"generator": "gdstk", "inputs": [], "outputs": []}
-    with pytest.raises(draw.DrawError, match="does not exist"):
-        cells.build_gds("ghost_1", entry, table, tmp_path, tmp_path / "gds")
-    assert not (tmp_path / "gds" / "ghost_1.gds").exists()
+    # Copy the list with inv_1 drawn by lclayout, whose layout netlist is not beside the copy
+    text = (root / "cells" / "cells.toml").read_text()
+    drawn = '[inv_1]\ngenerator = "gdstk"'
+    assert drawn in text
+    listed = tmp_path / "cells.toml"
+    listed.write_text(text.replace(drawn, '[inv_1]\ngenerator = "lclayout"'))
+    shutil.copy(root / "cells" / "xor2tg_1.draw.toml", tmp_path)
+    gds = tmp_path / "gds"
+
+    # Stop at inv_1, before xor2tg_1
+    run = build(root, listed, gds, "inv_1", "xor2tg_1")
+    assert run.returncode == 1
+    assert run.stderr == f"cells: layout netlist {tmp_path / 'inv_1.layout.sp'} does not exist\n"
+    assert not (gds / "inv_1.gds").exists()
+    assert not (gds / "xor2tg_1.gds").exists() and "xor2tg_1" not in run.stdout
+
+    # Build xor2tg_1 from the same copy alone
+    run = build(root, listed, gds, "xor2tg_1")
+    assert run.returncode == 0, run.stderr
+    assert (gds / "xor2tg_1.gds").is_file() and not (gds / "inv_1.gds").exists()
 
 
 def test_width_comes_from_the_boundary(tmp_path, root):

@@ -1,9 +1,17 @@
 """Drawn cells"""
 
-import gdstk
+import copy
+import os
+import re
+import shutil
+import subprocess
+import sys
+
 import pytest
 
-from ovrail import draw, rules
+from ovrail import cells, draw, rules
+
+COMMITTED = ["conb_1", "fill_1", "inv_1", "tap_1", "xor2tg_1"]
 
 
 @pytest.fixture
@@ -11,11 +19,52 @@ def table(root):
     return rules.load(root / "tech" / "rules.toml")
 
 
+@pytest.fixture
+def ports(root):
+    listed = cells.load_list(root / "cells" / "cells.toml")
+    return {name: entry["inputs"] + entry["outputs"] for name, entry in listed.items()}
+
+
 def shapes(library, layer):
     number, datatype = layer
     cell = library.cells[0]
     return [p.bounding_box() for p in cell.polygons if p.layer == number and p.datatype == datatype]
 
+
+def boxes(library, table, layer):
+    return sorted(tuple(round(v, 4) for corner in box for v in corner) for box in shapes(library, table.layer(layer)))
+
+
+def changed(table, section, **values):
+    """The rule table with template numbers changed, past what the loader would accept."""
+    data = copy.deepcopy(table.data)
+    data["template"][section].update(values)
+    return rules.Rules(table.path, data)
+
+
+def problems(cell, table, ports=()):
+    """What the template check finds in a source, or nothing."""
+    try:
+        draw.check("cell", cell, table, list(ports))
+    except draw.DrawError as error:
+        return str(error)
+    return ""
+
+
+def source(sites=3, shape=(), **extra):
+    return {"sites": sites, "shape": [{"layer": layer, "box": list(box)} for layer, box in shape], **extra}
+
+
+def committed_width(root, name):
+    """Width of the cell in its committed LEF."""
+    for line in (root / "lef" / f"{name}.lef").read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"]:
+            return float(words[1])
+    raise AssertionError(f"lef/{name}.lef has no SIZE")
+
+
+# Layout sources
 
 def test_missing_source_fails(tmp_path):
     with pytest.raises(draw.DrawError, match="does not exist"):
@@ -44,22 +93,48 @@ def test_fractional_sites_fail(tmp_path):
         draw.load_source(path)
 
 
+def test_box_of_words_fails(tmp_path):
+    path = tmp_path / "words.draw.toml"
+    path.write_text('sites = 1\n[[shape]]\nlayer = "li1"\nbox = [0, 0, "wide", 0.2]\n')
+    with pytest.raises(draw.DrawError, match="not a number"):
+        draw.load_source(path)
+
+
+def test_unquoted_pin_name_fails(tmp_path):
+    path = tmp_path / "pin.draw.toml"
+    path.write_text("sites = 1\n[[pin]]\nname = 3\nbox = [0.145, 1.5, 0.315, 2.0]\n")
+    with pytest.raises(draw.DrawError, match="name in quotes"):
+        draw.load_source(path)
+
+
+# Outline and layers
+
 def test_shape_past_the_width_fails(table):
-    source = {"sites": 1, "shape": [{"layer": "li1", "box": [0.0, 1.0, 0.461, 1.2]}]}
-    with pytest.raises(draw.DrawError, match="leaves the cell's width"):
-        draw.draw("wide", source, table)
-    source["shape"][0]["box"][2] = 0.46
-    draw.draw("fits", source, table)
+    wide = source(1, [("met1", (0.2, 1.0, 0.465, 1.2))])
+    with pytest.raises(draw.DrawError, match=r"met1 box \[0.2, 1, 0.465, 1.2\] leaves the cell outline"):
+        draw.draw("wide", wide, table, [])
+    draw.draw("fits", source(1, [("met1", (0.2, 1.0, 0.46, 1.2))]), table, [])
+
+
+def test_shape_past_the_height_fails(table):
+    with pytest.raises(draw.DrawError, match="leaves the cell outline"):
+        draw.draw("tall", source(1, [("li1", (0.145, 3.0, 0.315, 4.085))]), table, [])
+    with pytest.raises(draw.DrawError, match="leaves the cell outline"):
+        draw.draw("deep", source(1, [("li1", (0.145, -0.005, 0.315, 1.0))]), table, [])
 
 
 def test_inverted_box_fails(table):
-    source = {"sites": 1, "shape": [{"layer": "li1", "box": [0.3, 1.0, 0.1, 1.2]}]}
     with pytest.raises(draw.DrawError, match="empty or inverted"):
-        draw.draw("inverted", source, table)
+        draw.draw("inverted", source(1, [("li1", (0.3, 1.0, 0.1, 1.2))]), table, [])
+
+
+def test_layer_the_template_draws_fails(table):
+    with pytest.raises(draw.DrawError, match=r"nsdm box .* a layout source does not draw"):
+        draw.draw("implant", source(1, [("nsdm", (0.0, 0.0, 0.46, 1.0))]), table, [])
 
 
 def test_template_layers_come_from_the_table(table):
-    library = draw.draw("blank", {"sites": 2}, table)
+    library = draw.draw("blank", {"sites": 2}, table, [])
     boundary = shapes(library, table.layer("pr_boundary"))
     assert len(boundary) == 1
     (x0, y0), (x1, y1) = boundary[0]
@@ -73,21 +148,15 @@ def test_template_layers_come_from_the_table(table):
 
 
 def test_labels_in_schematic_order(table):
-    source = {"sites": 1, "pin": [{"name": "A", "box": [0.145, 1.5, 0.315, 2.0]}]}
-    library = draw.draw("one", source, table)
+    one = source(1, [("li1", (0.145, 1.5, 0.315, 2.0))], pin=[{"name": "A", "box": [0.145, 1.5, 0.315, 2.0]}])
+    library = draw.draw("one", one, table, ["A"])
     assert [label.text for label in library.cells[0].labels] == ["A", "VGND", "VNB", "VPB", "VPWR"]
 
 
 def test_npc_only_over_poly_contacts(table):
-    source = {
-        "sites": 3,
-        "licon": [[0.475, 1.9], [0.905, 0.99]],
-        "shape": [
-            {"layer": "poly", "box": [0.34, 1.74, 0.765, 2.07]},
-            {"layer": "diff", "box": [0.35, 0.78, 1.03, 1.20]},
-        ],
-    }
-    library = draw.draw("npc", source, table)
+    contacts = source(3, [("poly", (0.34, 1.74, 0.765, 2.07)), ("diff", (0.35, 0.78, 1.03, 1.20))],
+                      licon=[[0.475, 1.9], [0.905, 0.99]])
+    library = draw.draw("npc", contacts, table, [])
     npc = shapes(library, table.layer("npc"))
     assert len(npc) == 1
     (x0, y0), (x1, y1) = npc[0]
@@ -108,8 +177,336 @@ def test_distant_boxes_stay_apart_in_either_order(order):
     assert len(merged) == 2
 
 
-def test_committed_sources_draw(root, table):
-    for path in sorted((root / "cells").glob("*.draw.toml")):
-        name = path.name.removesuffix(".draw.toml")
-        library = draw.draw(name, draw.load_source(path), table)
-        assert library.cells[0].name == name
+# Rail spacing: each box at the rule and one grid step closer
+
+@pytest.mark.parametrize("layer, rule, clear, close, gap", [
+    ("li1", "li.3", (0.145, 0.255, 0.315, 0.6), (0.145, 0.25, 0.315, 0.6), "0.165 um from the VGND"),
+    ("li1", "li.3", (0.145, 3.4, 0.315, 3.825), (0.145, 3.4, 0.315, 3.83), "0.165 um from the VPWR"),
+    ("met1", "m1.2", (0.145, 0.38, 0.375, 0.6), (0.145, 0.375, 0.375, 0.6), "0.135 um from the VGND"),
+    ("met1", "m1.2", (0.145, 3.5, 0.375, 3.70), (0.145, 3.5, 0.375, 3.705), "0.135 um from the VPWR"),
+])
+def test_shape_near_a_rail(table, layer, rule, clear, close, gap):
+    draw.draw("clear", source(1, [(layer, clear)]), table, [])
+    with pytest.raises(draw.DrawError, match=rf"{layer} box .* is {gap} rail's {layer} .* under {rule}"):
+        draw.draw("close", source(1, [(layer, close)]), table, [])
+
+
+@pytest.mark.parametrize("layer", ["li1", "met1"])
+def test_shape_to_the_centre_line_joins_its_rail(table, layer):
+    draw.draw("bottom", source(1, [(layer, (0.145, 0.0, 0.315, 1.0))]), table, [])
+    draw.draw("top", source(1, [(layer, (0.145, 3.0, 0.315, 4.08))]), table, [])
+
+
+@pytest.mark.parametrize("layer, box", [
+    ("li1", (0.145, 0.085, 0.315, 1.0)),
+    ("li1", (0.145, 3.0, 0.315, 4.0)),
+    ("met1", (0.145, 0.2, 0.315, 1.0)),
+])
+def test_shape_on_a_rail_short_of_its_centre_line_fails(table, layer, box):
+    with pytest.raises(draw.DrawError, match="without reaching its centre line"):
+        draw.draw("short", source(1, [(layer, box)]), table, [])
+
+
+def test_shape_across_both_rails_fails(table):
+    with pytest.raises(draw.DrawError, match="joins VGND to VPWR"):
+        draw.draw("across", source(1, [("li1", (0.145, 0.0, 0.315, 4.08))]), table, [])
+
+
+# Cell edges: each margin at its value and one grid step short, on either side
+
+@pytest.mark.parametrize("layer, key, low, high", [
+    ("diff", "diff_margin", 0.55, 1.20),
+    ("tap", "diff_margin", 0.55, 1.20),
+    ("poly", "poly_margin", 1.74, 2.07),
+    ("li1", "li1_margin", 1.5, 2.0),
+])
+def test_edge_margin(table, layer, key, low, high):
+    margin = table.template["rows"][key]
+    width = 3 * table.site_width
+    draw.draw("at", source(3, [(layer, (margin, low, width - margin, high))]), table, [])
+    with pytest.raises(draw.DrawError, match=rf"left cell edge, under template.rows.{key} "):
+        draw.draw("left", source(3, [(layer, (margin - 0.005, low, width - margin, high))]), table, [])
+    with pytest.raises(draw.DrawError, match=rf"right cell edge, under template.rows.{key} "):
+        draw.draw("right", source(3, [(layer, (margin, low, width - margin + 0.005, high))]), table, [])
+
+
+def test_diff_margin_follows_the_table(table):
+    wider = changed(table, "rows", diff_margin=0.20)
+    diffusion = source(3, [("diff", (0.135, 0.55, 1.245, 1.20))])
+    draw.draw("committed", diffusion, table, [])
+    with pytest.raises(draw.DrawError, match=r"0.135 um from the left cell edge, under template.rows.diff_margin"):
+        draw.draw("wider", diffusion, wider, [])
+
+
+# Device rows and implants
+
+@pytest.mark.parametrize("inside, outside", [
+    ((0.35, 0.36, 1.03, 1.20), (0.35, 0.355, 1.03, 1.20)),
+    ((0.35, 0.36, 1.03, 1.20), (0.35, 0.36, 1.03, 1.205)),
+    ((0.35, 2.62, 1.03, 3.72), (0.35, 2.615, 1.03, 3.72)),
+    ((0.35, 2.62, 1.03, 3.72), (0.35, 2.62, 1.03, 3.725)),
+])
+def test_diffusion_in_its_row(table, inside, outside):
+    draw.draw("inside", source(3, [("diff", inside)]), table, [])
+    with pytest.raises(draw.DrawError, match="lies in neither device row"):
+        draw.draw("outside", source(3, [("diff", outside)]), table, [])
+
+
+def test_diffusion_across_the_implant_edge_fails(table):
+    with pytest.raises(draw.DrawError, match=r"crosses the implant edge at y = 1.9"):
+        draw.draw("across", source(3, [("diff", (0.35, 1.0, 1.03, 2.8))]), table, [])
+
+
+@pytest.mark.parametrize("key, inside, outside, rule", [
+    ("n_diff_top", (0.35, 1.0, 1.03, 1.775), (0.35, 1.0, 1.03, 1.78), "nsd.5a"),
+    ("p_diff_bottom", (0.35, 2.025, 1.03, 3.0), (0.35, 2.02, 1.03, 3.0), "psd.5a"),
+])
+def test_implant_edge_encloses_diffusion(table, key, inside, outside, rule):
+    # The loader keeps the rows clear of the implant edge, so the rows are moved past it here
+    moved = changed(table, "rows", **{key: 1.80 if key == "n_diff_top" else 2.0})
+    draw.draw("inside", source(3, [("diff", inside)]), moved, [])
+    with pytest.raises(draw.DrawError, match=rf"0.12 um inside the (nsdm|psdm) edge at y = 1.9, under {rule}"):
+        draw.draw("outside", source(3, [("diff", outside)]), moved, [])
+
+
+@pytest.mark.parametrize("inside, outside, rule, edge", [
+    ((0.145, 0.58, 0.315, 1.08), (0.145, 0.575, 0.315, 1.08), "psd.5a", "0.455"),
+    ((0.145, 0.58, 0.315, 1.08), (0.145, 0.58, 0.315, 1.085), "psd.5a", "1.205"),
+    ((0.145, 3.0, 0.315, 3.5), (0.145, 2.995, 0.315, 3.5), "nsd.5a", "2.875"),
+    ((0.145, 3.0, 0.315, 3.5), (0.145, 3.0, 0.315, 3.505), "nsd.5a", "3.625"),
+])
+def test_tap_island_encloses_its_tap(table, inside, outside, rule, edge):
+    draw.draw("inside", source(1, [("tap", inside)], implants="tap"), table, [])
+    with pytest.raises(draw.DrawError, match=rf"0.12 um inside the (nsdm|psdm) edge at y = {edge}, under {rule}"):
+        draw.draw("outside", source(1, [("tap", outside)], implants="tap"), table, [])
+
+
+def test_tap_across_its_island_fails(table):
+    with pytest.raises(draw.DrawError, match=r"crosses the implant edge at y = 0.455"):
+        draw.draw("across", source(1, [("tap", (0.145, 0.40, 0.315, 1.0))], implants="tap"), table, [])
+
+
+# Rail mcons
+
+def test_rail_mcon_past_the_cell_edge_fails(table, write_table):
+    moved = rules.load(write_table("mcon_offset = 0.23", "mcon_offset = 0.40"))
+    with pytest.raises(draw.DrawError, match=r"mcon box \[0.315, -0.085, 0.485, 0.085\] of the VGND rail leaves"):
+        draw.draw("fill", {"sites": 1}, moved, [])
+
+
+def test_rail_without_mcon_fails(table, write_table):
+    moved = rules.load(write_table("mcon_offset = 0.23", "mcon_offset = 0.50"))
+    with pytest.raises(draw.DrawError, match="the VGND rail has no mcon"):
+        draw.draw("fill", {"sites": 1}, moved, [])
+
+
+def test_rail_li1_encloses_its_mcons(table):
+    draw.draw("at", {"sites": 1}, changed(table, "rails", li1_width=0.17), [])
+    with pytest.raises(draw.DrawError, match=r"enclosed by the rail's li1 by -0.0025 um, under ct.4"):
+        draw.draw("narrow", {"sites": 1}, changed(table, "rails", li1_width=0.165), [])
+
+
+def test_rail_met1_encloses_its_mcons_across_the_rail(table, write_table):
+    draw.draw("at", {"sites": 1}, rules.load(write_table("met1_width = 0.48", "met1_width = 0.23")), [])
+    narrow = rules.load(write_table("met1_width = 0.48", "met1_width = 0.225"))
+    with pytest.raises(draw.DrawError, match=r"enclosed by met1 by 0.0275 um, under m1.4"):
+        draw.draw("narrow", {"sites": 1}, narrow, [])
+
+
+def test_rail_met1_encloses_its_mcons_along_the_rail(table):
+    # Offsets this small are refused by the loader, and are also off the mirrored pattern
+    assert "m1.4" not in problems({"sites": 1}, changed(table, "rails", mcon_offset=0.115))
+    assert "enclosed by met1 by 0.025 um, under m1.4" in problems({"sites": 1},
+                                                                  changed(table, "rails", mcon_offset=0.11))
+
+
+@pytest.mark.parametrize("met1_width, offset, fails", [
+    (0.23, 0.145, False),
+    (0.23, 0.14, True),
+    (0.23, 0.23, False),
+    (0.48, 0.14, False),
+])
+def test_rail_met1_encloses_its_mcons_one_way(table, met1_width, offset, fails):
+    found = problems({"sites": 1}, changed(table, "rails", met1_width=met1_width, mcon_offset=offset))
+    assert "m1.4" not in found
+    assert ("m1.5" in found) == fails, found
+
+
+@pytest.mark.parametrize("offset, pitch, distance", [
+    (0.21, 0.46, "0.04"),
+    (0.27, 0.46, "0.08"),
+    (0.23, 0.50, "0.04"),
+])
+def test_rail_mcons_off_the_mirrored_pattern_fail(table, offset, pitch, distance):
+    found = problems({"sites": 4}, changed(table, "rails", mcon_offset=offset, mcon_pitch=pitch))
+    assert f"has its centre {distance} um from that of a rail mcon" in found, found
+    assert "VGND" in found and "VPWR" in found
+
+
+def test_rail_mcons_on_every_other_site(table):
+    assert problems({"sites": 4}, changed(table, "rails", mcon_pitch=0.92)) == ""
+
+
+@pytest.mark.parametrize("at, fails", [((0.23, 0.36), False), ((0.23, 0.355), True)])
+def test_source_mcon_near_a_rail_mcon(table, at, fails):
+    strap = source(1, [("met1", (0.0, 0.0, 0.46, 0.6))], mcon=[list(at)])
+    found = problems(strap, table)
+    assert ("from a VGND rail mcon, under ct.2" in found) == fails, found
+
+
+# Pins
+
+def test_pin_for_every_port(table):
+    pinned = source(3, [("li1", (0.145, 1.5, 0.315, 2.0)), ("li1", (1.065, 1.5, 1.235, 2.0))],
+                    pin=[{"name": "A", "box": [0.145, 1.5, 0.315, 2.0]}])
+    assert problems(pinned, table, ["A"]) == ""
+    assert "port Y of the cell list has no [[pin]] box" in problems(pinned, table, ["A", "Y"])
+
+
+def test_pin_that_is_no_port_fails(table):
+    pinned = source(3, [("li1", (0.145, 1.5, 0.315, 2.0))], pin=[{"name": "Q", "box": [0.145, 1.5, 0.315, 2.0]}])
+    assert "is named Q, which is not a port of the cell list (A)" in problems(pinned, table, ["A"])
+
+
+def test_pin_off_its_li1_fails(table):
+    pinned = source(3, [("li1", (0.145, 1.5, 0.315, 2.0))], pin=[{"name": "A", "box": [0.145, 1.5, 0.315, 2.05]}])
+    assert "of A lies on no single li1 shape" in problems(pinned, table, ["A"])
+
+
+def test_source_cut_short_stops_the_build(root, tmp_path, table):
+    text = (root / "cells" / "inv_1.draw.toml").read_text()
+    cut = text[:text.rindex("[[pin]]")]
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(root / "cells" / "cells.toml", folder / "cells.toml")
+    (folder / "inv_1.draw.toml").write_text(cut)
+    print(f"inv_1 source cut to {len(cut)} of {len(text)} characters")
+    with pytest.raises(draw.DrawError, match=r"inv_1.draw.toml: inv_1: port Y of the cell list has no \[\[pin\]\]"):
+        draw.build("inv_1", folder / "inv_1.draw.toml", table, tmp_path / "gds")
+    assert not (tmp_path / "gds" / "inv_1.gds").exists()
+
+
+def test_missing_cell_list_fails(root, tmp_path, table):
+    shutil.copy(root / "cells" / "inv_1.draw.toml", tmp_path / "inv_1.draw.toml")
+    with pytest.raises(draw.DrawError, match="cells.toml does not exist"):
+        draw.build("inv_1", tmp_path / "inv_1.draw.toml", table, tmp_path / "gds")
+
+
+def test_unlisted_cell_fails(root, tmp_path, table):
+    shutil.copy(root / "cells" / "inv_1.draw.toml", tmp_path / "inv_2.draw.toml")
+    with pytest.raises(draw.DrawError, match="inv_2 is not listed"):
+        draw.build("inv_2", tmp_path / "inv_2.draw.toml", table, tmp_path / "gds",
+                   cell_list=root / "cells" / "cells.toml")
+
+
+# Committed sources
+
+def test_committed_table_draws_every_cell(root, tmp_path, table):
+    for name in COMMITTED:
+        gds = draw.build(name, root / "cells" / f"{name}.draw.toml", table, tmp_path)
+        assert gds.is_file()
+        print(f"{name}: drawn clean into {gds.name}")
+
+
+def test_committed_sources_draw(root, table, ports):
+    assert sorted(path.name.removesuffix(".draw.toml") for path in (root / "cells").glob("*.draw.toml")) == COMMITTED
+    height = table.height
+    for name in COMMITTED:
+        library = draw.draw(name, draw.load_source(root / "cells" / f"{name}.draw.toml"), table, ports[name])
+        cell = library.cells[0]
+        assert cell.name == name
+
+        # Outline of the committed LEF width
+        width = committed_width(root, name)
+        outline = (0.0, 0.0, width, height)
+        assert boxes(library, table, "pr_boundary") == [outline]
+        assert boxes(library, table, "areaid_sc") == [outline]
+
+        # Rails, wells and implants
+        for layer, key in (("met1", "met1_width"), ("li1", "li1_width"), ("met1_pin", "met1_width")):
+            half = table.template["rails"][key] / 2
+            for y in (0.0, height):
+                rail = pytest.approx((0.0, y - half, width, y + half))
+                assert any(box == rail for box in boxes(library, table, layer)), f"{name} has no {layer} rail at {y}"
+        for layer in ("nwell", "nsdm", "psdm", "mcon"):
+            assert boxes(library, table, layer), f"{name} has no {layer}"
+
+        # Each port labelled inside its own pin shape, then the supplies
+        pins = boxes(library, table, "li1_pin")
+        labels = {label.text: label for label in cell.labels}
+        assert list(labels)[-4:] == ["VGND", "VNB", "VPB", "VPWR"]
+        for port in ports[name]:
+            assert (labels[port].layer, labels[port].texttype) == table.layer("li1_pin")
+            x, y = labels[port].origin
+            assert any(x0 < x < x1 and y0 < y < y1 for x0, y0, x1, y1 in pins), f"{name}: {port} label off its pin"
+        assert set(labels) == set(ports[name]) | {"VGND", "VNB", "VPB", "VPWR"}
+        print(f"{name}: {width:.2f} um outline, rails and {len(ports[name])} signal pins")
+
+
+# The review's rule-table values: the loader takes each, and the build stops
+
+ROWS = [
+    ("li1_width = 0.17", "li1_width = 0.19", {"xor2tg_1"},
+     r"li1 box \[0.39, 0.255, 0.56, 0.585\] is 0.16 um from the VGND rail's li1 .* under li.3"),
+    ("mcon_offset = 0.23", "mcon_offset = 0.21", set(COMMITTED),
+     r"mcon box \[0.125, -0.085, 0.295, 0.085\] of the VGND rail has its centre 0.04 um .* ct.2"),
+    ("mcon_offset = 0.23", "mcon_offset = 0.27", set(COMMITTED),
+     r"mcon box \[0.185, -0.085, 0.355, 0.085\] of the VGND rail has its centre 0.08 um .* ct.2"),
+    ("met1_width = 0.48", "met1_width = 0.49", {"xor2tg_1"},
+     r"met1 box \[0.145, 0.38, 0.62, 0.61\] is 0.135 um from the VGND rail's met1 .* under m1.2"),
+]
+
+
+@pytest.mark.parametrize("old, new, failing, pattern", ROWS, ids=[row[1] for row in ROWS])
+def test_review_value_stops_the_build(root, tmp_path, write_table, old, new, failing, pattern):
+    table = rules.load(write_table(old, new))
+    found = {}
+    for name in COMMITTED:
+        try:
+            draw.build(name, root / "cells" / f"{name}.draw.toml", table, tmp_path / "gds")
+        except draw.DrawError as error:
+            found[name] = str(error)
+            assert not (tmp_path / "gds" / f"{name}.gds").exists()
+    assert set(found) == failing
+    for name, message in found.items():
+        assert message.startswith(f"{root / 'cells' / name}.draw.toml: {name}: ")
+        assert re.search(pattern, message), message
+    print(f"{new}: build stops at {', '.join(sorted(found))}")
+
+
+# Command line
+
+def run(root, *args):
+    env = dict(os.environ, PYTHONPATH=str(root / "src"))
+    return subprocess.run([sys.executable, "-m", "ovrail.draw", *args], cwd=root, env=env,
+                          capture_output=True, text=True)
+
+
+def test_command_line_draws_a_cell(root, tmp_path):
+    done = run(root, "inv_1", "--out", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "inv_1.gds").is_file()
+    assert done.stdout.startswith("draw: wrote")
+
+
+@pytest.mark.parametrize("case", ["missing source", "review value", "garbled table", "unknown option"])
+def test_command_line_error_is_one_line(root, tmp_path, write_table, case):
+    out = ["--out", str(tmp_path)]
+    if case == "missing source":
+        arguments, expected = ["ghost_1", *out], "cells/ghost_1.draw.toml does not exist"
+    elif case == "review value":
+        table = write_table("met1_width = 0.48", "met1_width = 0.49")
+        arguments, expected = ["xor2tg_1", *out, "--rules", str(table)], "cells/xor2tg_1.draw.toml: xor2tg_1: met1 box"
+    elif case == "garbled table":
+        table = write_table("row_height = 4.08", "row_height = = 4.08")
+        arguments, expected = ["inv_1", *out, "--rules", str(table)], "rules.toml: cannot be read as TOML"
+    else:
+        arguments, expected = ["inv_1", "--colour"], "command line: unrecognized arguments: --colour"
+    done = run(root, *arguments)
+    print(f"{case}: exit {done.returncode}, {done.stderr.strip()}")
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1
+    assert done.stderr.startswith("draw: ") and expected in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not list(tmp_path.glob("*.gds"))

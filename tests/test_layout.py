@@ -1,21 +1,17 @@
 """lclayout cell tests"""
 
 import importlib.util
-import shutil
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from conftest import ROOT
 from ovrail import lctech, layout, rules as rule_table
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
 def rules():
-    return rule_table.load()
+    return rule_table.load(ROOT / "tech" / "rules.toml")
 
 
 def test_tech_module_writes_and_imports(rules, tmp_path):

@@ -89,3 +89,7 @@ if __name__ == "__main__":
     except CopyError as error:
         print(f"copy_published: {error}", file=sys.stderr)
         sys.exit(1)
+    except OSError as error:
+        print(f"copy_published: {error.filename}: {error.strerror}" if error.filename else f"copy_published: {error}",
+              file=sys.stderr)
+        sys.exit(1)

@@ -23,7 +23,7 @@ def load_list(path):
         raise BuildError(f"cell list {path} does not exist")
     try:
         cells = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BuildError(f"{path}: cannot be read as TOML: {error}") from None
     for name, entry in cells.items():
         if entry.get("generator") not in GENERATORS:
@@ -35,9 +35,9 @@ def load_list(path):
     return cells
 
 
-def build_gds(name, entry, rules, cells_dir, out_dir):
+def build_gds(name, entry, rules, cells_dir, out_dir, cell_list=None):
     if entry["generator"] == "gdstk":
-        return draw.build(name, Path(cells_dir) / f"{name}.draw.toml", rules, out_dir)
+        return draw.build(name, Path(cells_dir) / f"{name}.draw.toml", rules, out_dir, cell_list=cell_list)
     from . import layout
     return layout.build(name, rules, cells_dir, out_dir)
 
@@ -143,7 +143,7 @@ def main(argv=None):
         if name not in cells:
             raise BuildError(f"{name} is not in {args.list}")
         entry = cells[name]
-        gds = build_gds(name, entry, rules, Path(args.list).parent, args.gds)
+        gds = build_gds(name, entry, rules, Path(args.list).parent, args.gds, cell_list=args.list)
         print(f"cells: {name} drawn by {entry['generator']} into {gds}")
         if args.lef:
             print(f"cells: {name} abstract in {build_lef(name, entry, rules, gds, args.lef)}")
@@ -153,5 +153,17 @@ if __name__ == "__main__":
     try:
         main()
     except (BuildError, draw.DrawError, rule_table.RuleError) as error:
+        print(f"cells: {error}", file=sys.stderr)
+        sys.exit(1)
+    except OSError as error:
+        print(f"cells: {error.filename}: {error.strerror}" if error.filename else f"cells: {error}",
+              file=sys.stderr)
+        sys.exit(1)
+    except Exception as error:
+        # Look for lclayout's errors only once an lclayout cell has loaded them, so that a gdstk build
+        # never needs klayout.
+        layout = sys.modules.get(f"{__package__}.layout")
+        if layout is None or not isinstance(error, (layout.LayoutError, layout.lctech.TechError)):
+            raise
         print(f"cells: {error}", file=sys.stderr)
         sys.exit(1)

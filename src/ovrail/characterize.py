@@ -548,3 +548,7 @@ if __name__ == "__main__":
     except CharacterizeError as error:
         print(f"characterize: {error}", file=sys.stderr)
         sys.exit(1)
+    except OSError as error:
+        print(f"characterize: {error.filename}: {error.strerror}" if error.filename else f"characterize: {error}",
+              file=sys.stderr)
+        sys.exit(1)

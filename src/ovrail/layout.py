@@ -34,7 +34,11 @@ def box(x0, y0, x1, y1):
 def read_netlist(path, cell):
     """Return the ports and the device lines of one subcircuit."""
     ports, devices, inside = None, [], False
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    try:
+        text = Path(path).read_text()
+    except UnicodeDecodeError:
+        raise LayoutError(f"{path}: is not text") from None
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -103,10 +107,11 @@ def run_lclayout(cell, netlist, tech, placement, work):
         # Keep no placement from a failed first run, so it is never committed.
         if fresh and placement.exists():
             placement.unlink()
-        lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
+        # Give the last error line only; the log keeps the rest
+        lines = [line.strip() for line in (result.stdout + result.stderr).splitlines() if line.strip()]
         errors = [line for line in lines if "ERROR" in line or "Error" in line or "Exception" in line]
-        message = "\n".join(errors[-8:] or lines[-8:])
-        raise LayoutError(f"lclayout failed on {cell} (exit {result.returncode}, log {log}):\n{message}")
+        last = (errors or lines or ["no output"])[-1]
+        raise LayoutError(f"{log}: lclayout failed on {cell} (exit {result.returncode}): {last}")
     return gds
 
 
@@ -288,7 +293,7 @@ def finish(raw_path, cell_name, ports, rules, out_path):
     source.read(str(raw_path))
     raw = source.cell(cell_name)
     if raw is None:
-        raise LayoutError(f"{raw_path} holds no cell {cell_name}")
+        raise LayoutError(f"holds no cell {cell_name}")
     outline = region(raw, source, layermap["abutment_box"]).bbox()
     scale = source.dbu / DBU
     outline = outline.transformed(db.ICplxTrans(scale))
@@ -433,7 +438,10 @@ def build(cell, rules, cells_dir, out_dir):
     lcnetlist.write_text(text)
 
     raw = run_lclayout(cell, lcnetlist, tech, placement.resolve(), work)
-    return finish(raw, cell, ports, rules, out_dir / f"{cell}.gds")
+    try:
+        return finish(raw, cell, ports, rules, out_dir / f"{cell}.gds")
+    except LayoutError as error:
+        raise LayoutError(f"{raw}: {error}") from None
 
 
 def main(argv=None):
@@ -450,4 +458,12 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (LayoutError, lctech.TechError, rule_table.RuleError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        sys.exit(1)
+    except OSError as error:
+        print(f"layout: {error.filename}: {error.strerror}" if error.filename else f"layout: {error}",
+              file=sys.stderr)
+        sys.exit(1)

@@ -58,13 +58,14 @@ def settings(rules):
     # Check the template against lclayout's fixed geometry
     offset = nm(rows["n_diff_floor"])
     if height - nm(rows["p_diff_ceiling"]) != offset:
-        raise TechError("lclayout needs n_diff_floor and p_diff_ceiling at the same distance from their edges")
+        raise TechError(f"{rules.path}: lclayout needs n_diff_floor and p_diff_ceiling at the same distance "
+                        "from their edges")
     if nm(track["x_offset"]) != site // 2 or nm(track["x_pitch"]) != site:
-        raise TechError("lclayout needs li1 tracks halfway between gates, one per site")
+        raise TechError(f"{rules.path}: lclayout needs li1 tracks halfway between gates, one per site")
     pitch_y = nm(track["y_pitch"])
     ys = list(range(nm(track["y_offset"]), height, pitch_y))
     if len(ys) != template["tracks"]:
-        raise TechError(f"{len(ys)} li1 tracks fit in the row, not {template['tracks']}")
+        raise TechError(f"{rules.path}: {len(ys)} li1 tracks fit in the row, not {template['tracks']}")
 
     # Route on the rails instead of the tracks beside them. A li1 wire there touches the rail
     # anyway, and lclayout leaves poly islands on them that it then finds unconnected.
@@ -263,7 +264,10 @@ multi_via = {{
 
 
 def render(rules):
-    values = settings(rules)
+    try:
+        values = settings(rules)
+    except KeyError as error:
+        raise TechError(f"{rules.path}: lclayout needs {error.args[0]}, which the table lacks") from None
     return TEMPLATE.format(site=rules.template["site"], rules=rules.path.name, dbu=DBU, **values)
 
 

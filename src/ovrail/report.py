@@ -523,3 +523,7 @@ if __name__ == "__main__":
     except (ReportError, cell_list.BuildError, rule_table.RuleError) as error:
         print(f"report: {error}", file=sys.stderr)
         sys.exit(1)
+    except OSError as error:
+        print(f"report: {error.filename}: {error.strerror}" if error.filename else f"report: {error}",
+              file=sys.stderr)
+        sys.exit(1)

@@ -126,3 +126,7 @@ if __name__ == "__main__":
     except RouteError as error:
         print(f"route: {error}", file=sys.stderr)
         sys.exit(1)
+    except OSError as error:
+        print(f"route: {error.filename}: {error.strerror}" if error.filename else f"route: {error}",
+              file=sys.stderr)
+        sys.exit(1)

@@ -171,7 +171,7 @@ def load(path=None):
         raise RuleError(f"rule table {path} does not exist")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise RuleError(f"{path}: cannot be read as TOML: {error}") from None
     try:
         _check(path, data)

@@ -395,3 +395,7 @@ if __name__ == "__main__":
     except (TapError, rule_table.RuleError) as error:
         print(f"taps: {error}", file=sys.stderr)
         sys.exit(1)
+    except OSError as error:
+        print(f"taps: {error.filename}: {error.strerror}" if error.filename else f"taps: {error}",
+              file=sys.stderr)
+        sys.exit(1)

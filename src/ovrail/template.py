@@ -1,6 +1,7 @@
 """Template views"""
 
 import argparse
+import sys
 from pathlib import Path
 
 from . import rules as rule_table
@@ -58,9 +59,23 @@ def main(argv=None):
     parser.add_argument("--out", default="build/tech")
     args = parser.parse_args(argv)
     rules = rule_table.load(args.rules)
-    for path in write(rules, args.out):
+    try:
+        written = write(rules, args.out)
+    except KeyError as error:
+        raise rule_table.RuleError(f"{rules.path}: {error.args[0]} is missing") from None
+    for path in written:
         print(f"template: wrote {path}")
 
 
 if __name__ == "__main__":
-    main()
+    from .lctech import TechError
+
+    try:
+        main()
+    except (rule_table.RuleError, TechError) as error:
+        print(f"template: {error}", file=sys.stderr)
+        sys.exit(1)
+    except OSError as error:
+        print(f"template: {error.filename}: {error.strerror}" if error.filename else f"template: {error}",
+              file=sys.stderr)
+        sys.exit(1)

@@ -546,3 +546,7 @@ if __name__ == "__main__":
     except VerilogError as error:
         print(f"verilog: {error}", file=sys.stderr)
         sys.exit(1)
+    except OSError as error:
+        print(f"verilog: {error.filename}: {error.strerror}" if error.filename else f"verilog: {error}",
+              file=sys.stderr)
+        sys.exit(1)

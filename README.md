@@ -7,7 +7,15 @@ make
 make test
 ```
 
-The first command sets up the Python environment in `.venv`, draws every cell, writes the abstracts and runs the sign-off. The second runs the unit tests and the same flow, printing the time of each stage. Both start from a fresh clone.
+The first command sets up the Python environment in `.venv`, draws every cell, writes the abstracts, characterises the cells, places and routes the parity block and runs the sign-off. The second runs the unit tests and the same flow, each step once, printing the time of each stage. Both start from a fresh clone.
+
+Both end with a line that names the files to read next:
+
+| File | Holds |
+|---|---|
+| `build/signoff/ovrail/report.json` | every item of the sign-off with its figures, passed or not |
+| `signoff/pending` | the open items, each with its reason |
+| `build/stages.txt` | the time and exit of each stage of `make test` |
 
 ## What you need
 
