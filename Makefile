@@ -63,12 +63,13 @@ block: lef
 	$(PYTHON) -m ovrail.block --out block/parity.v
 	$(PYTHON) -m ovrail.route --out build/block
 
-# The template's tap rule on the routed block
-taps: block
+# The template's tap rule on the routed block as it stands; the tap fault runs it on a changed DEF
+taps:
 	$(PYTHON) -m ovrail.taps build/block/parity.def
 
 # Sign-off of the committed views, with the files to read afterwards
-signoff: lef lib verilog block taps
+signoff: lef lib verilog block
+	$(PYTHON) -m ovrail.taps build/block/parity.def
 	@status=0; signoff run signoff/ovrail.toml || status=$$?; $(WHERE); exit $$status
 
 unit: setup
