@@ -8,7 +8,7 @@ WHERE = echo "the sign-off's items are in build/signoff/ovrail/report.json, the 
 # ngspice sessions at once, one for each core that this process may use
 JOBS ?= $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 
-.PHONY: all setup template cells lef extract lib verilog views block taps signoff unit test report pass-driver clean
+.PHONY: all setup template cells lef extract lib verilog views block taps pin-access published study signoff unit test report pass-driver clean
 
 all: signoff
 
@@ -63,6 +63,13 @@ block: lef
 	$(PYTHON) -m ovrail.block --out block/parity.v
 	$(PYTHON) -m ovrail.route --out build/block
 
+# Access points of xor2tg_1's pins in a filled row
+pin-access: lef
+	PLATFORM_DIR=$(FLOW_HOME)/platforms/sky130hd OVRAIL_LEF_DIR=lef OVRAIL_TRACKS=build/tech/tracks.tcl \
+		openroad -exit -no_init -python block/pin_access.py build/pin_access > build/pin_access.log 2>&1 \
+		|| { tail -20 build/pin_access.log; exit 1; }
+	cat build/pin_access/xor2tg_1.md
+
 # The template's tap rule on the routed block as it stands; the tap fault runs it on a changed DEF
 taps:
 	$(PYTHON) -m ovrail.taps build/block/parity.def
@@ -83,8 +90,9 @@ test:
 	tools/stage.sh unit $(MAKE) --no-print-directory unit
 	tools/stage.sh layout $(MAKE) --no-print-directory lef
 	tools/stage.sh liberty $(MAKE) --no-print-directory -o lef verilog
-	tools/stage.sh block $(MAKE) --no-print-directory -o lef block taps
+	tools/stage.sh block $(MAKE) --no-print-directory -o lef block taps pin-access
 	tools/stage.sh signoff signoff run signoff/ovrail.toml
+	tools/stage.sh study $(MAKE) --no-print-directory study published
 	@echo "stage times:"; cat build/stages.txt
 	@$(WHERE)
 
@@ -92,6 +100,14 @@ test:
 pass-driver: cells
 	signoff extract signoff/ovrail.toml inv_1 xor2tg_1
 	$(PYTHON) benches/pass_driver.py --out build/pass_driver
+
+# The published XOR netlists through the study's bench, beside their published figures
+published: setup
+	$(PYTHON) benches/published.py --out build/published
+
+# build/study.md from the last sign-off's values
+study: setup
+	$(PYTHON) -m ovrail.study --values build/signoff/ovrail/spec/values.csv --out build/study.md
 
 # doc/cells.md from the last make test
 report: setup

@@ -11,5 +11,5 @@ foreach lef [lsort [glob $::env(OVRAIL_LEF_DIR)/*.lef]] {
 }
 read_liberty lib/ovrail_tt.lib
 read_verilog $::env(OVRAIL_NETLIST)
-link_design parity
+link_design [expr {[info exists ::env(OVRAIL_TOP)] ? $::env(OVRAIL_TOP) : "parity"}]
 puts "link: [llength [get_cells *]] instances"

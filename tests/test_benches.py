@@ -14,9 +14,16 @@ def configuration():
     return config, limits
 
 
+def built(row):
+    """A row is due once the cell that its description names is in the library."""
+    cells = tomllib.loads((ROOT / "cells" / "cells.toml").read_text())
+    named = row.get("about", "").split(":", 1)[0].split()[0]
+    return named in cells or not re.fullmatch(r"\w+_\d", named)
+
+
 def figures_of(bench, limits):
     return sorted(row["figure"].split(".", 1)[1] for row in limits["spec"]
-                  if row["figure"].split(".", 1)[0] == bench)
+                  if row["figure"].split(".", 1)[0] == bench and built(row))
 
 
 def printed(deck_text):
@@ -51,3 +58,52 @@ def test_deck_prints_every_figure_of_its_rows(bench):
 def test_a_deck_without_its_figure_is_caught():
     assert "recover" not in printed("* tie\n.control\nop\nprint hi lo\n.endc\n")
     assert {"hi", "lo"} <= printed("* tie\n.control\nop\nprint hi lo\n.endc\n")
+
+
+# Gate area
+
+import importlib.util
+
+spec = importlib.util.spec_from_file_location("gates", ROOT / "benches" / "gates.py")
+gates = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(gates)
+
+TWO_CELLS = """* two cells
+.subckt other_1 a y VGND VNB VPB VPWR
+X0 y a VGND VNB sky130_fd_pr__nfet_01v8 w=5 l=0.15
+.ends
+.subckt xor2tg_1 a an b bn y VGND VNB VPB VPWR
+X0 bn an y VPB sky130_fd_pr__pfet_01v8 ad=0.2226 pd=2.21 as=0.1176 ps=1.12 w=0.84 l=0.15
+X1 y a b VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X2 bn a y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 y an b VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Cw0 VGND y 1e-16
+.ends xor2tg_1
+"""
+
+
+def test_gate_area_matches_the_hand_sum():
+    # 2 x 0.42 x 0.15 + 2 x 0.84 x 0.15
+    assert gates.gate_area(TWO_CELLS, "xor2tg_1", "case") == pytest.approx(0.378, abs=1e-9)
+
+
+def test_gate_area_of_the_committed_schematic(root):
+    assert gates.gate_area((root / "cells" / "xor2tg_1.cdl").read_text(), "xor2tg_1", "cdl") == \
+        pytest.approx(0.378, abs=1e-9)
+
+
+def test_parallel_copies_count():
+    text = TWO_CELLS.replace("X2 bn a y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                             "X2 bn a y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2")
+    assert gates.gate_area(text, "xor2tg_1", "case") == pytest.approx(0.378 + 0.063, abs=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (TWO_CELLS.replace("w=0.42 l=0.15\nX3", "w=0.42\nX3"), "without w and l"),
+    (TWO_CELLS.replace(".subckt xor2tg_1", ".subckt xor2s_1"), "no .subckt xor2tg_1"),
+    (".subckt xor2tg_1 a y\nCw0 a y 1e-16\n.ends\n", "holds no MOS device"),
+    (TWO_CELLS.replace("w=0.84 l=0.15\nX2", "w=0.84 l=-0.15\nX2"), "zero or less"),
+])
+def test_garbled_netlist_fails(text, message):
+    with pytest.raises(gates.GateError, match=message):
+        gates.gate_area(text, "xor2tg_1", "case")

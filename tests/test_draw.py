@@ -443,22 +443,29 @@ def test_committed_sources_draw(root, table, ports):
         print(f"{name}: {width:.2f} um outline, rails and {len(ports[name])} signal pins")
 
 
-# The review's rule-table values: the loader takes each, and the build stops
+# The review's rule-table values. The mcon offsets still stop the build. The wider rails stopped it at
+# the 4-site xor2tg_1 with its met1 jumper and its an pad beside VGND; the redrawn cell fits them, and
+# signoff's drc, abutment, lef and lvs passed on copies of the project drawn with each of them (and with
+# li1_width 0.34 and met1_width 0.60), so the build must go on. li1_width 0.35 is the first value on the
+# 0.01 um steps that a drawn cell no longer fits.
 
 ROWS = [
-    ("li1_width = 0.17", "li1_width = 0.19", {"xor2tg_1"},
-     r"li1 box \[0.39, 0.255, 0.56, 0.585\] is 0.16 um from the VGND rail's li1 .* under li.3"),
+    ("li1_width = 0.17", "li1_width = 0.19", set(), None),
     ("mcon_offset = 0.23", "mcon_offset = 0.21", set(COMMITTED),
      r"mcon box \[0.125, -0.085, 0.295, 0.085\] of the VGND rail has its centre 0.04 um .* ct.2"),
     ("mcon_offset = 0.23", "mcon_offset = 0.27", set(COMMITTED),
      r"mcon box \[0.185, -0.085, 0.355, 0.085\] of the VGND rail has its centre 0.08 um .* ct.2"),
-    ("met1_width = 0.48", "met1_width = 0.49", {"xor2tg_1"},
-     r"met1 box \[0.145, 0.38, 0.62, 0.61\] is 0.135 um from the VGND rail's met1 .* under m1.2"),
+    ("met1_width = 0.48", "met1_width = 0.49", set(), None),
+    ("li1_width = 0.17", "li1_width = 0.34", set(), None),
+    ("li1_width = 0.17", "li1_width = 0.35", {"xor2tg_1"},
+     r"li1 box \[1.445, 0.34, 1.695, 1.9\] is 0.165 um from the VGND rail's li1 .* under li.3"),
+    ("met1_width = 0.48", "met1_width = 0.60", set(), None),
 ]
 
 
 @pytest.mark.parametrize("old, new, failing, pattern", ROWS, ids=[row[1] for row in ROWS])
-def test_review_value_stops_the_build(root, tmp_path, write_table, old, new, failing, pattern):
+def test_review_value_stops_the_build_where_a_cell_no_longer_fits(root, tmp_path, write_table, old, new, failing,
+                                                                   pattern):
     table = rules.load(write_table(old, new))
     found = {}
     for name in COMMITTED:
@@ -471,7 +478,7 @@ def test_review_value_stops_the_build(root, tmp_path, write_table, old, new, fai
     for name, message in found.items():
         assert message.startswith(f"{root / 'cells' / name}.draw.toml: {name}: ")
         assert re.search(pattern, message), message
-    print(f"{new}: build stops at {', '.join(sorted(found))}")
+    print(f"{new}: build stops at {', '.join(sorted(found)) or 'no cell'}")
 
 
 # Command line
@@ -495,8 +502,8 @@ def test_command_line_error_is_one_line(root, tmp_path, write_table, case):
     if case == "missing source":
         arguments, expected = ["ghost_1", *out], "cells/ghost_1.draw.toml does not exist"
     elif case == "review value":
-        table = write_table("met1_width = 0.48", "met1_width = 0.49")
-        arguments, expected = ["xor2tg_1", *out, "--rules", str(table)], "cells/xor2tg_1.draw.toml: xor2tg_1: met1 box"
+        table = write_table("li1_width = 0.17", "li1_width = 0.35")
+        arguments, expected = ["xor2tg_1", *out, "--rules", str(table)], "cells/xor2tg_1.draw.toml: xor2tg_1: li1 box"
     elif case == "garbled table":
         table = write_table("row_height = 4.08", "row_height = = 4.08")
         arguments, expected = ["inv_1", *out, "--rules", str(table)], "rules.toml: cannot be read as TOML"

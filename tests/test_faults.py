@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-FAULTS = ["a_an_swapped_layout", "a_an_swapped"]
+FAULTS = ["a_an_swapped_layout", "a_an_swapped", "pfet_removed"]
 
 
 def copy_cells(root, tmp_path):
@@ -97,3 +97,26 @@ def test_swap_refuses_a_copy_already_swapped(root, tmp_path):
     copy = copy_cells(root, tmp_path)
     assert apply(root, copy, "a_an_swapped").returncode == 0
     assert apply(root, copy, "a_an_swapped").returncode != 0
+
+
+def test_pfet_removed_from_both_views(root, tmp_path):
+    copy = copy_cells(root, tmp_path)
+    run = apply(root, copy, "pfet_removed")
+    assert run.returncode == 0, run.stdout + run.stderr
+    before, after = devices(root), devices(copy)
+    assert set(before) - set(after) == {"XMP1"}
+    assert before["XMP1"][1:4] == ["b", "a", "y"] and "pfet" in before["XMP1"][5]
+    source = tomllib.loads((copy / "cells" / "xor2tg_1.draw.toml").read_text())
+    original = tomllib.loads((root / "cells" / "xor2tg_1.draw.toml").read_text())
+    assert len(source["licon"]) == len(original["licon"]) - 1
+    print("pfet_removed: XMP1 and its p diffusion, gate and b contact gone")
+
+
+def test_pfet_removed_copy_draws(root, tmp_path):
+    # the patched source must still pass the drawer's template checks, so the fault is judged by the spec rows
+    from ovrail import draw, rules
+    copy = copy_cells(root, tmp_path)
+    assert apply(root, copy, "pfet_removed").returncode == 0
+    draw.build("xor2tg_1", copy / "cells" / "xor2tg_1.draw.toml", rules.load(root / "tech" / "rules.toml"),
+               tmp_path / "gds")
+    assert (tmp_path / "gds" / "xor2tg_1.gds").is_file()

@@ -172,3 +172,32 @@ def test_missing_or_garbled_commit_fails(tmp_path, text):
         path.write_text(text)
     with pytest.raises(report.ReportError):
         report.commit(path)
+
+
+ACCESS = """<!-- run note -->
+xor2tg_1: 12 instances in one row of 89.70 um at 80 % utilisation
+
+| Pin | Access points | Heights (um) | Heights on the met1 tracks |
+|---|---|---|---|
+| a | 7 | 1.53, 1.70, 1.87 | 2 |
+| b | 7 | 2.89, 3.06, 3.23 | 2 |
+"""
+
+
+def test_pin_access_table_is_kept_without_its_note(tmp_path):
+    path = tmp_path / "access.md"
+    path.write_text(ACCESS)
+    text = report.pin_access(path, ["a", "b"])
+    assert text.startswith("xor2tg_1: 12 instances") and "| b | 7 |" in text and "run note" not in text
+
+
+def test_pin_access_without_a_pin_fails(tmp_path):
+    path = tmp_path / "access.md"
+    path.write_text(ACCESS)
+    with pytest.raises(report.ReportError, match="no row for y"):
+        report.pin_access(path, ["a", "b", "y"])
+
+
+def test_missing_pin_access_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="does not exist"):
+        report.pin_access(tmp_path / "access.md", ["a"])

@@ -439,7 +439,23 @@ def commit(path="build/commit.txt"):
     return f"commit {described}"
 
 
-def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores, site_width, timing):
+PIN_TABLE = re.compile(r"^\| (\w+) \| (\d+) \| ([0-9., ]+) \| (\d+) \|$", re.MULTILINE)
+
+
+def pin_access(path, pins):
+    """The table that block/pin_access.py writes, checked to hold a row for each pin."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"pin access table {path} does not exist; run make pin-access first")
+    text = path.read_text()
+    found = {match[1] for match in PIN_TABLE.finditer(text)}
+    missing = sorted(set(pins) - found)
+    if missing:
+        raise ReportError(f"{path} has no row for {', '.join(missing)}")
+    return "\n".join(line for line in text.splitlines() if not line.startswith("<!--")).strip()
+
+
+def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores, site_width, timing, access=None):
     lines = [
         "# Cell figures",
         "",
@@ -480,6 +496,24 @@ def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, cores, sit
         "The wiring on y is the sum of the extracted capacitors that touch y in the netlist that `signoff` extracts and simulates.",
         "The specification's 60 ps delay row at ss leaves room for about 2 fF of wiring on y at this sizing.",
         "",
+    ]
+    if access:
+        before, after = access
+        lines += [
+            "## Pin access of xor2tg_1",
+            "",
+            "`block/pin_access.py` places a row of `xor2tg_1` and `inv_1` at 80 % utilisation and lists the access "
+            "points that OpenROAD's `pin_access` finds on each pin, in the cell's own frame. Before the redraw, on "
+            "the 4-site cell of commit 0f35d27:",
+            "",
+            before,
+            "",
+            "Now, in the run named at the top of this page:",
+            "",
+            after,
+            "",
+        ]
+    lines += [
         "## Stage times",
         "",
         "| Stage | Time (s) | Exit |",
@@ -512,8 +546,10 @@ def main(argv=None):
     y_wiring = wiring_on("build/signoff/ovrail/netlists/xor2tg_1.spice", "y")
     timing = timing_rows(listed, OUR_LIBERTY, Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY,
                          Path(os.environ["PDK_ROOT"]) / KIT_LEF)
+    pins = listed["xor2tg_1"]["inputs"] + listed["xor2tg_1"]["outputs"]
+    access = (pin_access("doc/pin_access_4site.md", pins), pin_access("build/pin_access/xor2tg_1.md", pins))
     write(args.out, listed, ours, kit, figures, verdict, y_wiring, stage_times(args.stages), args.cores,
-          site_width, timing)
+          site_width, timing, access)
     print(f"report: wrote {args.out}")
 
 

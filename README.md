@@ -36,7 +36,7 @@ Both end with a line that names the files to read next:
 
 The site `ovrail12t` is 0.46 um wide and 4.08 um tall, which gives twelve horizontal met1 tracks at 0.34 um. VGND runs along the bottom edge and VPWR along the top, each as met1 0.48 um wide with li1 and mcon below it. Signal pins are li1 shapes centred on the vertical li1 tracks at x = 0.23 + 0.46k. Every number is stated once in `tech/rules.toml`, which the generators and the site LEF read, and each kit rule a generator relies on is listed there under the kit's rule name.
 
-The n diffusion of every cell ends at y = 1.20 um and the p diffusion starts at y = 2.62 um. The band between them holds gate contacts and pins. The n-well starts at y = 1.90 um and overhangs the cell by 0.19 um on the top and both sides, so that flipped rows share it. nsdm lies below y = 1.90 um and psdm above it. `tap_1` keeps each tap in an island of the other implant, clear of the cell edges, so that two taps in neighbouring rows never meet at a corner.
+The n diffusion of every cell lies between y = 0.36 and 1.20 um and the p diffusion between 2.62 and 3.72 um; most cells fill the row up to 1.20 um and from 2.62 um. The band between them holds gate contacts and pins. The n-well starts at y = 1.90 um and overhangs the cell by 0.19 um on the top and both sides, so that flipped rows share it. nsdm lies below y = 1.90 um and psdm above it. `tap_1` keeps each tap in an island of the other implant, clear of the cell edges, so that two taps in neighbouring rows never meet at a corner.
 
 ## Cells
 
@@ -47,6 +47,8 @@ The n diffusion of every cell ends at y = 1.20 um and the p diffusion starts at 
 | `conb_1` | HI and LO ties; each output is driven by a transistor whose gate sits on a diode, so no gate is tied to a rail | 3 sites | gdstk |
 | `inv_1` | Y = !A (nfet 0.65 um, pfet 1.0 um) | 3 sites | gdstk |
 | `xor2tg_1` | y = a ^ b from a, an, b and bn (nfets 0.42 um, pfets 0.84 um) | 4 sites | gdstk |
+
+`xor2tg_1` has no metal inside it but its rails. The poly of a runs from its n gate out to the right side and back along a run to its p gate, and an crosses that run on an li1 bridge, so a and an cross without a met1 jumper. The device rows stand apart (n diffusion 0.615 to 1.035 um, p diffusion 2.835 to 3.675 um) to give the crossing its height. The pins b, y, an, bn and a stand in five li1 columns at x = 0.17, 0.51, 0.85, 1.19 and 1.53 um, on the met1 grid, and each offers at least four access points on the met1 tracks (see `doc/cells.md`).
 
 `cells/cells.toml` names the generator of each cell, and a generator that fails stops the build. `inv_1` and `xor2tg_1` were meant for lclayout. Its cells are LVS clean, but lclayout places the outer diffusion contact on the first li1 track, so the diffusion ends 0.085 um from the cell edge and breaks difftap.3 (0.27 um) against any neighbour; its `xor2tg_1` also brings internal met1 within 0.14 um of the VPWR rail (m1.2). Both cells are therefore drawn by gdstk from `cells/CELL.draw.toml`. The lclayout sources (`cells/CELL.layout.sp`, `cells/CELL.place.json`) and the generator stay in the project, and `tests/test_layout.py` keeps both cases as listed misses.
 
@@ -94,13 +96,30 @@ These figures were printed by `pytest -s tests/test_characterize.py` on commit f
 | Core area | 1486.4 um2 (6 rows of 132 sites) |
 | Cells, taps included, before fill | 291 um2, 20 % of the core |
 | Instances | 16 `xor2tg_1`, 24 `inv_1`, 1 `conb_1`, 16 `tap_1`, and `fill_1` in the rest |
-| Routed wire | 626 um, with no routing and no antenna violation |
+| Routed wire | 586 um, with no routing and no antenna violation |
 | Taps | 27.6 um apart in the inner rows and 13.8 um in the outer rows; the largest row end is 27.83 um |
 | `routed` in `signoff` | DRC in KLayout and Magic and LVS clean |
 
 These figures come from `make block taps` on the commit that added the block; the flow itself takes about 2 s. The `routed` check does not judge the block's timing, antennas or density. The block does not yet use the rival XORs, `buf_2`, `diode_2`, `decap_4`, `fill_2` or `spare_1`, nor the pass-input derate, and it has no timing constraints.
 
 Magic writes no cut layers into a LEF, so `ovrail.cells` adds the mcon cuts inside each signal pin's li1 to that pin. Without them the router dropped an mcon that overlapped the cell's own by 5 nm on the an pin of `xor2tg_1`, which both DRC decks rejected. `tap_1` is written as `CORE WELLTAP` and `fill_1` as `CORE SPACER`.
+
+## XOR study
+
+`benches/study.sp` holds every rival that exists, today `xor2tg_1`, each in five places with its own receiving inverter (nfet 1 um, pfet 2 um) on a supply of its own: four with the inputs held in one row and one with b and bn switching with 50 ps edges while a is low. A sixth copy has b and bn driven by `inv_1`. The deck starts from the DC operating point and reads the rows at rest 1 ns after the start. The rest current is the largest current of a row's own supply, which feeds the cell's rails and the receiver; the ideal sources that hold a, an, b and bn are not counted, as in the XOR reference. `benches/gates.py` sums W times L over the devices of the extracted `xor2tg_1`, 0.378 um2 as 2 x 0.42 x 0.15 + 2 x 0.84 x 0.15 gives by hand.
+
+| Row | tt | ss | Limit | Margin at the worse corner |
+|---|---|---|---|---|
+| `tg_y00`, `tg_y11` | 0.56 uV | 0.08 uV | at most 0.05 V | +100 % |
+| `tg_y01`, `tg_y10` | 1.800 V | 1.800 V | at least 1.75 V | +2.86 % |
+| `tg_rest` | 0.43 nA | 0.03 nA | at most 10 nA | +95.7 % |
+| `tg_delay` | 29.3 ps | 34.9 ps | at most 60 ps | +41.8 % |
+| `tg_driven` (stretch) | 44.0 ps | 56.4 ps | at most 60 ps | +5.9 % |
+| `tg_gate_area` | 0.378 um2 | 0.378 um2 | at most 0.4 um2 | +5.5 % |
+
+These figures come from `signoff run signoff/ovrail.toml` on the redrawn `xor2tg_1`, the commit that added this section. `make study` writes `build/study.md` from the run's `spec/values.csv`: every row of every rival at every corner with its margin (the distance to the limit divided by the limit), and the rivals ranked by their margins from the worst up. Margins are compared at 0.1 % of the limit and a tie goes to the next worst, because a full-swing cell's high rows cannot have more than 2.9 % of margin.
+
+`make published` runs the three published netlists of the XOR reference ("Turn a two-transistor pass XOR into one whose output reaches both rails, in a small gate area", its three examples) through the same deck in ngspice 45 at tt, and writes `build/published/table.csv`. `tools/copy_published.py` copied the netlists and their figures into `tests/fixtures/published/` from the reference documents; CI reads only the copies. The comparison is printed and gates nothing. Every figure of the first two-nfet netlist came within 0.04 % of its published value (1.42654 against 1.427 V, 116.195 against 116.2 nA, 66.449 against 66.45 ps), and the worst figure of the three netlists is the second one's delay, 146.53 against 146.4 ps (+0.09 %).
 
 ## Pass inputs and timing
 
@@ -121,6 +140,9 @@ A pass input (b and bn of a pass XOR) drives y through the transmission gates, s
 | `make taps` | the template's tap rule on `build/block/parity.def` |
 | `make views` | copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`; you run it before a commit, and CI never does |
 | `make pass-driver` | the delay that Liberty leaves out when `inv_1` drives b and bn of `xor2tg_1` |
+| `make pin-access` | the access points of each pin of `xor2tg_1` in a filled row, in `build/pin_access/` |
+| `make study` | `build/study.md`, the rivals' margins from the last sign-off |
+| `make published` | the published XOR netlists through the study's deck, in `build/published/table.csv` |
 | `make report` | `doc/cells.md` from the last `make test` |
 | `make signoff` | `signoff run signoff/ovrail.toml` on the committed views |
 | `make test` | unit tests, layout and abstracts, Liberty and Verilog, the block and its taps, and sign-off, with stage times |
@@ -136,8 +158,24 @@ The specification's swap fault has two halves, each with its own patch and `[[fa
 | a and an swapped in the layout source of `xor2tg_1` alone (the LVS half) | `tests/faults/a_an_swapped_layout.patch` | `lvs` of `xor2tg_1` |
 | a and an swapped in the schematic and the layout source of `xor2tg_1` together, so y becomes the XNOR (the function half) | `tests/faults/a_an_swapped.patch` | `logic` |
 | one tap of the routed block moved 1 um past the template's tap pitch, with no new routing | `tests/faults/move_tap.py` on the copy's DEF | `make taps` |
+| the pfet that passes b while a is low removed from the schematic and the layout source of `xor2tg_1` together | `tests/faults/pfet_removed.patch` | `spec:tg_y01` (y stops near 1.3 V) and `spec:tg_rest` (the receiver draws 166 to 237 nA), two entries |
 
 ## Listed misses
+
+`xor2tg_1` stays 4 sites wide, so the stretch row `tg_width` (at most 1.76 um, the layout's bounding box at 3 sites) is missed at 2.22 um. Three sites were tried on paper against the kit's rules and the template's margins, and none was drawn clean:
+
+| Attempt | What blocked it |
+|---|---|
+| a's poly continuous, an hopping it on an li1 bridge at x = 0.85 um | a's poly must pass right of an's lower pad at x of at least 1.195 um, and its end at 1.345 um is past the 1.275 um poly margin; moving the contact puts y and an 0.10 um apart (li.3 needs 0.17 um) or b 0.07 um past the li1 margin |
+| the same with the bridge at x = 0.51 um | the upper pad sits under a's p gate; going round it leaves a's poly 0.06 um wide (poly.1a needs 0.15 um), and moving the pad pushes bn 0.07 um past the li1 margin |
+| a hopping an instead | the same shortfall, mirrored |
+| an contacted below the n row | the pad fits, but a then hops and meets the same 0.07 um shortfall, with a band of 1.80 um |
+| a contact above the p row | licon.9 (0.235 um) leaves its li1 0.13 um from the VPWR rail's li1 (li.3 needs 0.17 um) |
+| b or bn carried across the band in poly | its contacts need a free li1 height, so the poly runs the bridge's whole length and has 0.04 um of room beside a's column for 0.15 um of poly |
+| y carried in poly | no 0.57 um poly gap anywhere in the band |
+| a mirrored n row, or a p row with horizontal gates | the poly pitch needs 1.335 um before the pads, and the stacked p row needs 1.11 um of a 1.10 um window |
+
+The common cause is the width at one poly contact of whichever input hops: the other input's poly must pass between that pad and the cell edge, which costs 0.515 um (poly margin, poly, poly.2 and licon.8) before the licon, and what is left holds only three li1 shapes at that height, while b, y, bn and the bridge make four.
 
 | Test | Miss |
 |---|---|
