@@ -8,7 +8,7 @@ WHERE = echo "the sign-off's items are in build/signoff/ovrail/report.json, the 
 # ngspice sessions at once, one for each core that this process may use
 JOBS ?= $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 
-.PHONY: all setup template cells lef extract lib verilog views block taps pin-access published study signoff unit test report pass-driver clean
+.PHONY: all setup template cells lef extract lib verilog views block taps pin-access published study derate chain timing datasheets signoff unit test report pass-driver clean
 
 all: signoff
 
@@ -50,13 +50,18 @@ lib: extract
 verilog: lib
 	$(PYTHON) -m ovrail.verilog --lib build/lib/ovrail_tt.lib --cells cells --out build/verilog
 
+# Late derate of the pass cells, with inv_1 driving every pass input
+derate: lib
+	$(PYTHON) -m ovrail.derate --lib-dir build/lib --out build/derate
+
 # Committed views, copied before a commit and never in CI
-views: lef lib verilog
+views: lef lib verilog derate
 	@if [ -n "$$CI" ]; then echo "views: not run in CI, which compares the committed views"; exit 1; fi
 	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/derate/ovrail_derate.tcl lib/
 
 # Parity block: netlist, place and route on the committed views, stream-out
 block: lef
@@ -89,10 +94,10 @@ test:
 	tools/stage.sh setup $(MAKE) --no-print-directory setup
 	tools/stage.sh unit $(MAKE) --no-print-directory unit
 	tools/stage.sh layout $(MAKE) --no-print-directory lef
-	tools/stage.sh liberty $(MAKE) --no-print-directory -o lef verilog
-	tools/stage.sh block $(MAKE) --no-print-directory -o lef block taps pin-access
+	tools/stage.sh liberty $(MAKE) --no-print-directory -o lef verilog derate
+	tools/stage.sh block $(MAKE) --no-print-directory -o lef block taps pin-access timing
 	tools/stage.sh signoff signoff run signoff/ovrail.toml
-	tools/stage.sh study $(MAKE) --no-print-directory study published
+	tools/stage.sh study $(MAKE) --no-print-directory study published chain
 	@echo "stage times:"; cat build/stages.txt
 	@$(WHERE)
 
@@ -100,6 +105,22 @@ test:
 pass-driver: cells
 	signoff extract signoff/ovrail.toml inv_1 xor2tg_1
 	$(PYTHON) benches/pass_driver.py --out build/pass_driver
+
+# Four levels of inv_1 and xor2tg_1 in ngspice against OpenSTA with and without the committed derate
+chain: setup
+	$(PYTHON) benches/chain.py --out build/chain
+
+# The routed block's worst path from OpenSTA with its own parasitics and the committed derate
+timing:
+	mkdir -p build/block/timing
+	OVRAIL_OUT=build/block/timing openroad -exit -no_init block/timing.tcl > build/block/timing.log 2>&1 \
+		|| { tail -20 build/block/timing.log; exit 1; }
+	cat build/block/timing/timing.rpt
+
+# Datasheets in doc/datasheets from the last make test; you run it before a commit, and CI never does
+datasheets: setup
+	$(PYTHON) benches/input_energy.py
+	$(PYTHON) -m ovrail.datasheet --out doc/datasheets
 
 # The published XOR netlists through the study's bench, beside their published figures
 published: setup

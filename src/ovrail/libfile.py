@@ -6,6 +6,7 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from . import characterize as ch
+from . import derate
 from . import logic
 
 DELAY_TEMPLATE = "delay_7x7"
@@ -176,7 +177,8 @@ def cell_group(cell, figures, area):
         item["related_ground_pin"] = quoted("VGND")
         arcs = [arc for arc in cell.arcs() if arc.output == output]
         if arcs:
-            item["max_capacitance"] = number(cell.loads[-1])
+            # a pass output may carry no more than the derate covers
+            item["max_capacitance"] = number(derate.LOAD_PF if cell.pass_inputs else cell.loads[-1])
             item["max_transition"] = cell.slews[-1]
         timings, powers = [], []
         for arc in arcs:

@@ -1,0 +1,266 @@
+"""Pass XOR chain check"""
+
+import argparse
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO / "src"))
+
+from ovrail import characterize as ch  # noqa: E402
+from ovrail import derate  # noqa: E402
+from ovrail.derate import DerateError  # noqa: E402
+
+DECK = REPO / "benches" / "chain.sp"
+# slew of the input ramp, in ns (20 % to 80 %): the kit's third index point
+SLEW_NS = 0.0531329
+LOADED = re.compile(r"^y\d+$")
+PORTS = re.compile(r"^\*\s*ports\s+(\S+)\s+(.+)$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+EDGES = ("rise", "fall")
+
+
+def farads(text):
+    match = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise DerateError(f"{DECK.name}: cannot read the capacitance {text!r}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def read_deck(text, cells):
+    """The deck's sources, instances and capacitors, with its lines before and after the circuit."""
+    orders = {}
+    bench = derate.Bench("chain")
+    head, tail, sources = [], [], []
+    in_control = False
+    for line in text.splitlines():
+        words = line.split()
+        declared = PORTS.match(line)
+        if declared:
+            orders[declared[1]] = declared[2].split()
+            continue
+        if in_control or line.lower().startswith(".control"):
+            in_control = not line.lower().startswith(".endc")
+            tail.append(line)
+        elif not words or line.startswith("*"):
+            continue
+        elif words[0][0].upper() == "X":
+            cell = words[-1]
+            if cell not in orders:
+                raise DerateError(f"{DECK.name}: {words[0]} is a {cell}, whose port order the deck does not name")
+            if len(words) - 2 != len(orders[cell]):
+                raise DerateError(f"{DECK.name}: {words[0]} has {len(words) - 2} nets for the "
+                                  f"{len(orders[cell])} ports of {cell}")
+            bench.add(f"u_{words[0][1:]}", cell, dict(zip(orders[cell], words[1:-1])))
+        elif words[0][0].upper() == "C":
+            if words[2] != "0":
+                raise DerateError(f"{DECK.name}: {words[0]} must go to ground")
+            bench.load(words[1], farads(words[3]) * 1e12)
+        elif words[0][0].upper() == "V":
+            sources.append(line)
+            if "PULSE" in line.upper():
+                bench.sources.append((words[1], False))
+        elif line.startswith(".end"):
+            continue
+        else:
+            head.append(line)
+
+    # check the declared orders against the extracted cells
+    for cell, order in orders.items():
+        if cell not in cells:
+            raise DerateError(f"{DECK.name}: names the ports of {cell}, which is not measured")
+        if sorted(order) != sorted(cells[cell].ports):
+            raise DerateError(f"{DECK.name}: ports {' '.join(order)} of {cell} are not the extracted "
+                              f"{' '.join(cells[cell].ports)}")
+    if not bench.sources:
+        raise DerateError(f"{DECK.name}: no PULSE source")
+    return bench, head, sources, tail
+
+
+def hold_rails(bench, cells):
+    """Signal pins on the supply or the ground become the held nets hi and lo."""
+    for name, cell, nets in bench.instances:
+        supply = next(net for port, net in nets.items() if ch.SUPPLIES.get(port) == "supply")
+        for port, net in nets.items():
+            if port in ch.SUPPLIES:
+                continue
+            if net == "0":
+                nets[port] = "lo"
+            elif net == supply:
+                nets[port] = "hi"
+
+
+def outputs(bench, cells):
+    """Nets driven by a cell output and read by no cell input."""
+    driven, read = [], set()
+    for _, cell, nets in bench.instances:
+        driven += [nets[pin] for pin in cells[cell].outputs]
+        read |= {nets[pin] for pin in cells[cell].inputs}
+    return [net for net in driven if net not in read]
+
+
+def load_nets(bench, cells, liberty, limit=derate.LOAD_PF):
+    """A capacitor on each net y1, y2 and so on, so that with its pins it carries the load limit."""
+    loaded = sorted({net for _, _, nets in bench.instances for net in nets.values() if LOADED.match(net)})
+    if not loaded:
+        raise DerateError(f"{DECK.name}: no net y1, y2 and so on to load")
+    for net in loaded:
+        pins = sum(derate.liberty_pin(liberty, cell, pin) for _, cell, nets in bench.instances
+                   for pin in cells[cell].inputs if nets[pin] == net)
+        bench.load(net, limit - pins)
+    return loaded
+
+
+def write_deck(bench, cells, head, sources, tail, corner, netlists, models, slew_ns):
+    lines = ["* Chain of four pass XOR levels at " + corner.name + ", written by benches/chain.py"]
+    for line in head:
+        words = line.split()
+        if words[0].lower() == ".lib":
+            line = f".lib \"{models}\" {corner.process}"
+        elif words[0].lower() == ".include":
+            name = Path(words[1]).stem
+            if name not in netlists:
+                raise DerateError(f"{DECK.name}: includes {words[1]}, which is not a measured cell")
+            line = f".include \"{netlists[name]}\""
+        elif words[0].lower() == ".temp":
+            line = f".temp {corner.temp:g}"
+        elif words[0].lower() == ".param":
+            line = f".param vdd={corner.vdd:g} ramp={derate.ramp_ns(slew_ns) * 1e3:.6g}p"
+        lines.append(line)
+    lines += sources
+    lines += derate.spice_lines(bench, cells)
+    lines += tail
+    lines += [".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sta_script(liberty, bench, derate_path, slew_ns):
+    sources = " ".join(net for net, _ in bench.sources)
+    lines = [f"set_input_transition {slew_ns * 1e3:.7g} [get_ports {{{sources}}}]"]
+    for output in bench.outputs:
+        lines.append(f"paths plain 0 {output} {{{sources}}} from")
+    lines.append(f"source {{{derate_path}}}")
+    for output in bench.outputs:
+        lines.append(f"paths derated 0 {output} {{{sources}}} from")
+    return (derate.sta_header(liberty, "chain.v", bench.name, bench.outputs, bench.capacitors)
+            + "\n".join(lines) + "\n")
+
+
+def compare(real, paths):
+    """Delays in ps by input edge: ngspice, OpenSTA and OpenSTA derated; the derated one must not be below."""
+    rows = {}
+    for edge in EDGES:
+        plain = paths[("plain", 0, edge)][-1][1]
+        derated = paths[("derated", 0, edge)][-1][1]
+        rows[edge] = (real[edge], plain, derated)
+    short = [edge for edge, (spice, _, derated) in rows.items() if derated < spice]
+    return rows, short
+
+
+def settled(values, vdd, corner):
+    """The output must sit at opposite rails at the ends of the two windows."""
+    levels = [values["v_rise"], values["v_fall"]]
+    rails = [min((0.0, vdd), key=lambda rail: abs(level - rail)) for level in levels]
+    if any(abs(level - rail) > derate.SETTLED * vdd for level, rail in zip(levels, rails)) or rails[0] == rails[1]:
+        raise DerateError(f"{corner}: the output stands at {levels[0]:.3f} V and {levels[1]:.3f} V at the "
+                          f"ends of the two windows, not at opposite rails")
+
+
+def run(corner, cells, netlists, models, liberty, derate_path, folder, slew_ns=SLEW_NS):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    where = f"chain at {corner.name}"
+
+    bench, head, sources, tail = read_deck(DECK.read_text(), cells)
+    hold_rails(bench, cells)
+    bench.outputs = outputs(bench, cells)
+    if len(bench.outputs) != 1:
+        raise DerateError(f"{DECK.name}: the chain needs one output, not {', '.join(bench.outputs) or 'none'}")
+    load_nets(bench, cells, liberty)
+
+    # simulate the chain
+    (folder / "chain.sp").write_text(write_deck(bench, cells, head, sources, tail, corner, netlists, models,
+                                                slew_ns))
+    print(f"chain: {corner.name}: ngspice in {folder}", flush=True)
+    log, spice_time = derate.run_tool(["ngspice", "-b", "chain.sp"], folder, "ngspice.log", where)
+    values = derate.spice_values(log, ["d_rise", "d_fall", "v_rise", "v_fall"],
+                                 f"{where} (see {folder / 'ngspice.log'})")
+    settled(values, corner.vdd, corner.name)
+    real = {edge: values[f"d_{edge}"] * 1e12 for edge in EDGES}
+
+    # time it in OpenSTA without and with the derate
+    (folder / "chain.v").write_text(derate.verilog(bench, cells))
+    (folder / "chain.tcl").write_text(sta_script(Path(liberty).resolve(), bench, Path(derate_path).resolve(),
+                                                 slew_ns))
+    log, sta_time = derate.run_tool(["sta", "-no_init", "-no_splash", "-exit", "chain.tcl"], folder, "sta.log",
+                                    where)
+    wanted = [(label, 0, edge) for label in ("plain", "derated") for edge in EDGES]
+    paths = derate.sta_paths(log, wanted, f"{where} (see {folder / 'sta.log'})")
+    print(f"chain: {corner.name}: ngspice {spice_time:.0f} s, OpenSTA {sta_time:.0f} s", flush=True)
+    return compare(real, paths)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="compare the delay of a chain of pass XORs in ngspice "
+                                                 "with OpenSTA's, without and with the derate")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--corner-file", default=str(REPO / "signoff" / "ovrail.limits.toml"))
+    parser.add_argument("--list", default=str(REPO / "cells" / "cells.toml"))
+    parser.add_argument("--extracted", default=str(REPO / "build" / "extracted"))
+    parser.add_argument("--lib-dir", default=str(REPO / "lib"))
+    parser.add_argument("--derate", default=str(REPO / "lib" / "ovrail_derate.tcl"))
+    parser.add_argument("--out", default=str(REPO / "build" / "chain"))
+    args = parser.parse_args(argv)
+
+    if not os.environ.get("PDK_ROOT"):
+        raise DerateError("PDK_ROOT is not set, so ngspice cannot find the models")
+    models = Path(os.environ["PDK_ROOT"]) / ch.MODELS
+    if not models.is_file():
+        raise DerateError(f"the kit's models {models} do not exist")
+    if not Path(args.derate).is_file():
+        raise DerateError(f"derate file {args.derate} does not exist; run python -m ovrail.derate first")
+    try:
+        corners = ch.load_corners(args.corner_file)
+    except ch.CharacterizeError as error:
+        raise DerateError(str(error)) from None
+    unknown = [name for name in args.corners if name not in corners]
+    if unknown:
+        raise DerateError(f"{args.corner_file} has no corner {', '.join(unknown)}")
+    cells, _ = derate.load_cells(args.list, args.extracted)
+    netlists = {name: (Path(args.extracted) / f"{name}.spice").resolve() for name in cells}
+    liberty = {corner: Path(args.lib_dir) / f"ovrail_{corner}.lib" for corner in args.corners}
+
+    # run one session for each corner
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
+        futures = {corner: pool.submit(run, corners[corner], cells, netlists, models, liberty[corner], args.derate,
+                                       Path(args.out) / corner) for corner in args.corners}
+        results = {corner: future.result() for corner, future in futures.items()}
+
+    print(f"\n{'corner':<8}{'input':<7}{'ngspice ps':>11}{'OpenSTA ps':>11}{'derated ps':>11}")
+    failed = []
+    for corner, (rows, short) in results.items():
+        for edge, (spice, plain, derated) in rows.items():
+            print(f"{corner:<8}{edge:<7}{spice:>11.1f}{plain:>11.1f}{derated:>11.1f}")
+        failed += [f"{corner} {edge}" for edge in short]
+    print(f"chain: {time.monotonic() - start:.0f} s")
+    if failed:
+        raise DerateError(f"OpenSTA with the derate is below ngspice at {', '.join(failed)}")
+    print("chain: OpenSTA with the derate is not below ngspice at any corner or edge")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except DerateError as error:
+        print(f"chain: {error}", file=sys.stderr)
+        sys.exit(1)
+    except OSError as error:
+        print(f"chain: {error.filename}: {error.strerror}" if error.filename else f"chain: {error}",
+              file=sys.stderr)
+        sys.exit(1)

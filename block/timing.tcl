@@ -1,0 +1,133 @@
+# Parity block timing
+# Run from the project's root: openroad -exit -no_init block/timing.tcl
+# Environment, each optional: OVRAIL_ODB, OVRAIL_DERATE, OVRAIL_LIB_DIR, OVRAIL_OUT
+
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+set odb [setting OVRAIL_ODB build/block/parity.odb]
+set derate [setting OVRAIL_DERATE lib/ovrail_derate.tcl]
+set lib_dir [setting OVRAIL_LIB_DIR lib]
+set out [setting OVRAIL_OUT build/block/timing]
+if {![info exists ::env(FLOW_HOME)]} {
+    error "timing: FLOW_HOME is not set, so the sky130hd platform cannot be found"
+}
+set rules $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+set corners {tt ss}
+# input slew in ns, the kit's third index point, as in the chain bench
+set slew 0.0531329
+
+# Inputs
+foreach path [list $odb $derate $rules] {
+    if {![file isfile $path]} {
+        error "timing: $path does not exist"
+    }
+}
+foreach corner $corners {
+    if {![file isfile $lib_dir/ovrail_$corner.lib]} {
+        error "timing: $lib_dir/ovrail_$corner.lib does not exist"
+    }
+}
+
+# Take the load limit from the derate file, which states it on its first line
+set stream [open $derate]
+set first [gets $stream]
+close $stream
+if {![regexp {Load limit ([0-9.]+) fF} $first -> limit_ff]} {
+    error "timing: $derate states no load limit on its first line"
+}
+file mkdir $out
+
+# Routed block and the Liberty of each corner
+read_db $odb
+define_corners {*}$corners
+foreach corner $corners {
+    read_liberty -corner $corner $lib_dir/ovrail_$corner.lib
+}
+
+# Parasitics of the routed wires, the same for both corners
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rules
+write_spef $out/parity.spef
+foreach corner $corners {
+    read_spef -corner $corner $out/parity.spef
+}
+set_input_transition $slew [all_inputs]
+
+# Each pass output must stay within the derate's load limit
+set passes [get_cells -quiet -filter "ref_name == xor2tg_1"]
+if {[llength $passes] == 0} {
+    error "timing: the block has no xor2tg_1"
+}
+set report $out/timing.rpt
+set stream [open $report w]
+puts $stream "Parity block timing from $odb with $derate, input slew $slew ns, no output load"
+close $stream
+
+# Write a line to the screen and the report
+proc note {report line {gap 0}} {
+    puts "timing: $line"
+    set stream [open $report a]
+    if {$gap} {
+        puts $stream ""
+    }
+    puts $stream $line
+    close $stream
+}
+
+foreach corner $corners {
+    set largest 0.0
+    set where ""
+    foreach pin [get_pins -of_objects $passes -filter "direction == output"] {
+        set net [get_nets -quiet -of_objects $pin]
+        # skip a spare cell, whose output is left open
+        if {$net eq "" || $net eq "NULL"} {
+            continue
+        }
+        # OpenSTA's net object gives the total capacitance, pins and parasitics, in farads
+        set load [expr {[$net capacitance [sta::find_scene $corner] max] * 1e15}]
+        if {$load > $largest} {
+            set largest $load
+            set where [get_full_name $net]
+        }
+    }
+    set line [format "%s: largest load on a pass output %.2f fF on %s, limit %s fF" $corner $largest $where $limit_ff]
+    note $report $line
+    if {$largest > $limit_ff} {
+        error "timing: $line; the derate does not cover it"
+    }
+}
+
+# Worst input-to-output path of a corner: its delay in ns, its ends and the full report
+proc worst {corner label report} {
+    set found [find_timing_paths -unconstrained -path_delay max -from [all_inputs] -to [all_outputs] -corner $corner]
+    if {[llength $found] == 0} {
+        error "timing: no path from an input to an output at $corner"
+    }
+    set path [lindex $found 0]
+    set delay [get_property [lindex [get_property $path points] end] arrival]
+    set ends "[get_full_name [get_property $path startpoint]] to [get_full_name [get_property $path endpoint]]"
+    note $report [format "%s %s: worst input to output %.4f ns, %s" $corner $label $delay $ends] 1
+    report_checks -unconstrained -path_delay max -from [all_inputs] -to [all_outputs] \
+        -corner $corner -fields {slew cap} -digits 4 -format full >> $report
+    return $delay
+}
+
+# Without and with the derate
+set_cmd_units -time ns
+foreach corner $corners {
+    set plain($corner) [worst $corner plain $report]
+}
+source $derate
+foreach corner $corners {
+    set derated($corner) [worst $corner derated $report]
+}
+foreach corner $corners {
+    note $report [format "%s worst input to output %.4f ns, %.4f ns with the derate" \
+                      $corner $plain($corner) $derated($corner)] [expr {$corner eq [lindex $corners 0]}]
+}
+puts "timing: wrote $out/timing.rpt and $out/parity.spef"
