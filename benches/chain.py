@@ -1,6 +1,7 @@
 """Pass XOR chain check"""
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -249,6 +250,11 @@ def main(argv=None):
             print(f"{corner:<8}{edge:<7}{spice:>11.1f}{plain:>11.1f}{derated:>11.1f}")
         failed += [f"{corner} {edge}" for edge in short]
     print(f"chain: {time.monotonic() - start:.0f} s")
+
+    # the three delays of each corner and edge, for the datasheet
+    table = {corner: {edge: {"ngspice_ps": spice, "opensta_ps": plain, "derated_ps": derated}
+                      for edge, (spice, plain, derated) in rows.items()} for corner, (rows, _) in results.items()}
+    (Path(args.out) / "result.json").write_text(json.dumps({"derate": str(args.derate), "corners": table}, indent=1))
     if failed:
         raise DerateError(f"OpenSTA with the derate is below ngspice at {', '.join(failed)}")
     print("chain: OpenSTA with the derate is not below ngspice at any corner or edge")

@@ -356,7 +356,8 @@ def drawn(tmp_path_factory):
 def write_sheets(tmp_path, drawn, *extra):
     out = tmp_path / "sheets"
     run = command("--gds", str(drawn), "--out", str(out), "--values", str(tmp_path / "none.csv"),
-                  "--energy", str(tmp_path / "none.json"), "--derate", str(tmp_path / "none.tcl"), *extra,
+                  "--energy", str(tmp_path / "none.json"), "--derate", str(tmp_path / "none.tcl"),
+                  "--chain", str(tmp_path / "none.json"), *extra,
                   "inv_1", "xor2tg_1")
     print(run.stdout, run.stderr)
     assert run.returncode == 0
@@ -398,8 +399,10 @@ def test_absent_results_read_not_measured(tmp_path, drawn):
 def test_results_are_shown_when_they_exist(tmp_path, drawn):
     energy, netlist = energy_result(tmp_path)
     xor = (write_sheets(tmp_path, drawn, "--energy", str(energy), "--extracted", str(netlist.parent),
-                        "--derate", str(CASES / "datasheet_derate_no_limit.tcl")) / "xor2tg_1.md").read_text()
+                        "--derate", str(CASES / "datasheet_derate_no_limit.tcl"),
+                        "--chain", str(CASES / "datasheet_chain.json")) / "xor2tg_1.md").read_text()
     assert "| tt | 47.70 | 15.30 | 32.40 | 32.40 | 1.0000 |" in xor
+    assert "| tt | rise | 1260.0 | 845.4 | 1490.7 |" in xor
     assert "| `!a&b` | 244.0 |" in xor
     assert "The largest is 244.0 pA in state `!a&b` at tt." in xor
     assert "| `-late -cell_delay` | 1.42 |" in xor
@@ -503,3 +506,19 @@ def test_energy_through_b_and_bn_is_the_cv2_of_the_load(tmp_path):
     assert result["load_share_fJ"] == pytest.approx(cv2, rel=0.02)
     assert cv2 < result["supply_load_fJ"] < 2 * cv2
     assert 0 < result["supply_bare_fJ"] < cv2
+
+
+def test_chain_check_table_and_its_absence(tmp_path):
+    assert "not measured yet" in "\n".join(datasheet.chain_lines(None))
+    path = tmp_path / "result.json"
+    path.write_text('{"corners": {"tt": {"rise": {"ngspice_ps": 1260.0, "opensta_ps": 845.4, "derated_ps": 1490.7}}}}')
+    text = "\n".join(datasheet.chain_lines(datasheet.read_chain(path)))
+    assert "| tt | rise | 1260.0 | 845.4 | 1490.7 |" in text
+    assert datasheet.read_chain(tmp_path / "none.json") is None
+
+
+def test_garbled_chain_result_fails(tmp_path):
+    path = tmp_path / "result.json"
+    path.write_text('{"corners": {"tt": {"rise": {"ngspice_ps": "fast"}}}}')
+    with pytest.raises(datasheet.DatasheetError, match="cannot read the chain"):
+        datasheet.read_chain(path)

@@ -191,16 +191,16 @@ def ramp_ns(slew_ns):
     return slew_ns / (HIGH - LOW)
 
 
-def window_ns(slew_ns):
+def window_ns(slew_ns, settle_ns=SETTLE_NS):
     """Time from the start to the second edge; the run lasts twice this."""
-    return START_NS + ramp_ns(slew_ns) + SETTLE_NS
+    return START_NS + ramp_ns(slew_ns) + settle_ns
 
 
-def pulse(slew_ns, vdd, inverted=False):
+def pulse(slew_ns, vdd, inverted=False, settle_ns=SETTLE_NS):
     low, high = (vdd, 0.0) if inverted else (0.0, vdd)
     edge = ramp_ns(slew_ns)
-    width = window_ns(slew_ns) - START_NS - edge
-    return f"{low:g} {high:g} {START_NS:g}n {edge:.6g}n {edge:.6g}n {width:.6g}n {4 * window_ns(slew_ns):.6g}n"
+    window = window_ns(slew_ns, settle_ns)
+    return f"{low:g} {high:g} {START_NS:g}n {edge:.6g}n {edge:.6g}n {window - START_NS - edge:.6g}n {4 * window:.6g}n"
 
 
 def instance(cell, label, nets):

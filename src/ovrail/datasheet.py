@@ -650,7 +650,39 @@ def pass_lines(name, data):
                   "| Flags | Factor |", "|---|---|"]
         lines += [f"| `{flags}` | {factor:.4g} |" for flags, factor in derate]
         lines.append("")
+    lines += chain_lines(data.get("chain"))
     return lines
+
+
+def chain_lines(chain):
+    """The chain check's three delays, the derate's second simulation."""
+    lines = ["### Chain check", ""]
+    if chain is None:
+        return lines + [f"The chain check of the derate is {NOT_MEASURED}.", ""]
+    lines += ["`benches/chain.py` strings four levels of `inv_1` and `xor2tg_1`, every pass input driven by "
+              "`inv_1` and the load limit on every y, and compares the delay from the first input to the last "
+              "output in ngspice with OpenSTA's, with and without the derate.", "",
+              "| Corner | Input edge | ngspice (ps) | OpenSTA (ps) | OpenSTA with the derate (ps) |",
+              "|---|---|---|---|---|"]
+    for corner, edges in chain.items():
+        for edge, row in edges.items():
+            lines.append(f"| {corner} | {edge} | {row['ngspice_ps']:.1f} | {row['opensta_ps']:.1f} | "
+                         f"{row['derated_ps']:.1f} |")
+    return lines + [""]
+
+
+def read_chain(path):
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        corners = json.loads(path.read_text())["corners"]
+        for edges in corners.values():
+            for row in edges.values():
+                [float(row[key]) for key in ("ngspice_ps", "opensta_ps", "derated_ps")]
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError):
+        raise DatasheetError(f"{path}: cannot read the chain check's delays") from None
+    return corners
 
 
 def source_lines(name, data):
@@ -796,6 +828,7 @@ def gather(name, entry, args, rules, kit_root, shared):
     if passing:
         data["energy"] = input_energy(args.energy, Path(args.extracted) / f"{name}.spice")
         data["derate"] = derate_lines(args.derate, name)
+        data["chain"] = read_chain(args.chain)
         output = entry["outputs"][0]
         data["max_load"] = {corner: pin_limit(cells[corner], output, "max_capacitance") for corner in CORNERS}
         if data["derate"] is not None:
@@ -818,6 +851,7 @@ def main(argv=None):
     parser.add_argument("--values", default=VALUES)
     parser.add_argument("--signoff-report", default=SIGNOFF_REPORT)
     parser.add_argument("--derate", default=DERATE)
+    parser.add_argument("--chain", default="build/chain/result.json")
     parser.add_argument("--energy", default=ENERGY)
     parser.add_argument("--extracted", default=EXTRACTED)
     parser.add_argument("--rules", default=str(rule_table.DEFAULT_PATH))

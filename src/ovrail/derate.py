@@ -28,8 +28,7 @@ SLEWS_NS = ch.SLEWS_NS[:5]
 DRIVER = "inv_1"
 # load on the output of the next inv_1, in pF, about one pass input
 NEXT_LOAD_PF = 0.004
-# transient timing, in ns: edge start, settling time after each edge
-START_NS = 0.1
+# settling time after each edge, in ns; the edges start as the characteriser's do
 SETTLE_NS = 3.0
 # an output within this share of the supply of its rail has settled
 SETTLED = 0.02
@@ -257,19 +256,12 @@ def stage_bench(cell, driver, stage_list, name="stages"):
 
 # Decks
 
-def ramp_ns(slew_ns):
-    return slew_ns / (HIGH - LOW)
-
-
 def window_ns(slew_ns):
-    return START_NS + ramp_ns(slew_ns) + SETTLE_NS
+    return ch.window_ns(slew_ns, SETTLE_NS)
 
 
 def pulse(slew_ns, vdd, inverted=False):
-    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
-    edge = ramp_ns(slew_ns)
-    width = window_ns(slew_ns) - START_NS - edge
-    return f"{low:g} {high:g} {START_NS:g}n {edge:.6g}n {edge:.6g}n {width:.6g}n {4 * window_ns(slew_ns):.6g}n"
+    return ch.pulse(slew_ns, vdd, inverted, SETTLE_NS)
 
 
 def spice_lines(bench, cells):

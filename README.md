@@ -100,7 +100,7 @@ These figures were printed by `pytest -s tests/test_characterize.py` on commit f
 | Taps | 27.6 um apart in the inner rows and 13.8 um in the outer rows; the largest row end is 27.83 um |
 | `routed` in `signoff` | DRC in KLayout and Magic and LVS clean |
 
-These figures come from `make block taps` on the commit that added the block; the flow itself takes about 2 s. The `routed` check does not judge the block's timing, antennas or density. The block does not yet use the rival XORs, `buf_2`, `diode_2`, `decap_4`, `fill_2` or `spare_1`, nor the pass-input derate, and it has no timing constraints.
+These figures come from `make block taps` on the commit that added the block; the flow itself takes about 2 s. The `routed` check does not judge the block's timing, antennas or density. The block does not yet use the rival XORs, `buf_2`, `diode_2`, `decap_4`, `fill_2` or `spare_1`, and it has no clock or timing constraints; its timing is reported, not gated.
 
 Magic writes no cut layers into a LEF, so `ovrail.cells` adds the mcon cuts inside each signal pin's li1 to that pin. Without them the router dropped an mcon that overlapped the cell's own by 5 nm on the an pin of `xor2tg_1`, which both DRC decks rejected. `tap_1` is written as `CORE WELLTAP` and `fill_1` as `CORE SPACER`.
 
@@ -123,7 +123,34 @@ These figures come from `signoff run signoff/ovrail.toml` on the redrawn `xor2tg
 
 ## Pass inputs and timing
 
-A pass input (b and bn of a pass XOR) drives y through the transmission gates, so the cell that drives b also charges y's load, which Liberty cannot show. Measured on the extracted cells with `make pass-driver`, an `inv_1` driving b and bn with 10 fF on y adds 45 ps (rising) and 17 ps (falling) at tt to the static-timing sum. The a and b arcs of each pass XOR are therefore also to be characterised with `inv_1` driving b and bn, up to a stated largest load on y, and the difference is to ship as a late derate for each pass XOR, applied in the block's timing and stated in the datasheet. Until the characteriser exists this stands under `ovrail:liberty` in the pending list.
+A pass input (b and bn of a pass XOR) drives y through the transmission gates, so the cell that drives b also charges y's load, which Liberty, measured from an ideal ramp at each input, cannot show. Measured on the extracted cells with `make pass-driver`, an `inv_1` driving b and bn with 10 fF on y adds 45 ps (rising) and 17 ps (falling) at tt to the static-timing sum.
+
+`ovrail.derate` therefore measures every arc and edge of `xor2tg_1` a second time with `inv_1` driving b and bn (and holding them for the a arc), with input slews of 10 to 282 ps and loads on y from the next `inv_1` alone up to 20 fF, the stated largest load, which the Liberty carries as `max_capacitance` on y. E is the real delay, taken at the output of the next `inv_1`, less the static-timing sum that OpenSTA gives on the same netlist, and D is the XOR's own delay in that sum. The derate is 1 + E / D at the worst point, rounded up, and ships in `lib/ovrail_derate.tcl` as `set_timing_derate -late -cell_delay` on `xor2tg_1`. Read it after the Liberty and the netlist are linked; OpenSTA warns that a factor above 2 is large.
+
+| Figure | Value |
+|---|---|
+| Derate | 2.218 |
+| Worst point | ss, the a arc with b low, y rising, 12.5 fF, 10 ps input slew: 103.7 ps over the static-timing sum on an 85.1 ps cell delay |
+| Load limit | 20 fF on y |
+
+The a arc is the worst, because the `inv_1` that holds b or bn charges y through the gate, while Liberty measured that arc with b held by an ideal source. A single factor has to cover that arc, so the derate is pessimistic on the b arcs.
+
+`benches/chain.py` strings four levels of `inv_1` and `xor2tg_1` from the extracted netlists, with 20 fF on every y and every pass input driven by `inv_1`, and compares ngspice with OpenSTA, with and without the derate. The derated figure must not be below ngspice's, and `make test` fails if it is.
+
+| Corner | Input edge | ngspice | OpenSTA | OpenSTA with the derate |
+|---|---|---|---|---|
+| tt | rise | 1260.0 ps | 845.4 ps | 1490.7 ps |
+| tt | fall | 1169.1 ps | 876.4 ps | 1478.8 ps |
+| ss | rise | 1581.2 ps | 1062.2 ps | 1887.1 ps |
+| ss | fall | 1497.1 ps | 1111.2 ps | 1897.7 ps |
+
+`block/timing.tcl` extracts the routed block's parasitics with OpenRCX and the platform's rules and times it in OpenSTA with the committed Liberty of each corner and a 53 ps input slew. The worst input-to-output delay is 0.634 ns at tt (0.808 ns with the derate) and 0.772 ns at ss (0.985 ns with the derate). The largest load on any y of the block is 10.3 fF, inside the load limit. Level 1 takes b and bn straight from the block's inputs, whose drivers the derate does not cover. The users' kit tree of `sky130_fd_sc_hd__xor2_1` was timed at 0.60 ns at tt with no input slew, so this tree, with its inverter on every inner node and its inverter pair at the output, is not faster.
+
+The figures of this section come from `make views` and `make chain` and `make timing` on the commit that added the derate.
+
+## Datasheets
+
+`make datasheets` writes `doc/datasheets/CELL.md` and a picture of each layout, `doc/datasheets/CELL.svg`, drawn from its GDS by `ovrail.datasheet`. Each sheet gives the function, the pins, the width and area, and for each logic cell its delay, transition, input capacitance, leakage for each state and switching energy at one stated slew and load, beside the nearest `sky130_fd_sc_hd` cell from the kit's tt Liberty, with the conditions that differ (row height, the pfets' threshold flavour, the kit's corners). The sheet of `xor2tg_1` also gives the derate and its load limit, the study's rows at tt and ss, and the energy drawn through b and bn, which `benches/input_energy.py` measures and checks against C V2 of a 10 fF load. Each sheet names the run that made its figures. You run `make datasheets` by hand after `make test`, as with `make report`; CI never writes the documents.
 
 ## Flow
 
@@ -138,11 +165,15 @@ A pass input (b and bn of a pass XOR) drives y through the transmission gates, s
 | `make verilog` | Verilog models in `build/verilog/` |
 | `make block` | the parity netlist, its place and route, and `build/block/parity.gds` |
 | `make taps` | the template's tap rule on `build/block/parity.def` |
-| `make views` | copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`; you run it before a commit, and CI never does |
+| `make views` | copies the built LEF, Liberty, derate and Verilog into `lef/`, `lib/` and `verilog/`; you run it before a commit, and CI never does |
 | `make pass-driver` | the delay that Liberty leaves out when `inv_1` drives b and bn of `xor2tg_1` |
 | `make pin-access` | the access points of each pin of `xor2tg_1` in a filled row, in `build/pin_access/` |
 | `make study` | `build/study.md`, the rivals' margins from the last sign-off |
 | `make published` | the published XOR netlists through the study's deck, in `build/published/table.csv` |
+| `make derate` | the derate of `xor2tg_1`, in `build/derate/ovrail_derate.tcl` |
+| `make chain` | four levels of `inv_1` and `xor2tg_1`, ngspice against OpenSTA with and without the derate |
+| `make timing` | the routed block's worst path in OpenSTA with its own parasitics |
+| `make datasheets` | `doc/datasheets/` from the last `make test` |
 | `make report` | `doc/cells.md` from the last `make test` |
 | `make signoff` | `signoff run signoff/ovrail.toml` on the committed views |
 | `make test` | unit tests, layout and abstracts, Liberty and Verilog, the block and its taps, and sign-off, with stage times |
