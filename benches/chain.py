@@ -130,7 +130,7 @@ def write_deck(bench, cells, head, sources, tail, corner, netlists, models, slew
         elif words[0].lower() == ".temp":
             line = f".temp {corner.temp:g}"
         elif words[0].lower() == ".param":
-            line = f".param vdd={corner.vdd:g} ramp={derate.ramp_ns(slew_ns) * 1e3:.6g}p"
+            line = f".param vdd={corner.vdd:g} ramp={ch.ramp_ns(slew_ns) * 1e3:.6g}p"
         lines.append(line)
     lines += sources
     lines += derate.spice_lines(bench, cells)

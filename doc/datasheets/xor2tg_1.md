@@ -112,7 +112,14 @@ The largest is 244.0 pA in state `!a&b` at tt and 27.8 pA in state `a&!b` at ss.
 
 ### Chain check
 
-The chain check of the derate is not measured yet.
+`benches/chain.py` strings four levels of `inv_1` and `xor2tg_1`, every pass input driven by `inv_1` and the load limit on every y, and compares the delay from the first input to the last output in ngspice with OpenSTA's, with and without the derate.
+
+| Corner | Input edge | ngspice (ps) | OpenSTA (ps) | OpenSTA with the derate (ps) |
+|---|---|---|---|---|
+| tt | rise | 1260.0 | 845.4 | 1490.7 |
+| tt | fall | 1169.1 | 876.4 | 1478.8 |
+| ss | rise | 1581.2 | 1062.2 | 1887.1 |
+| ss | fall | 1497.1 | 1111.2 | 1897.7 |
 
 ## Specification
 
@@ -133,4 +140,4 @@ The chain check of the derate is not measured yet.
 The Liberty figures come from the committed `lib/ovrail_tt.lib` (commit d48f596) and `lib/ovrail_ss.lib` (commit d48f596), which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/xor2tg_1.lef` (commit cfc3876). The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/xor2tg_1.gds`.
 
 The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended OPEN at 2026-12-19 22:23 UTC (`build/signoff/ovrail/report.json`).
-The figures of the pass inputs come from `benches/input_energy.py` on commit d48f596 with uncommitted changes, on `build/extracted/xor2tg_1.spice`, in the run folders `build/datasheet/input_energy/tt`, `build/datasheet/input_energy/ss`.
+The figures of the pass inputs come from `benches/input_energy.py` on commit 20a460d with uncommitted changes, on `build/extracted/xor2tg_1.spice`, in the run folders `build/datasheet/input_energy/tt`, `build/datasheet/input_energy/ss`.
