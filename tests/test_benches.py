@@ -107,3 +107,41 @@ def test_parallel_copies_count():
 def test_garbled_netlist_fails(text, message):
     with pytest.raises(gates.GateError, match=message):
         gates.gate_area(text, "xor2tg_1", "case")
+
+
+# The study deck's own worst picks
+
+import shutil
+import subprocess
+
+
+def evaluate(tmp_path, inputs, names):
+    """Run the deck's let lines for the named figures on given inputs, in ngspice with no circuit."""
+    deck = (ROOT / "benches" / "study.sp").read_text()
+    lets = [line for line in deck.splitlines() if line.startswith("let ") and line.split()[1] in names]
+    assert len(lets) == len(names), f"study.sp lacks a let line for one of {names}"
+    lines = ["* worst picks", "V1 1 0 1", "R1 1 0 1", ".control", "op"]
+    lines += [f"let {name} = {value}" for name, value in inputs.items()]
+    lines += lets + [f"print {name}" for name in names] + [".endc", ".end"]
+    path = tmp_path / "picks.sp"
+    path.write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {name: float(re.search(rf"^{name} = (\S+)", run.stdout, re.MULTILINE)[1]) for name in names}
+
+
+@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not here")
+@pytest.mark.parametrize("rise, fall", [(2e-11, 3e-11), (3e-11, 2e-11)])
+def test_study_takes_the_slower_edge(tmp_path, rise, fall):
+    values = evaluate(tmp_path, {"tg_rise": rise, "tg_fall": fall}, ["tg_delay"])
+    assert values["tg_delay"] == pytest.approx(30.0)
+
+
+@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not here")
+@pytest.mark.parametrize("largest", ["tg_i00", "tg_i01", "tg_i10", "tg_i11"])
+def test_study_takes_the_largest_rest_current_of_any_row(tmp_path, largest):
+    # supply currents are negative when the supply delivers them
+    inputs = {name: -1e-11 for name in ("tg_i00", "tg_i01", "tg_i10", "tg_i11")}
+    inputs[largest] = -4e-9
+    values = evaluate(tmp_path, inputs, ["tg_first", "tg_second", "tg_rest"])
+    assert values["tg_rest"] == pytest.approx(4.0)

@@ -50,6 +50,16 @@ The n diffusion of every cell lies between y = 0.36 and 1.20 um and the p diffus
 
 `xor2tg_1` has no metal inside it but its rails. The poly of a runs from its n gate out to the right side and back along a run to its p gate, and an crosses that run on an li1 bridge, so a and an cross without a met1 jumper. The device rows stand apart (n diffusion 0.615 to 1.035 um, p diffusion 2.835 to 3.675 um) to give the crossing its height. The pins b, y, an, bn and a stand in five li1 columns at x = 0.17, 0.51, 0.85, 1.19 and 1.53 um, on the met1 grid, and each offers at least four access points on the met1 tracks (see `doc/cells.md`).
 
+The redraw kept the width and the devices and changed the figures below, each measured by the same deck before (commit 0f35d27, with the met1 jumper) and after (commit d48f596). The delay is the study's b-to-y delay with a low into the receiving inverter, from `signoff sim signoff/ovrail.toml study` before and the sign-off's study bench after.
+
+| Figure | Before | After | `sky130_fd_sc_hd__xor2_1` |
+|---|---|---|---|
+| Width | 4 sites | 4 sites | 7 of its own sites |
+| Area | 7.507 um2 | 7.507 um2 | 8.758 um2 |
+| Extracted wiring on y | 0.478 fF | 0.550 fF | |
+| b-to-y delay at tt | 29.69 ps | 29.30 ps | |
+| b-to-y delay at ss | 35.36 ps | 34.92 ps | |
+
 `cells/cells.toml` names the generator of each cell, and a generator that fails stops the build. `inv_1` and `xor2tg_1` were meant for lclayout. Its cells are LVS clean, but lclayout places the outer diffusion contact on the first li1 track, so the diffusion ends 0.085 um from the cell edge and breaks difftap.3 (0.27 um) against any neighbour; its `xor2tg_1` also brings internal met1 within 0.14 um of the VPWR rail (m1.2). Both cells are therefore drawn by gdstk from `cells/CELL.draw.toml`. The lclayout sources (`cells/CELL.layout.sp`, `cells/CELL.place.json`) and the generator stay in the project, and `tests/test_layout.py` keeps both cases as listed misses.
 
 ## Liberty and Verilog
@@ -100,13 +110,13 @@ These figures were printed by `pytest -s tests/test_characterize.py` on commit f
 | Taps | 27.6 um apart in the inner rows and 13.8 um in the outer rows; the largest row end is 27.83 um |
 | `routed` in `signoff` | DRC in KLayout and Magic and LVS clean |
 
-These figures come from `make block taps` on the commit that added the block; the flow itself takes about 2 s. The `routed` check does not judge the block's timing, antennas or density. The block does not yet use the rival XORs, `buf_2`, `diode_2`, `decap_4`, `fill_2` or `spare_1`, and it has no clock or timing constraints; its timing is reported, not gated.
+These figures come from the run of `make test` on commit d48f596 under `taskset -c 0,1`; the flow itself took 2 s. The `routed` check does not judge the block's timing, antennas or density. The block does not yet use the rival XORs, `buf_2`, `diode_2`, `decap_4`, `fill_2` or `spare_1`, and it has no clock or timing constraints; its timing is reported, not gated.
 
 Magic writes no cut layers into a LEF, so `ovrail.cells` adds the mcon cuts inside each signal pin's li1 to that pin. Without them the router dropped an mcon that overlapped the cell's own by 5 nm on the an pin of `xor2tg_1`, which both DRC decks rejected. `tap_1` is written as `CORE WELLTAP` and `fill_1` as `CORE SPACER`.
 
 ## XOR study
 
-`benches/study.sp` holds every rival that exists, today `xor2tg_1`, each in five places with its own receiving inverter (nfet 1 um, pfet 2 um) on a supply of its own: four with the inputs held in one row and one with b and bn switching with 50 ps edges while a is low. A sixth copy has b and bn driven by `inv_1`. The deck starts from the DC operating point and reads the rows at rest 1 ns after the start. The rest current is the largest current of a row's own supply, which feeds the cell's rails and the receiver; the ideal sources that hold a, an, b and bn are not counted, as in the XOR reference. `benches/gates.py` sums W times L over the devices of the extracted `xor2tg_1`, 0.378 um2 as 2 x 0.42 x 0.15 + 2 x 0.84 x 0.15 gives by hand.
+`benches/study.sp` holds every rival that exists, today `xor2tg_1`, each in five places with its own receiving inverter (nfet 1 um, pfet 2 um) on a supply of its own: four with the inputs held in one row and one with b and bn switching with 50 ps edges while a is low. A sixth copy has b and bn driven by `inv_1`. The deck starts from the DC operating point and reads the rows at rest 1 ns after the start. The rest current is the largest current of a row's own supply, which feeds the cell's rails and the receiver; the ideal sources that hold a, an, b and bn are not counted, as in the XOR reference. `benches/gates.py` sums W times L over the devices of the extracted `xor2tg_1`: 0.378 um2, equal to the hand sum 2 x 0.42 x 0.15 + 2 x 0.84 x 0.15.
 
 | Row | tt | ss | Limit | Margin at the worse corner |
 |---|---|---|---|---|
@@ -117,7 +127,7 @@ Magic writes no cut layers into a LEF, so `ovrail.cells` adds the mcon cuts insi
 | `tg_driven` (stretch) | 44.0 ps | 56.4 ps | at most 60 ps | +5.9 % |
 | `tg_gate_area` | 0.378 um2 | 0.378 um2 | at most 0.4 um2 | +5.5 % |
 
-These figures come from `signoff run signoff/ovrail.toml` on the redrawn `xor2tg_1`, the commit that added this section. `make study` writes `build/study.md` from the run's `spec/values.csv`: every row of every rival at every corner with its margin (the distance to the limit divided by the limit), and the rivals ranked by their margins from the worst up. Margins are compared at 0.1 % of the limit and a tie goes to the next worst, because a full-swing cell's high rows cannot have more than 2.9 % of margin.
+These figures come from the sign-off in the run of `make test` on commit d48f596 under `taskset -c 0,1`. `make study` writes `build/study.md` from the run's `spec/values.csv`: every row of every rival at every corner with its margin (the distance to the limit divided by the limit), and the rivals ranked by their margins from the worst up. Margins are compared at 0.1 % of the limit and a tie goes to the next worst, because a full-swing cell's high rows cannot have more than 2.9 % of margin.
 
 `make published` runs the three published netlists of the XOR reference ("Turn a two-transistor pass XOR into one whose output reaches both rails, in a small gate area", its three examples) through the same deck in ngspice 45 at tt, and writes `build/published/table.csv`. `tools/copy_published.py` copied the netlists and their figures into `tests/fixtures/published/` from the reference documents; CI reads only the copies. The comparison is printed and gates nothing. Every figure of the first two-nfet netlist came within 0.04 % of its published value (1.42654 against 1.427 V, 116.195 against 116.2 nA, 66.449 against 66.45 ps), and the worst figure of the three netlists is the second one's delay, 146.53 against 146.4 ps (+0.09 %).
 
@@ -146,11 +156,11 @@ The a arc is the worst, because the `inv_1` that holds b or bn charges y through
 
 `block/timing.tcl` extracts the routed block's parasitics with OpenRCX and the platform's rules and times it in OpenSTA with the committed Liberty of each corner and a 53 ps input slew. The worst input-to-output delay is 0.634 ns at tt (0.808 ns with the derate) and 0.772 ns at ss (0.985 ns with the derate). The largest load on any y of the block is 10.3 fF, inside the load limit. Level 1 takes b and bn straight from the block's inputs, whose drivers the derate does not cover. The users' kit tree of `sky130_fd_sc_hd__xor2_1` was timed at 0.60 ns at tt with no input slew, so this tree, with its inverter on every inner node and its inverter pair at the output, is not faster.
 
-The figures of this section come from `make views` and `make chain` and `make timing` on the commit that added the derate.
+The figures of this section come from the run of `make test` on commit d48f596 under `taskset -c 0,1`.
 
 ## Datasheets
 
-`make datasheets` writes `doc/datasheets/CELL.md` and a picture of each layout, `doc/datasheets/CELL.svg`, drawn from its GDS by `ovrail.datasheet`. Each sheet gives the function, the pins, the width and area, and for each logic cell its delay, transition, input capacitance, leakage for each state and switching energy at one stated slew and load, beside the nearest `sky130_fd_sc_hd` cell from the kit's tt Liberty, with the conditions that differ (row height, the pfets' threshold flavour, the kit's corners). The sheet of `xor2tg_1` also gives the derate and its load limit, the study's rows at tt and ss, and the energy drawn through b and bn, which `benches/input_energy.py` measures and checks against C V2 of a 10 fF load. Each sheet names the run that made its figures. You run `make datasheets` by hand after `make test`, as with `make report`; CI never writes the documents.
+`make datasheets` writes `doc/datasheets/CELL.md` and a picture of each layout, `doc/datasheets/CELL.svg`, drawn from its GDS by `ovrail.datasheet`. Each sheet gives the function, the pins, the width and area, and for each logic cell its delay, transition, input capacitance, leakage for each state and switching energy at one stated slew and load, beside the nearest `sky130_fd_sc_hd` cell from the kit's tt Liberty, with the conditions that differ (row height, the pfets' threshold flavour, the kit's corners). The sheet of `xor2tg_1` also gives the derate and its load limit, the study's rows at tt and ss, and the energy drawn through b and bn, which `benches/input_energy.py` measures and checks against C V2 of a 10 fF load. Each sheet names the run that made its figures. You run `make datasheets` after `make test` and before a commit, as with `make report`; CI never writes the documents.
 
 ## Flow
 
