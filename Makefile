@@ -80,7 +80,7 @@ taps:
 	$(PYTHON) -m ovrail.taps build/block/parity.def
 
 # Sign-off of the committed views, with the files to read afterwards
-signoff: lef lib verilog block
+signoff: lef lib verilog derate block
 	$(PYTHON) -m ovrail.taps build/block/parity.def
 	@status=0; signoff run signoff/ovrail.toml || status=$$?; $(WHERE); exit $$status
 
