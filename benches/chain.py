@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import re
 import sys
 import time
@@ -218,20 +217,16 @@ def main(argv=None):
     parser.add_argument("--out", default=str(REPO / "build" / "chain"))
     args = parser.parse_args(argv)
 
-    if not os.environ.get("PDK_ROOT"):
-        raise DerateError("PDK_ROOT is not set, so ngspice cannot find the models")
-    models = Path(os.environ["PDK_ROOT"]) / ch.MODELS
-    if not models.is_file():
-        raise DerateError(f"the kit's models {models} do not exist")
+    try:
+        models = ch.kit_models()
+    except ch.CharacterizeError as error:
+        raise DerateError(str(error)) from None
     if not Path(args.derate).is_file():
         raise DerateError(f"derate file {args.derate} does not exist; run python -m ovrail.derate first")
     try:
-        corners = ch.load_corners(args.corner_file)
+        corners = ch.named_corners(args.corner_file, args.corners)
     except ch.CharacterizeError as error:
         raise DerateError(str(error)) from None
-    unknown = [name for name in args.corners if name not in corners]
-    if unknown:
-        raise DerateError(f"{args.corner_file} has no corner {', '.join(unknown)}")
     cells, _ = derate.load_cells(args.list, args.extracted)
     netlists = {name: (Path(args.extracted) / f"{name}.spice").resolve() for name in cells}
     liberty = {corner: Path(args.lib_dir) / f"ovrail_{corner}.lib" for corner in args.corners}

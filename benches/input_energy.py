@@ -3,7 +3,6 @@
 import argparse
 import hashlib
 import json
-import os
 import re
 import subprocess
 import sys
@@ -25,7 +24,6 @@ LOAD_FF = 10.0
 # the load's share of the energy must be C V2 within this fraction
 TOLERANCE = 0.02
 STATES = ("00", "01", "10", "11")
-RESULT = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 
 class BenchError(RuntimeError):
@@ -74,16 +72,10 @@ def parse(log, returncode, corner, folder):
     if returncode != 0 or errors:
         detail = "\n".join(errors[:10]) or log[-2000:]
         raise BenchError(f"{corner}: ngspice failed, see {folder / 'ngspice.log'}:\n{detail}")
-    values = {}
-    for name, text in RESULT.findall(log):
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise BenchError(f"{corner}: measurement {name} reads {text!r}, not a number") from None
-    missing = [name for name in expected_names() if name not in values]
-    if missing:
-        raise BenchError(f"{corner}: measurements missing: {', '.join(missing)}")
-    return values
+    try:
+        return ch.read_values(log, expected_names(), corner)
+    except ch.CharacterizeError as error:
+        raise BenchError(str(error)) from None
 
 
 def check_settled(values, corner, vdd):
@@ -170,23 +162,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # check the kit and the inputs before spending a session
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError("PDK_ROOT is not set, so ngspice cannot find the models")
-    models = Path(os.environ["PDK_ROOT"]) / ch.MODELS
-    if not models.is_file():
-        raise BenchError(f"the kit's models {models} do not exist")
+    try:
+        models = ch.kit_models()
+        corners = ch.named_corners(args.corner_file, args.corners)
+    except ch.CharacterizeError as error:
+        raise BenchError(str(error)) from None
     if args.load_ff <= 0:
         raise BenchError(f"the load on y must be above 0 fF, not {args.load_ff:g}")
     netlist = Path(args.netlist)
     if not netlist.is_file():
         raise BenchError(f"{netlist} does not exist; run the extraction first (make extract)")
-    try:
-        corners = ch.load_corners(args.corner_file)
-    except ch.CharacterizeError as error:
-        raise BenchError(str(error)) from None
-    unknown = [name for name in args.corners if name not in corners]
-    if unknown:
-        raise BenchError(f"{args.corner_file} has no corner {', '.join(unknown)}")
 
     out = Path(args.out).resolve()
     record = {

@@ -363,13 +363,41 @@ def parse_log(log, returncode, where):
     if returncode != 0 or errors:
         detail = "\n".join(errors[:10]) or log[-2000:]
         raise CharacterizeError(f"{where}: ngspice failed:\n{detail}")
+    return read_values(log, (), where)
+
+
+def read_values(log, names, where):
+    """Every "name = number" line of a log; a value that is no number, or a named one missing, is an error."""
     values = {}
     for name, text in RESULT.findall(log):
         try:
             values[name] = float(text)
         except ValueError:
             raise CharacterizeError(f"{where}: {name} reads {text!r}, not a number") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        shown = ", ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
+        raise CharacterizeError(f"{where}: {len(missing)} measurements missing: {shown}")
     return values
+
+
+def kit_models():
+    """The kit's combined models, which every bench loads."""
+    if not os.environ.get("PDK_ROOT"):
+        raise CharacterizeError("PDK_ROOT is not set, so ngspice cannot find the models")
+    models = Path(os.environ["PDK_ROOT"]) / MODELS
+    if not models.is_file():
+        raise CharacterizeError(f"the kit's models {models} do not exist")
+    return models
+
+
+def named_corners(path, names):
+    """The corners of a limits file, each of the names among them."""
+    corners = load_corners(path)
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise CharacterizeError(f"{path} has no corner {', '.join(unknown)}")
+    return corners
 
 
 def expected(cell):
@@ -397,11 +425,8 @@ def simulate(cell, corner, netlist, models, folder):
     log = run.stdout + run.stderr
     (folder / "ngspice.log").write_text(log)
     where = f"{cell.name} at {corner.name} (see {folder / 'ngspice.log'})"
-    values = parse_log(log, run.returncode, where)
-    missing = [name for name in expected(cell) if name not in values]
-    if missing:
-        shown = ", ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
-        raise CharacterizeError(f"{where}: {len(missing)} measurements missing: {shown}")
+    parse_log(log, run.returncode, where)
+    values = read_values(log, expected(cell), where)
     print(f"characterize: {cell.name} at {corner.name}: {time.monotonic() - start:.0f} s", flush=True)
     return values
 
@@ -505,15 +530,8 @@ def main(argv=None):
 
     from . import libfile
 
-    if not os.environ.get("PDK_ROOT"):
-        raise CharacterizeError("PDK_ROOT is not set, so ngspice cannot find the models")
-    models = Path(os.environ["PDK_ROOT"]) / MODELS
-    if not models.is_file():
-        raise CharacterizeError(f"the kit's models {models} do not exist")
-    corners = load_corners(args.corner_file)
-    unknown = [name for name in args.corners if name not in corners]
-    if unknown:
-        raise CharacterizeError(f"{args.corner_file} has no corner {', '.join(unknown)}")
+    models = kit_models()
+    corners = named_corners(args.corner_file, args.corners)
     try:
         entries = cell_list.load_list(args.list)
     except cell_list.BuildError as error:

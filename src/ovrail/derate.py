@@ -4,7 +4,6 @@ import argparse
 import functools
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -414,17 +413,10 @@ def run_tool(command, folder, log_name, where):
 
 
 def spice_values(log, names, where):
-    values = {}
-    for name, text in ch.RESULT.findall(log):
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise DerateError(f"{where}: {name} reads {text!r}, not a number") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        shown = ", ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
-        raise DerateError(f"{where}: {len(missing)} measurements missing: {shown}")
-    return values
+    try:
+        return ch.read_values(log, names, where)
+    except ch.CharacterizeError as error:
+        raise DerateError(str(error)) from None
 
 
 def spice_names(stage_list, slews):
@@ -614,18 +606,11 @@ def main(argv=None):
     parser.add_argument("--out", default="build/derate")
     args = parser.parse_args(argv)
 
-    if not os.environ.get("PDK_ROOT"):
-        raise DerateError("PDK_ROOT is not set, so ngspice cannot find the models")
-    models = Path(os.environ["PDK_ROOT"]) / ch.MODELS
-    if not models.is_file():
-        raise DerateError(f"the kit's models {models} do not exist")
     try:
-        corners = ch.load_corners(args.corner_file)
+        models = ch.kit_models()
+        corners = ch.named_corners(args.corner_file, args.corners)
     except ch.CharacterizeError as error:
         raise DerateError(str(error)) from None
-    unknown = [name for name in args.corners if name not in corners]
-    if unknown:
-        raise DerateError(f"{args.corner_file} has no corner {', '.join(unknown)}")
     cells, passes = load_cells(args.list, args.extracted)
     netlists = {name: (Path(args.extracted) / f"{name}.spice").resolve() for name in cells}
     liberty = {corner: Path(args.lib_dir) / f"ovrail_{corner}.lib" for corner in args.corners}
