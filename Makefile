@@ -46,9 +46,10 @@ extract: lef
 lib: extract
 	$(PYTHON) -m ovrail.characterize --jobs $(JOBS) --out build/lib
 
-# Verilog models from the tt Liberty
+# Verilog models from the tt Liberty, xor2pn_1 from its own
 verilog: lib
 	$(PYTHON) -m ovrail.verilog --lib build/lib/ovrail_tt.lib --cells cells --out build/verilog
+	$(PYTHON) -m ovrail.verilog --lib build/lib/ovrail_pn_tt.lib --cells cells --out build/verilog
 
 # Late derate of the pass cells, with inv_1 driving every pass input
 derate: lib
@@ -101,9 +102,9 @@ test:
 	tools/stage.sh unit $(MAKE) --no-print-directory unit
 	tools/stage.sh layout $(MAKE) --no-print-directory lef
 	tools/stage.sh liberty $(MAKE) --no-print-directory -o lef verilog derate
-	tools/stage.sh block $(MAKE) --no-print-directory -o lef block taps pin-access timing
+	tools/stage.sh block $(MAKE) --no-print-directory -o lef block taps pin-access
 	tools/stage.sh signoff signoff run signoff/ovrail.toml
-	tools/stage.sh study $(MAKE) --no-print-directory study published chain model-sets
+	tools/stage.sh study $(MAKE) --no-print-directory timing study published chain model-sets
 	@echo "stage times:"; cat build/stages.txt
 	@$(SIGNED); echo "make: the stage times are in build/stages.txt"
 
@@ -116,12 +117,15 @@ pass-driver: cells
 chain: setup
 	$(PYTHON) benches/chain.py --out build/chain
 
-# The routed block's worst path from OpenSTA with its own parasitics and the committed derate
+# The routed block's worst paths from OpenSTA with its own parasitics and the committed derate, then each tree's
+# cells, area and delays, and the rest current of the xor2pn_1 tree's receivers from the last sign-off's study
 timing:
 	mkdir -p build/block/timing
 	OVRAIL_OUT=build/block/timing openroad -exit -no_init block/timing.tcl > build/block/timing.log 2>&1 \
 		|| { tail -20 build/block/timing.log; exit 1; }
 	@grep -E '^(tt|ss) worst input to output' build/block/timing/timing.rpt || { echo 'timing: build/block/timing/timing.rpt has no summary'; exit 1; }
+	$(PYTHON) block/trees.py --netlist build/block/parity_final.v --lef lef --values build/signoff/ovrail/spec/values.csv \
+		--report build/block/timing/timing.rpt
 	@echo "timing: the paths are in build/block/timing/timing.rpt"
 
 # Datasheets in doc/datasheets from the last make test; you run it before a commit, and CI never does

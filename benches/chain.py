@@ -19,8 +19,9 @@ from ovrail.derate import DerateError  # noqa: E402
 DECK = REPO / "benches" / "chain.sp"
 # slew of the input ramp, in ns (20 % to 80 %): the kit's third index point
 SLEW_NS = 0.0531329
-LOADED = re.compile(r"^y\d+$")
+LOADED = re.compile(r"^p?y\d+$")
 PORTS = re.compile(r"^\*\s*ports\s+(\S+)\s+(.+)$")
+CHAIN = re.compile(r"^\*\s*chain\s+(\S+)\s+(\S+)\s*$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 EDGES = ("rise", "fall")
 
@@ -33,7 +34,10 @@ def farads(text):
 
 
 def read_deck(text, cells):
-    """The deck's sources, instances and capacitors, with its lines before and after the circuit."""
+    """The deck's sources, instances, capacitors and chains, with its lines before and after the circuit.
+
+    Each chain is declared by its pass cell and its output net.
+    """
     orders = {}
     bench = derate.Bench("chain")
     head, tail, sources = [], [], []
@@ -43,6 +47,12 @@ def read_deck(text, cells):
         declared = PORTS.match(line)
         if declared:
             orders[declared[1]] = declared[2].split()
+            continue
+        chain = CHAIN.match(line)
+        if chain:
+            if chain[1] in bench.chains:
+                raise DerateError(f"{DECK.name}: declares the chain of {chain[1]} twice")
+            bench.chains[chain[1]] = chain[2]
             continue
         if in_control or line.lower().startswith(".control"):
             in_control = not line.lower().startswith(".endc")
@@ -79,7 +89,20 @@ def read_deck(text, cells):
                               f"{' '.join(cells[cell].ports)}")
     if not bench.sources:
         raise DerateError(f"{DECK.name}: no PULSE source")
+    if not bench.chains:
+        raise DerateError(f"{DECK.name}: declares no chain")
+    for cell in bench.chains:
+        if cell not in cells or not cells[cell].pass_inputs:
+            raise DerateError(f"{DECK.name}: declares a chain of {cell}, which is not a measured pass cell")
     return bench, head, sources, tail
+
+
+def check_outputs(bench):
+    """The deck's outputs must be exactly the declared chains' outputs."""
+    declared = sorted(bench.chains.values())
+    if sorted(bench.outputs) != declared:
+        raise DerateError(f"{DECK.name}: the outputs {', '.join(sorted(bench.outputs)) or 'none'} are not the "
+                          f"declared chains' {', '.join(declared)}")
 
 
 def hold_rails(bench, cells):
@@ -105,12 +128,12 @@ def outputs(bench, cells):
 
 
 def load_nets(bench, cells, liberty, limit=derate.LOAD_PF):
-    """A capacitor on each net y1, y2 and so on, so that with its pins it carries the load limit."""
+    """A capacitor on each net y1, y2, py1, py2 and so on, so that with its pins it carries the load limit."""
     loaded = sorted({net for _, _, nets in bench.instances for net in nets.values() if LOADED.match(net)})
     if not loaded:
         raise DerateError(f"{DECK.name}: no net y1, y2 and so on to load")
     for net in loaded:
-        pins = sum(derate.liberty_pin(liberty, cell, pin) for _, cell, nets in bench.instances
+        pins = sum(derate.cell_pin(liberty, cell, pin) for _, cell, nets in bench.instances
                    for pin in cells[cell].inputs if nets[pin] == net)
         bench.load(net, limit - pins)
     return loaded
@@ -143,35 +166,43 @@ def sta_script(liberty, bench, derate_path, slew_ns):
     sources = " ".join(net for net, _ in bench.sources)
     lines = [f"set_input_transition {slew_ns * 1e3:.7g} [get_ports {{{sources}}}]"]
     for output in bench.outputs:
-        lines.append(f"paths plain 0 {output} {{{sources}}} from")
+        lines.append(f"paths plain_{output} 0 {output} {{{sources}}} from")
     lines.append(f"source {{{derate_path}}}")
     for output in bench.outputs:
-        lines.append(f"paths derated 0 {output} {{{sources}}} from")
+        lines.append(f"paths derated_{output} 0 {output} {{{sources}}} from")
     return (derate.sta_header(liberty, "chain.v", bench.name, bench.outputs, bench.capacitors)
             + "\n".join(lines) + "\n")
 
 
-def compare(real, paths):
+def spice_names(bench):
+    return [f"{kind}_{edge}_{output}" for output in bench.outputs for kind in ("d", "v") for edge in EDGES]
+
+
+def compare(real, paths, output):
     """Delays in ps by input edge: ngspice, OpenSTA and OpenSTA derated; the derated one must not be below."""
     rows = {}
     for edge in EDGES:
-        plain = paths[("plain", 0, edge)][-1][1]
-        derated = paths[("derated", 0, edge)][-1][1]
+        plain = paths[(f"plain_{output}", 0, edge)][-1][1]
+        derated = paths[(f"derated_{output}", 0, edge)][-1][1]
         rows[edge] = (real[edge], plain, derated)
     short = [edge for edge, (spice, _, derated) in rows.items() if derated < spice]
     return rows, short
 
 
-def settled(values, vdd, corner):
+def settled(values, vdd, corner, output):
     """The output must sit at opposite rails at the ends of the two windows."""
-    levels = [values["v_rise"], values["v_fall"]]
+    levels = [values[f"v_rise_{output}"], values[f"v_fall_{output}"]]
     rails = [min((0.0, vdd), key=lambda rail: abs(level - rail)) for level in levels]
     if any(abs(level - rail) > derate.SETTLED * vdd for level, rail in zip(levels, rails)) or rails[0] == rails[1]:
-        raise DerateError(f"{corner}: the output stands at {levels[0]:.3f} V and {levels[1]:.3f} V at the "
+        raise DerateError(f"{corner}: {output} stands at {levels[0]:.3f} V and {levels[1]:.3f} V at the "
                           f"ends of the two windows, not at opposite rails")
 
 
 def run(corner, cells, netlists, models, liberty, derate_path, folder, slew_ns=SLEW_NS):
+    """Both timings of every chain of the deck at one corner, by pass cell.
+
+    liberty is the file, or the files, that hold the chain's cells.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -180,8 +211,7 @@ def run(corner, cells, netlists, models, liberty, derate_path, folder, slew_ns=S
     bench, head, sources, tail = read_deck(text_file.read_text(DECK, DerateError), cells)
     hold_rails(bench, cells)
     bench.outputs = outputs(bench, cells)
-    if len(bench.outputs) != 1:
-        raise DerateError(f"{DECK.name}: the chain needs one output, not {', '.join(bench.outputs) or 'none'}")
+    check_outputs(bench)
     load_nets(bench, cells, liberty)
 
     # simulate the chain
@@ -189,21 +219,25 @@ def run(corner, cells, netlists, models, liberty, derate_path, folder, slew_ns=S
                                                 slew_ns))
     print(f"chain: {corner.name}: ngspice in {folder}", flush=True)
     log, spice_time = derate.run_tool(["ngspice", "-b", "chain.sp"], folder, "ngspice.log", where)
-    values = derate.spice_values(log, ["d_rise", "d_fall", "v_rise", "v_fall"],
-                                 f"{where} (see {folder / 'ngspice.log'})")
-    settled(values, corner.vdd, corner.name)
-    real = {edge: values[f"d_{edge}"] * 1e12 for edge in EDGES}
+    values = derate.spice_values(log, spice_names(bench), f"{where} (see {folder / 'ngspice.log'})")
+    for output in bench.outputs:
+        settled(values, corner.vdd, corner.name, output)
 
     # time it in OpenSTA without and with the derate
     (folder / "chain.v").write_text(derate.verilog(bench, cells))
-    (folder / "chain.tcl").write_text(sta_script(Path(liberty).resolve(), bench, Path(derate_path).resolve(),
-                                                 slew_ns))
+    libraries = [Path(path).resolve() for path in derate.liberty_list(liberty)]
+    (folder / "chain.tcl").write_text(sta_script(libraries, bench, Path(derate_path).resolve(), slew_ns))
     log, sta_time = derate.run_tool(["sta", "-no_init", "-no_splash", "-exit", "chain.tcl"], folder, "sta.log",
                                     where)
-    wanted = [(label, 0, edge) for label in ("plain", "derated") for edge in EDGES]
+    wanted = [(f"{label}_{output}", 0, edge) for output in bench.outputs for label in ("plain", "derated")
+              for edge in EDGES]
     paths = derate.sta_paths(log, wanted, f"{where} (see {folder / 'sta.log'})")
     print(f"chain: {corner.name}: ngspice {spice_time:.0f} s, OpenSTA {sta_time:.0f} s", flush=True)
-    return compare(real, paths)
+    results = {}
+    for cell, output in bench.chains.items():
+        real = {edge: values[f"d_{edge}_{output}"] * 1e12 for edge in EDGES}
+        results[cell] = compare(real, paths, output)
+    return results
 
 
 def main(argv=None):
@@ -230,7 +264,7 @@ def main(argv=None):
         raise DerateError(str(error)) from None
     cells, _ = derate.load_cells(args.list, args.extracted)
     netlists = {name: (Path(args.extracted) / f"{name}.spice").resolve() for name in cells}
-    liberty = {corner: Path(args.lib_dir) / f"ovrail_{corner}.lib" for corner in args.corners}
+    liberty = {corner: derate.library_files(args.lib_dir, corner, cells) for corner in args.corners}
 
     # run one session for each corner
     start = time.monotonic()
@@ -239,21 +273,25 @@ def main(argv=None):
                                        Path(args.out) / corner) for corner in args.corners}
         results = {corner: future.result() for corner, future in futures.items()}
 
-    print(f"\n{'corner':<8}{'input':<7}{'ngspice ps':>11}{'OpenSTA ps':>11}{'derated ps':>11}")
+    print(f"\n{'chain':<10}{'corner':<8}{'input':<7}{'ngspice ps':>11}{'OpenSTA ps':>11}{'derated ps':>11}")
     failed = []
-    for corner, (rows, short) in results.items():
-        for edge, (spice, plain, derated) in rows.items():
-            print(f"{corner:<8}{edge:<7}{spice:>11.1f}{plain:>11.1f}{derated:>11.1f}")
-        failed += [f"{corner} {edge}" for edge in short]
+    tables = {}
+    for corner, chains in results.items():
+        for cell, (rows, short) in chains.items():
+            for edge, (spice, plain, derated) in rows.items():
+                print(f"{cell:<10}{corner:<8}{edge:<7}{spice:>11.1f}{plain:>11.1f}{derated:>11.1f}")
+            failed += [f"{cell} {corner} {edge}" for edge in short]
+            tables.setdefault(cell, {})[corner] = {
+                edge: {"ngspice_ps": spice, "opensta_ps": plain, "derated_ps": derated}
+                for edge, (spice, plain, derated) in rows.items()}
     print(f"chain: {time.monotonic() - start:.0f} s")
 
-    # the three delays of each corner and edge, for the datasheet
-    table = {corner: {edge: {"ngspice_ps": spice, "opensta_ps": plain, "derated_ps": derated}
-                      for edge, (spice, plain, derated) in rows.items()} for corner, (rows, _) in results.items()}
-    (Path(args.out) / "result.json").write_text(json.dumps({"derate": str(args.derate), "corners": table}, indent=1))
+    # the three delays of each chain, corner and edge; the datasheet of xor2tg_1 reads its chain under corners
+    result = {"derate": str(args.derate), "corners": tables.get("xor2tg_1", {}), "chains": tables}
+    (Path(args.out) / "result.json").write_text(json.dumps(result, indent=1))
     if failed:
         raise DerateError(f"OpenSTA with the derate is below ngspice at {', '.join(failed)}")
-    print("chain: OpenSTA with the derate is not below ngspice at any corner or edge")
+    print("chain: OpenSTA with the derate is not below ngspice in any chain, corner or edge")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
-* xor2tg_1 energy drawn through b and bn, and current at rest through its inputs
+* Pass XOR energy drawn through b and bn, and current at rest through its inputs
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* benches/input_energy.py sets the cell's netlist here and its name in every instance
 .include build/extracted/xor2tg_1.spice
 .temp 27
 .param vdd=1.8 cload=10f edge=88.5548p
@@ -67,8 +68,10 @@ let p_bare = -(v(b_bare) * i(vb0) + v(bn_bare) * i(vbn0))
 meas tran e_source_load integ p_load from=0 to=4.3n
 meas tran e_source_bare integ p_bare from=0 to=4.3n
 
-* y at the end of each half cycle
+* y before the first edge and at the end of each half cycle
+meas tran y_start find v(y_load) at=0.09n
 meas tran y_high find v(y_load) at=2.19n
+meas tran y_bare_high find v(y_bare) at=2.19n
 meas tran y_low find v(y_load) at=4.29n
 .endc
 

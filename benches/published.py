@@ -22,6 +22,8 @@ INVERTER = REPO / "cells" / "inv_1.cdl"
 FIXTURES = REPO / "tests" / "fixtures" / "published"
 MODELS = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 NETLISTS = ("xor_1", "xor_2", "xor_3")
+# cells that the study bench holds, each replaced by the published netlist
+RIVALS = ("xor2tg_1", "xor2pn_1")
 CORNER = "tt"
 VDD = 1.8
 TEMP = 27
@@ -178,7 +180,7 @@ def write_deck(name, folder, models, study=STUDY, fixtures=FIXTURES):
     inverter = text_file.read_text(INVERTER, BenchError)
 
     # the study deck must leave models and cells to the sign-off
-    for pattern, what in ((r"^\.lib\b", "a .lib line"), (r"^\.subckt\s+(xor2tg_1|inv_1|xor)\b", "its own cell")):
+    for pattern, what in ((r"^\.lib\b", "a .lib line"), (r"^\.subckt\s+(xor2tg_1|xor2pn_1|inv_1|xor)\b", "its own cell")):
         if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
             raise BenchError(f"{study} holds {what}, which the sign-off would drop")
 
@@ -188,10 +190,11 @@ def write_deck(name, folder, models, study=STUDY, fixtures=FIXTURES):
     if left:
         raise BenchError(f"{study} uses {', '.join(left)}, which this script does not supply")
 
-    adapter = ("* published xor in place of xor2tg_1\n"
-               ".subckt xor2tg_1 a an b bn y VGND VNB VPB VPWR\n"
-               "Xpublished a an b bn y VPWR xor\n"
-               ".ends\n")
+    # the published xor stands in every rival's place, and only the rows of xor2tg_1 are read
+    adapter = "".join(f"* published xor in place of {rival}\n"
+                      f".subckt {rival} a an b bn y VGND VNB VPB VPWR\n"
+                      "Xpublished a an b bn y VPWR xor\n"
+                      ".ends\n" for rival in RIVALS)
     deck = "\n".join([
         f"* {name} on the XOR study bench, written by benches/published.py",
         f".lib {models} {CORNER}",

@@ -2,7 +2,7 @@
 
 * Each rival stands in five places, each on a supply of its own with its own receiving inverter:
 * four with its inputs held in one row, and one with b and bn switching while a is low.
-* A second switching copy has b and bn driven by inv_1.
+* A second switching copy has b and bn driven by inv_1. The rivals share the switching edges.
 
 .subckt receiver in out pwr
 XMn out in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -40,6 +40,32 @@ Xtgd_dbn tg_b tgd_bn 0 0 tgd_pwr tgd_pwr inv_1
 Xtgd 0 hi tgd_b tgd_bn tgd_y 0 0 tgd_pwr tgd_pwr xor2tg_1
 Xtgd_rx tgd_y tgd_out tgd_pwr receiver
 
+* xor2pn_1 at rest in each row
+Vpn00 pn00_pwr 0 {vdd}
+Xpn00 0 hi 0 hi pn00_y 0 0 pn00_pwr pn00_pwr xor2pn_1
+Xpn00_rx pn00_y pn00_out pn00_pwr receiver
+Vpn01 pn01_pwr 0 {vdd}
+Xpn01 0 hi hi 0 pn01_y 0 0 pn01_pwr pn01_pwr xor2pn_1
+Xpn01_rx pn01_y pn01_out pn01_pwr receiver
+Vpn10 pn10_pwr 0 {vdd}
+Xpn10 hi 0 0 hi pn10_y 0 0 pn10_pwr pn10_pwr xor2pn_1
+Xpn10_rx pn10_y pn10_out pn10_pwr receiver
+Vpn11 pn11_pwr 0 {vdd}
+Xpn11 hi 0 hi 0 pn11_y 0 0 pn11_pwr pn11_pwr xor2pn_1
+Xpn11_rx pn11_y pn11_out pn11_pwr receiver
+
+* xor2pn_1 with a low, on the edges of xor2tg_1
+Vpn_pwr pn_pwr 0 {vdd}
+Xpn 0 hi tg_b tg_bn pn_y 0 0 pn_pwr pn_pwr xor2pn_1
+Xpn_rx pn_y pn_out pn_pwr receiver
+
+* the same with inv_1 driving b and bn
+Vpnd_pwr pnd_pwr 0 {vdd}
+Xpnd_db tg_bn pnd_b 0 0 pnd_pwr pnd_pwr inv_1
+Xpnd_dbn tg_b pnd_bn 0 0 pnd_pwr pnd_pwr inv_1
+Xpnd 0 hi pnd_b pnd_bn pnd_y 0 0 pnd_pwr pnd_pwr xor2pn_1
+Xpnd_rx pnd_y pnd_out pnd_pwr receiver
+
 .control
 * run from the operating point; the rows are read at rest 1 ns after the start
 tran 1p 5.4n
@@ -69,6 +95,31 @@ meas tran tgd_rise trig v(tgd_b) val=0.9 rise=1 targ v(tgd_y) val=0.9 rise=1
 meas tran tgd_fall trig v(tgd_b) val=0.9 fall=1 targ v(tgd_y) val=0.9 fall=1
 let tg_driven = 1e12 * (tgd_rise + tgd_fall + abs(tgd_rise - tgd_fall)) / 2
 print tg_driven
+
+* xor2pn_1: the same rows
+meas tran pn_y00 find v(pn00_y) at=1n
+meas tran pn_y01 find v(pn01_y) at=1n
+meas tran pn_y10 find v(pn10_y) at=1n
+meas tran pn_y11 find v(pn11_y) at=1n
+meas tran pn_i00 find i(vpn00) at=1n
+meas tran pn_i01 find i(vpn01) at=1n
+meas tran pn_i10 find i(vpn10) at=1n
+meas tran pn_i11 find i(vpn11) at=1n
+let pn_first = (abs(pn_i00) + abs(pn_i01) + abs(abs(pn_i00) - abs(pn_i01))) / 2
+let pn_second = (abs(pn_i10) + abs(pn_i11) + abs(abs(pn_i10) - abs(pn_i11))) / 2
+let pn_rest = 1e9 * (pn_first + pn_second + abs(pn_first - pn_second)) / 2
+print pn_rest
+meas tran pn_rise trig v(tg_b) val=0.9 rise=1 targ v(pn_y) val=0.9 rise=1
+meas tran pn_fall trig v(tg_b) val=0.9 fall=1 targ v(pn_y) val=0.9 fall=1
+let pn_delay = 1e12 * (pn_rise + pn_fall + abs(pn_rise - pn_fall)) / 2
+print pn_delay
+meas tran pnd_rise trig v(pnd_b) val=0.9 rise=1 targ v(pnd_y) val=0.9 rise=1
+meas tran pnd_fall trig v(pnd_b) val=0.9 fall=1 targ v(pnd_y) val=0.9 fall=1
+let pn_driven = 1e12 * (pnd_rise + pnd_fall + abs(pnd_rise - pnd_fall)) / 2
+print pn_driven
+
+* y 1.8 ns after b starts to rise at 1.2 ns, well short of the level at rest
+meas tran pn_switch find v(pn_y) at=3n
 .endc
 
 .end

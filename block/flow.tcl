@@ -1,8 +1,8 @@
 # Parity block place and route
 # Run from the project's root: openroad -exit -no_init block/flow.tcl
-# Environment: OVRAIL_NETLIST, OVRAIL_LEF_DIR, OVRAIL_LIBERTY (lib/ovrail_tt.lib if unset), OVRAIL_OUT,
-# OVRAIL_TRACKS (the template's track file), PLATFORM_DIR, OVRAIL_DIE_AREA and OVRAIL_CORE_AREA (from ovrail.route,
-# which sizes them to the linked cells)
+# Environment: OVRAIL_NETLIST, OVRAIL_LEF_DIR, OVRAIL_LIBERTY (a list, lib/ovrail_tt.lib and lib/ovrail_pn_tt.lib
+# if unset), OVRAIL_OUT, OVRAIL_TRACKS (the template's track file), PLATFORM_DIR, OVRAIL_DIE_AREA and
+# OVRAIL_CORE_AREA (from ovrail.route, which sizes them to the linked cells)
 
 # Settings that ovrail.route passes
 foreach name {OVRAIL_OUT OVRAIL_DIE_AREA OVRAIL_CORE_AREA} {

@@ -9,7 +9,14 @@ foreach lef [lsort [glob $::env(OVRAIL_LEF_DIR)/*.lef]] {
         read_lef $lef
     }
 }
-read_liberty [expr {[info exists ::env(OVRAIL_LIBERTY)] ? $::env(OVRAIL_LIBERTY) : "lib/ovrail_tt.lib"}]
+# Liberty of the full-swing cells and of xor2pn_1, a Tcl list
+set liberty {lib/ovrail_tt.lib lib/ovrail_pn_tt.lib}
+if {[info exists ::env(OVRAIL_LIBERTY)] && $::env(OVRAIL_LIBERTY) ne ""} {
+    set liberty $::env(OVRAIL_LIBERTY)
+}
+foreach lib $liberty {
+    read_liberty $lib
+}
 read_verilog $::env(OVRAIL_NETLIST)
 link_design [expr {[info exists ::env(OVRAIL_TOP)] ? $::env(OVRAIL_TOP) : "parity"}]
 

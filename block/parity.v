@@ -36,7 +36,9 @@ module parity (
     xn14,
     xn15,
     p,
-    pn
+    pn,
+    q,
+    qn
 );
 
     input x0;
@@ -73,6 +75,8 @@ module parity (
     input xn15;
     output p;
     output pn;
+    output q;
+    output qn;
 
     wire y_l1_0;
     wire y_l1_1;
@@ -112,6 +116,51 @@ module parity (
     wire y_l4_0;
     wire pn_l4_0;
     wire p_l4_0;
+    wire pn_y_l1_0;
+    wire pn_rn_l1_0;
+    wire pn_r_l1_0;
+    wire pn_y_l1_1;
+    wire pn_rn_l1_1;
+    wire pn_r_l1_1;
+    wire pn_y_l1_2;
+    wire pn_rn_l1_2;
+    wire pn_r_l1_2;
+    wire pn_y_l1_3;
+    wire pn_rn_l1_3;
+    wire pn_r_l1_3;
+    wire pn_y_l1_4;
+    wire pn_rn_l1_4;
+    wire pn_r_l1_4;
+    wire pn_y_l1_5;
+    wire pn_rn_l1_5;
+    wire pn_r_l1_5;
+    wire pn_y_l1_6;
+    wire pn_rn_l1_6;
+    wire pn_r_l1_6;
+    wire pn_y_l1_7;
+    wire pn_rn_l1_7;
+    wire pn_r_l1_7;
+    wire pn_y_l2_0;
+    wire pn_rn_l2_0;
+    wire pn_r_l2_0;
+    wire pn_y_l2_1;
+    wire pn_rn_l2_1;
+    wire pn_r_l2_1;
+    wire pn_y_l2_2;
+    wire pn_rn_l2_2;
+    wire pn_r_l2_2;
+    wire pn_y_l2_3;
+    wire pn_rn_l2_3;
+    wire pn_r_l2_3;
+    wire pn_y_l3_0;
+    wire pn_rn_l3_0;
+    wire pn_r_l3_0;
+    wire pn_y_l3_1;
+    wire pn_rn_l3_1;
+    wire pn_r_l3_1;
+    wire pn_y_l4_0;
+    wire pn_rn_l4_0;
+    wire pn_r_l4_0;
     wire spare_hi;
     wire spare_lo;
 
@@ -164,6 +213,55 @@ module parity (
     // Output buffers
     buf_2 buf_p_l4_0 (.A(p_l4_0), .X(p));
     buf_2 buf_pn_l4_0 (.A(pn_l4_0), .X(pn));
+
+    // Tree of xor2pn_1, each node restored by an inverter pair, with its output buffers
+    xor2pn_1 pn_xor_l1_0 (.a(x0), .an(xn0), .b(x1), .bn(xn1), .y(pn_y_l1_0));
+    inv_1 pn_inv_rn_l1_0 (.A(pn_y_l1_0), .Y(pn_rn_l1_0));
+    inv_1 pn_inv_r_l1_0 (.A(pn_rn_l1_0), .Y(pn_r_l1_0));
+    xor2pn_1 pn_xor_l1_1 (.a(x2), .an(xn2), .b(x3), .bn(xn3), .y(pn_y_l1_1));
+    inv_1 pn_inv_rn_l1_1 (.A(pn_y_l1_1), .Y(pn_rn_l1_1));
+    inv_1 pn_inv_r_l1_1 (.A(pn_rn_l1_1), .Y(pn_r_l1_1));
+    xor2pn_1 pn_xor_l1_2 (.a(x4), .an(xn4), .b(x5), .bn(xn5), .y(pn_y_l1_2));
+    inv_1 pn_inv_rn_l1_2 (.A(pn_y_l1_2), .Y(pn_rn_l1_2));
+    inv_1 pn_inv_r_l1_2 (.A(pn_rn_l1_2), .Y(pn_r_l1_2));
+    xor2pn_1 pn_xor_l1_3 (.a(x6), .an(xn6), .b(x7), .bn(xn7), .y(pn_y_l1_3));
+    inv_1 pn_inv_rn_l1_3 (.A(pn_y_l1_3), .Y(pn_rn_l1_3));
+    inv_1 pn_inv_r_l1_3 (.A(pn_rn_l1_3), .Y(pn_r_l1_3));
+    xor2pn_1 pn_xor_l1_4 (.a(x8), .an(xn8), .b(x9), .bn(xn9), .y(pn_y_l1_4));
+    inv_1 pn_inv_rn_l1_4 (.A(pn_y_l1_4), .Y(pn_rn_l1_4));
+    inv_1 pn_inv_r_l1_4 (.A(pn_rn_l1_4), .Y(pn_r_l1_4));
+    xor2pn_1 pn_xor_l1_5 (.a(x10), .an(xn10), .b(x11), .bn(xn11), .y(pn_y_l1_5));
+    inv_1 pn_inv_rn_l1_5 (.A(pn_y_l1_5), .Y(pn_rn_l1_5));
+    inv_1 pn_inv_r_l1_5 (.A(pn_rn_l1_5), .Y(pn_r_l1_5));
+    xor2pn_1 pn_xor_l1_6 (.a(x12), .an(xn12), .b(x13), .bn(xn13), .y(pn_y_l1_6));
+    inv_1 pn_inv_rn_l1_6 (.A(pn_y_l1_6), .Y(pn_rn_l1_6));
+    inv_1 pn_inv_r_l1_6 (.A(pn_rn_l1_6), .Y(pn_r_l1_6));
+    xor2pn_1 pn_xor_l1_7 (.a(x14), .an(xn14), .b(x15), .bn(xn15), .y(pn_y_l1_7));
+    inv_1 pn_inv_rn_l1_7 (.A(pn_y_l1_7), .Y(pn_rn_l1_7));
+    inv_1 pn_inv_r_l1_7 (.A(pn_rn_l1_7), .Y(pn_r_l1_7));
+    xor2pn_1 pn_xor_l2_0 (.a(pn_r_l1_0), .an(pn_rn_l1_0), .b(pn_r_l1_1), .bn(pn_rn_l1_1), .y(pn_y_l2_0));
+    inv_1 pn_inv_rn_l2_0 (.A(pn_y_l2_0), .Y(pn_rn_l2_0));
+    inv_1 pn_inv_r_l2_0 (.A(pn_rn_l2_0), .Y(pn_r_l2_0));
+    xor2pn_1 pn_xor_l2_1 (.a(pn_r_l1_2), .an(pn_rn_l1_2), .b(pn_r_l1_3), .bn(pn_rn_l1_3), .y(pn_y_l2_1));
+    inv_1 pn_inv_rn_l2_1 (.A(pn_y_l2_1), .Y(pn_rn_l2_1));
+    inv_1 pn_inv_r_l2_1 (.A(pn_rn_l2_1), .Y(pn_r_l2_1));
+    xor2pn_1 pn_xor_l2_2 (.a(pn_r_l1_4), .an(pn_rn_l1_4), .b(pn_r_l1_5), .bn(pn_rn_l1_5), .y(pn_y_l2_2));
+    inv_1 pn_inv_rn_l2_2 (.A(pn_y_l2_2), .Y(pn_rn_l2_2));
+    inv_1 pn_inv_r_l2_2 (.A(pn_rn_l2_2), .Y(pn_r_l2_2));
+    xor2pn_1 pn_xor_l2_3 (.a(pn_r_l1_6), .an(pn_rn_l1_6), .b(pn_r_l1_7), .bn(pn_rn_l1_7), .y(pn_y_l2_3));
+    inv_1 pn_inv_rn_l2_3 (.A(pn_y_l2_3), .Y(pn_rn_l2_3));
+    inv_1 pn_inv_r_l2_3 (.A(pn_rn_l2_3), .Y(pn_r_l2_3));
+    xor2pn_1 pn_xor_l3_0 (.a(pn_r_l2_0), .an(pn_rn_l2_0), .b(pn_r_l2_1), .bn(pn_rn_l2_1), .y(pn_y_l3_0));
+    inv_1 pn_inv_rn_l3_0 (.A(pn_y_l3_0), .Y(pn_rn_l3_0));
+    inv_1 pn_inv_r_l3_0 (.A(pn_rn_l3_0), .Y(pn_r_l3_0));
+    xor2pn_1 pn_xor_l3_1 (.a(pn_r_l2_2), .an(pn_rn_l2_2), .b(pn_r_l2_3), .bn(pn_rn_l2_3), .y(pn_y_l3_1));
+    inv_1 pn_inv_rn_l3_1 (.A(pn_y_l3_1), .Y(pn_rn_l3_1));
+    inv_1 pn_inv_r_l3_1 (.A(pn_rn_l3_1), .Y(pn_r_l3_1));
+    xor2pn_1 pn_xor_l4_0 (.a(pn_r_l3_0), .an(pn_rn_l3_0), .b(pn_r_l3_1), .bn(pn_rn_l3_1), .y(pn_y_l4_0));
+    inv_1 pn_inv_rn_l4_0 (.A(pn_y_l4_0), .Y(pn_rn_l4_0));
+    inv_1 pn_inv_r_l4_0 (.A(pn_rn_l4_0), .Y(pn_r_l4_0));
+    buf_2 pn_buf_q_l4_0 (.A(pn_r_l4_0), .X(q));
+    buf_2 pn_buf_qn_l4_0 (.A(pn_rn_l4_0), .X(qn));
 
     // Tied-off spare gates for later repairs
     conb_1 tie_spare_0 (.HI(spare_hi), .LO(spare_lo));

@@ -18,6 +18,8 @@ if {![info exists ::env(FLOW_HOME)]} {
 }
 set rules $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 set corners {tt ss}
+# the pass XOR of each tree; xor2pn_1 has a Liberty library of its own
+set pass_cells {xor2tg_1 xor2pn_1}
 # input slew in ns, the kit's third index point, as in the chain bench
 set slew 0.0531329
 
@@ -28,8 +30,10 @@ foreach path [list $odb $derate $rules] {
     }
 }
 foreach corner $corners {
-    if {![file isfile $lib_dir/ovrail_$corner.lib]} {
-        error "timing: $lib_dir/ovrail_$corner.lib does not exist"
+    foreach lib [list $lib_dir/ovrail_$corner.lib $lib_dir/ovrail_pn_$corner.lib] {
+        if {![file isfile $lib]} {
+            error "timing: $lib does not exist"
+        }
     }
 }
 
@@ -52,6 +56,17 @@ close $stream
 if {![regexp {Load limit ([0-9.]+) fF} $first -> limit_ff]} {
     error "timing: $derate states no load limit on its first line"
 }
+
+# Require a late derate for every pass cell, since a cell without one would be timed short
+set stream [open $derate]
+set derate_text [read $stream]
+close $stream
+foreach cell $pass_cells {
+    set pattern [format {set_timing_derate -late -cell_delay [0-9.]+ \[get_lib_cells [^\]]*\*/%s[\s\}\]]} $cell]
+    if {![regexp -line $pattern $derate_text]} {
+        error "timing: $derate sets no late cell derate on $cell"
+    }
+}
 file mkdir $out
 
 # Routed block and the Liberty of each corner
@@ -59,6 +74,7 @@ read_db $odb
 define_corners {*}$corners
 foreach corner $corners {
     read_liberty -corner $corner $lib_dir/ovrail_$corner.lib
+    read_liberty -corner $corner $lib_dir/ovrail_pn_$corner.lib
 }
 
 # Parasitics of the routed wires, the same for both corners
@@ -71,9 +87,13 @@ foreach corner $corners {
 set_input_transition $slew [all_inputs]
 
 # Each pass output must stay within the derate's load limit
-set passes [get_cells -quiet -filter "ref_name == xor2tg_1"]
-if {[llength $passes] == 0} {
-    error "timing: the block has no xor2tg_1"
+set passes {}
+foreach cell $pass_cells {
+    set found [get_cells -quiet -filter "ref_name == $cell"]
+    if {[llength $found] == 0} {
+        error "timing: the block has no $cell"
+    }
+    lappend passes {*}$found
 }
 set report $out/timing.rpt
 set stream [open $report w]
@@ -114,32 +134,67 @@ foreach corner $corners {
     }
 }
 
-# Worst input-to-output path of a corner: its delay in ns, its ends and the full report
-proc worst {corner label report} {
-    set found [find_timing_paths -unconstrained -path_delay max -from [all_inputs] -to [all_outputs] -corner $corner]
+# Outputs of each tree, found by the pass cell in their fan-in
+foreach cell $pass_cells {
+    set tree_outputs($cell) {}
+}
+foreach port [all_outputs] {
+    set kinds {}
+    foreach inst [get_fanin -to $port -only_cells -flat -trace_arcs all] {
+        set ref [get_property $inst ref_name]
+        if {$ref in $pass_cells && $ref ni $kinds} {
+            lappend kinds $ref
+        }
+    }
+    if {[llength $kinds] != 1} {
+        error "timing: output [get_full_name $port] comes from [llength $kinds] kinds of pass cell ($kinds), not one"
+    }
+    lappend tree_outputs([lindex $kinds 0]) $port
+}
+foreach cell $pass_cells {
+    if {[llength $tree_outputs($cell)] == 0} {
+        error "timing: no output of the block comes from a tree of $cell"
+    }
+}
+
+# Worst path from the inputs to some outputs at a corner: its delay in ns, its ends and the full report
+proc worst {corner label report outputs} {
+    set found [find_timing_paths -unconstrained -path_delay max -from [all_inputs] -to $outputs -corner $corner]
     if {[llength $found] == 0} {
-        error "timing: no path from an input to an output at $corner"
+        error "timing: no path from an input to an output at $corner ($label)"
     }
     set path [lindex $found 0]
     set delay [get_property [lindex [get_property $path points] end] arrival]
     set ends "[get_full_name [get_property $path startpoint]] to [get_full_name [get_property $path endpoint]]"
     note $report [format "%s %s: worst input to output %.4f ns, %s" $corner $label $delay $ends] 1
-    report_checks -unconstrained -path_delay max -from [all_inputs] -to [all_outputs] \
+    report_checks -unconstrained -path_delay max -from [all_inputs] -to $outputs \
         -corner $corner -fields {slew cap} -digits 4 -format full >> $report
     return $delay
 }
 
-# Without and with the derate
+# Without and with the derate, for the block and for each tree
 set_cmd_units -time ns
 foreach corner $corners {
-    set plain($corner) [worst $corner plain $report]
+    set plain($corner) [worst $corner plain $report [all_outputs]]
+    foreach cell $pass_cells {
+        set plain($cell,$corner) [worst $corner "$cell tree plain" $report $tree_outputs($cell)]
+    }
 }
 source $derate
 foreach corner $corners {
-    set derated($corner) [worst $corner derated $report]
+    set derated($corner) [worst $corner derated $report [all_outputs]]
+    foreach cell $pass_cells {
+        set derated($cell,$corner) [worst $corner "$cell tree derated" $report $tree_outputs($cell)]
+    }
 }
 foreach corner $corners {
     note $report [format "%s worst input to output %.4f ns, %.4f ns with the derate" \
                       $corner $plain($corner) $derated($corner)] [expr {$corner eq [lindex $corners 0]}]
+}
+foreach cell $pass_cells {
+    foreach corner $corners {
+        note $report [format "tree %s %s worst input to output %.4f ns, %.4f ns with the derate" \
+                          $cell $corner $plain($cell,$corner) $derated($cell,$corner)]
+    }
 }
 puts "timing: wrote $out/timing.rpt and $out/parity.spef"

@@ -133,7 +133,7 @@ One reader went through the plan's new parts (the support-cell generator, batch 
      - Two levels of the two-nfet cell without restoring leave the second level's high output at 0.55 V (tt) and 0.47 V (ss), which reads as 0. Neither the Yosys proof nor ``routed`` sees it.
      - serious
      - Every ``xor2pn_1`` node is restored by an inverter before it drives the next level, and the chain check runs on that tree.
-     - Not built. ``brief:cell:xor2pn_1`` holds the cell. The block holds the ``xor2tg_1`` tree alone.
+     - The block holds a second tree, of ``xor2pn_1``, on the same inputs, with the outputs ``q`` and ``qn``. Each node's y drives one ``inv_1``, which gives its complement, and a second ``inv_1`` gives the restored node from that complement. The next level takes a or b from the second inverter and an or bn from the first, so no gate or pass input of the tree sees the reduced high level. ``ovrail.block`` refuses a netlist in which an ``xor2pn_1`` output drives anything but an ``inv_1`` before it writes it (``tests/test_block.py::test_generator_check_finds_each_fault``, cases ``unrestored gate`` and ``unrestored buffer``). ``test_structure_check_finds_each_fault`` finds the same in the netlist read back through Yosys, and ``test_proof_passes_an_unrestored_tree_that_the_structure_check_refuses`` shows that the proof alone passes such a netlist. ``make timing`` checks the routed netlist again through ``block/trees.py``, where a diode from antenna repair may also stand on y. ``make chain`` (``benches/chain.py``) runs four levels of ``xor2pn_1``, restored in the same way, beside the ``xor2tg_1`` chain in the study stage of every ``make test``. It fails when a chain's output does not end at opposite rails after its two edges, or when OpenSTA with the derate is below ngspice.
    * - C2
      - The kit's junction diode between n-well and substrate exists only in ``libs.tech/ngspice``, so under the combined models that ``signoff`` loads the deck stops, and from the other set it reads gmin times 1.8 V.
      - serious

@@ -188,7 +188,7 @@ def test_input_energy_deck_that_is_not_utf8_fails(tmp_path, monkeypatch):
     netlist.write_text(".subckt xor2tg_1 a an b bn y VGND VNB VPB VPWR\n.ends\n")
     corner = input_energy.ch.Corner("tt", "tt", 1.8, 27)
     with pytest.raises(input_energy.BenchError) as caught:
-        input_energy.write_deck(corner, netlist, 10.0, 0.05, tmp_path / "run", "models.lib")
+        input_energy.write_deck("xor2tg_1", corner, netlist, 10.0, 0.05, tmp_path / "run", "models.lib")
     assert str(caught.value) == f"{CASES / 'utf8_deck.sp'}: is not UTF-8 text (byte 0xff at offset 38)"
 
 
@@ -198,14 +198,17 @@ def test_input_energy_log_that_is_not_utf8_fails(tmp_path, monkeypatch):
     netlist.write_text(".subckt xor2tg_1 a an b bn y VGND VNB VPB VPWR\n.ends\n")
     corner = input_energy.ch.Corner("tt", "tt", 1.8, 27)
     with pytest.raises(input_energy.BenchError) as caught:
-        input_energy.simulate(corner, netlist, 10.0, 0.05, tmp_path / "run", "models.lib")
+        input_energy.simulate("xor2tg_1", corner, netlist, 10.0, 0.05, tmp_path / "run", "models.lib")
     assert str(caught.value) == f"{tmp_path / 'run' / 'ngspice.log'}: is not UTF-8 text (byte 0xff at offset 28)"
 
 
 def test_input_energy_names_a_netlist_that_is_not_utf8(tmp_path):
-    netlist = CASES / "utf8_xor2tg_1.spice"
-    run = subprocess.run([sys.executable, str(ROOT / "benches" / "input_energy.py"), "--netlist", str(netlist),
-                          "--corners", "tt", "--out", str(tmp_path / "out")], capture_output=True, text=True,
+    netlist = tmp_path / "extracted" / "xor2tg_1.spice"
+    netlist.parent.mkdir()
+    netlist.write_bytes((CASES / "utf8_xor2tg_1.spice").read_bytes())
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "input_energy.py"), "xor2tg_1", "--extracted",
+                          str(netlist.parent), "--corners", "tt", "--out", str(tmp_path / "out")],
+                         capture_output=True, text=True,
                          env=dict(os.environ, PDK_ROOT=str(fake_kit(tmp_path / "kit"))), stdin=subprocess.DEVNULL)
     print(run.stderr)
     assert run.returncode == 1

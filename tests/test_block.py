@@ -8,6 +8,8 @@ import subprocess
 import sys
 import tempfile
 import time
+from decimal import Decimal
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
@@ -17,8 +19,8 @@ from ovrail import block
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "block" / "parity.v"
 MODELS = ROOT / "verilog"
-# models of cells whose views are not committed yet, read only while the committed model is missing
-WRAPPER = ROOT / "tests" / "cases" / "parity_check.v"
+WRAPPER = ROOT / "tests" / "cases" / "block_parity_check.v"
+CASES = ROOT / "tests" / "cases"
 SUPPLIES = {"VGND", "VNB", "VPB", "VPWR"}
 
 
@@ -35,13 +37,16 @@ def models(folder=MODELS):
 
 def wrapper(width):
     """Text of the proof wrapper for a netlist of the given width."""
-    lines = ["// Parity proof wrapper", "", "`default_nettype none", "", "module parity_check (",
+    lines = ["// Parity proof wrapper, written by wrapper() in tests/test_block.py", "", "`default_nettype none", "",
+             "module parity_check (",
              f"    input wire [{width - 1}:0] x,", "    output wire ok", ");", "",
-             f"    wire [{width - 1}:0] xn = ~x;", "    wire p;", "    wire pn;", "", "    parity block ("]
+             f"    wire [{width - 1}:0] xn = ~x;", "    wire p;", "    wire pn;", "    wire q;", "    wire qn;", "",
+             "    parity block ("]
     lines += [f"        .x{bit}(x[{bit}])," for bit in range(width)]
     lines += [f"        .xn{bit}(xn[{bit}])," for bit in range(width)]
-    lines += ["        .p(p),", "        .pn(pn)", "    );", "",
-              "    // Compare both outputs with the reduction XOR", "    assign ok = (p == ^x) & (pn == ~^x);", "",
+    lines += ["        .p(p),", "        .pn(pn),", "        .q(q),", "        .qn(qn)", "    );", "",
+              "    // Compare the outputs of both trees with the reduction XOR",
+              "    assign ok = (p == ^x) & (pn == ~^x) & (q == ^x) & (qn == ~^x);", "",
               "endmodule", "", "`default_nettype wire", ""]
     return "\n".join(lines)
 
@@ -94,10 +99,12 @@ def corrupt(tmp_path, *changes):
 
 
 # Changes that break the tree in different ways
-WITHIN_LEAF = [(".b(x7), .bn(xn7)", ".b(xn7), .bn(x7)")]
-BETWEEN_LEAVES = [(".bn(xn1),", ".bn(xn3),"), (".bn(xn3), .y(y_l1_1)", ".bn(xn1), .y(y_l1_1)")]
+WITHIN_LEAF = [(".b(x7), .bn(xn7), .y(y_l1_3)", ".b(xn7), .bn(x7), .y(y_l1_3)")]
+BETWEEN_LEAVES = [(".bn(xn1), .y(y_l1_0)", ".bn(xn3), .y(y_l1_0)"), (".bn(xn3), .y(y_l1_1)", ".bn(xn1), .y(y_l1_1)")]
 PASS_FROM_PASS = [(".b(b_l1_1), .bn(bn_l1_1)", ".b(y_l1_1), .bn(bn_l1_1)")]
 PASS_FROM_PORT = [(".b(b_l1_1), .bn(bn_l1_1)", ".b(x1), .bn(xn1)")]
+# an xor2pn_1 of level 2 gated by the unrestored output of the level below, as in the plan's C1
+UNRESTORED = [(".a(pn_r_l1_0), .an(pn_rn_l1_0)", ".a(pn_y_l1_0), .an(pn_rn_l1_0)")]
 # widths of the generated trees: the smallest, odd ones with an input carried up, one with a gate carried up
 WIDTHS = [2, 3, 5, 6, 7, 16, 24]
 
@@ -126,9 +133,9 @@ def test_generated_netlist_computes_parity(tmp_path, width):
 def test_proof_fails_on_a_wide_tree_with_a_swapped_leaf(tmp_path):
     netlist = generated(tmp_path, 24)
     text = netlist.read_text()
-    old = ".b(x23), .bn(xn23)"
+    old = ".b(x23), .bn(xn23), .y(y_l1_11)"
     assert text.count(old) == 1
-    netlist.write_text(text.replace(old, ".b(xn23), .bn(x23)"))
+    netlist.write_text(text.replace(old, ".b(xn23), .bn(x23), .y(y_l1_11)"))
     assert prove(netlist, width=24) is False
 
 
@@ -139,6 +146,22 @@ def test_proof_fails_on_a_swapped_leaf(tmp_path):
 def test_proof_fails_on_complements_swapped_between_leaves(tmp_path):
     # the model of xor2tg_1 passes b or bn as the circuit does, so the proof sees bn wired to the wrong input
     assert prove(corrupt(tmp_path, *BETWEEN_LEAVES)) is False
+
+
+def test_proof_fails_on_a_swapped_leaf_of_the_reduced_tree(tmp_path):
+    # the xor2tg_1 tree is whole, so only q and qn can show it
+    assert prove(corrupt(tmp_path, (".a(x4), .an(xn4), .b(x5), .bn(xn5), .y(pn_y_l1_2)",
+                                     ".a(x4), .an(xn4), .b(xn5), .bn(x5), .y(pn_y_l1_2)"))) is False
+
+
+def test_proof_passes_an_unrestored_tree_that_the_structure_check_refuses(tmp_path):
+    # The models know no voltage, so a gate driven by a 1.1 V high level proves as well as a restored one; only the
+    # structure check can refuse it
+    netlist = corrupt(tmp_path, *UNRESTORED)
+    assert prove(netlist) is True
+    found = problems(*read(netlist))
+    print(found)
+    assert "pn_xor_l1_0.y drives xor2pn_1 pn_xor_l2_0.a" in found
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "wrong"])
@@ -259,7 +282,7 @@ def problems(ports, cells):
 
     # Pass inputs from restoring gates, and both pairs in opposite polarities
     for name, (cell, pins) in cells.items():
-        if cell != "xor2tg_1":
+        if cell not in block.GATES:
             continue
         leaf = all(driven.get(pins[pin][1], ("nothing",))[0] == "port" for pin in ("a", "an"))
         for pin in ("b", "bn"):
@@ -288,9 +311,18 @@ def problems(ports, cells):
             for pin, (direction, net) in pins.items():
                 if direction == "input" and driven.get(net, ("nothing",))[0] != "conb_1":
                     found.append(f"{name}.{pin} is not tied through conb_1")
-    for port in ("p", "pn"):
+    for port in block.outputs():
         if driven.get(port, ("nothing",))[0] != "buf_2":
             found.append(f"{port} does not leave through a buf_2")
+
+    # An xor2pn_1 output reaches nothing but inverters
+    for name, (cell, pins) in cells.items():
+        if cell != "xor2pn_1" or pins["y"][1] is None:
+            continue
+        for load, (kind, others) in cells.items():
+            for pin, (direction, net) in others.items():
+                if direction == "input" and net == pins["y"][1] and kind != "inv_1":
+                    found.append(f"{name}.y drives {kind} {load}.{pin}")
     return found
 
 
@@ -315,9 +347,10 @@ def test_structure_of_the_committed_netlist():
     ports, cells = read(NETLIST)
     print("cells:", totals(cells))
     assert problems(ports, cells) == []
-    assert totals(cells) == {"xor2tg_1": 16, "inv_1": 24, "buf_2": 2, "spare_1": 2, "conb_1": 1, "diode_2": 32}
-    assert set(ports) == {f"x{bit}" for bit in range(16)} | {f"xn{bit}" for bit in range(16)} | {"p", "pn"}
-    assert ports["p"] == ports["pn"] == "output"
+    assert totals(cells) == {"xor2tg_1": 16, "xor2pn_1": 15, "inv_1": 54, "buf_2": 4, "spare_1": 2, "conb_1": 1,
+                             "diode_2": 32}
+    assert set(ports) == {f"x{bit}" for bit in range(16)} | {f"xn{bit}" for bit in range(16)} | {"p", "pn", "q", "qn"}
+    assert ports["p"] == ports["pn"] == ports["q"] == ports["qn"] == "output"
     assert diodes(cells) == {f"diode_{port}": port for port in block.inputs(16)}
 
     # Leaves in input order, left child on a directly and right child on b through two inverters
@@ -340,6 +373,25 @@ def test_structure_of_the_committed_netlist():
             assert trace(pin(name, "bn"), driven, cells)[1:] == [right]
     assert trace("pn", driven, cells) == ["buf_pn_l4_0", "inv_pn_l4_0", "xor_l4_0"]
     assert trace("p", driven, cells) == ["buf_p_l4_0", "inv_p_l4_0", "inv_pn_l4_0", "xor_l4_0"]
+
+    # The xor2pn_1 tree: each y restored by inv_1 to its complement rn and again to r, the next level on r and rn
+    for position in range(8):
+        name = f"pn_xor_l1_{position}"
+        assert [pin(name, port) for port in ("a", "an", "b", "bn")] == [
+            f"x{2 * position}", f"xn{2 * position}", f"x{2 * position + 1}", f"xn{2 * position + 1}"]
+    for level, width in ((2, 4), (3, 2), (4, 1)):
+        for position in range(width):
+            name, left, right = f"pn_xor_l{level}_{position}", f"pn_xor_l{level - 1}_{2 * position}", \
+                f"pn_xor_l{level - 1}_{2 * position + 1}"
+            tag = f"l{level - 1}_{2 * position}"
+            assert trace(pin(name, "a"), driven, cells) == [f"pn_inv_r_{tag}", f"pn_inv_rn_{tag}", left]
+            assert trace(pin(name, "an"), driven, cells) == [f"pn_inv_rn_{tag}", left]
+            assert trace(pin(name, "b"), driven, cells)[2:] == [right]
+            assert trace(pin(name, "bn"), driven, cells)[1:] == [right]
+    assert trace("qn", driven, cells) == ["pn_buf_qn_l4_0", "pn_inv_rn_l4_0", "pn_xor_l4_0"]
+    assert trace("q", driven, cells) == ["pn_buf_q_l4_0", "pn_inv_r_l4_0", "pn_inv_rn_l4_0", "pn_xor_l4_0"]
+    assert reduced_loads(cells) == {f"pn_xor_l{level}_{position}": [f"pn_inv_rn_l{level}_{position}.A"]
+                                    for level, width in ((1, 8), (2, 4), (3, 2), (4, 1)) for position in range(width)}
     assert sorted(name for name in cells if "spare" in name) == ["gates_spare_0", "gates_spare_1", "inv_spare_0",
                                                                  "tie_spare_0", "xor_spare_0"]
     for name in ("gates_spare_0", "gates_spare_1"):
@@ -353,13 +405,24 @@ def test_structure_of_the_committed_netlist():
     assert "'b" not in text
 
 
+def reduced_loads(cells):
+    """Pins that each xor2pn_1 output drives, by gate."""
+    loads = {}
+    for name, (cell, pins) in cells.items():
+        if cell == "xor2pn_1":
+            loads[name] = sorted(f"{load}.{pin}" for load, (_, others) in cells.items()
+                                 for pin, (direction, net) in others.items()
+                                 if direction == "input" and net == pins["y"][1])
+    return loads
+
+
 def expected_totals(width):
-    """Cells of a tree: a gate for each input but one and a spare; three inverters for each inner gate, one fewer
-    where a carried input drives a and an, two at the root and a spare; a buffer for each output and two spare
-    gate cells."""
+    """Cells of both trees. The xor2tg_1 tree: a gate for each input but one and a spare; three inverters for each
+    inner gate, one fewer where a carried input drives a and an, two at the root and a spare. The xor2pn_1 tree: a
+    gate for each input but one, each with two inverters. A buffer for each output and two spare gate cells."""
     inner = width - 1 - width // 2
-    return {"xor2tg_1": width, "inv_1": 3 * inner - width % 2 + 3, "buf_2": 2, "spare_1": 2, "conb_1": 1,
-            "diode_2": 2 * width}
+    return {"xor2tg_1": width, "xor2pn_1": width - 1, "inv_1": 3 * inner - width % 2 + 3 + 2 * (width - 1),
+            "buf_2": 4, "spare_1": 2, "conb_1": 1, "diode_2": 2 * width}
 
 
 @pytest.mark.parametrize("width", WIDTHS)
@@ -368,19 +431,26 @@ def test_structure_of_each_width(tmp_path, width):
     print(f"{width} inputs:", totals(cells))
     assert problems(ports, cells) == []
     assert totals(cells) == expected_totals(width)
-    assert set(ports) == {f"x{bit}" for bit in range(width)} | {f"xn{bit}" for bit in range(width)} | {"p", "pn"}
+    assert set(ports) == {f"x{bit}" for bit in range(width)} | {f"xn{bit}" for bit in range(width)} | {"p", "pn", "q",
+                                                                                                      "qn"}
     assert diodes(cells) == {f"diode_{port}": port for port in block.inputs(width)}
+
+    # Each xor2pn_1 output drives one inv_1 alone, whose output and the inverter after it feed the next level
+    loads = reduced_loads(cells)
+    assert len(loads) == width - 1
+    for name, taken in loads.items():
+        assert len(taken) == 1 and taken[0].endswith(".A") and cells[taken[0][:-2]][0] == "inv_1", (name, taken)
 
     # Above the leaves every pass input comes from an inverter, and a carried input drives a and an
     driven = drivers(ports, cells)
-    for name, (cell, pins) in cells.items():
-        if cell != "xor2tg_1" or name.startswith("xor_l1_") or "spare" in name:
-            continue
-        assert {driven[pins[pin][1]][0] for pin in ("b", "bn")} == {"inv_1"}, name
-    carried = [name for name, (cell, pins) in cells.items()
-               if cell == "xor2tg_1" and not name.startswith("xor_l1_") and driven[pins["a"][1]][0] == "port"]
-    assert carried == ([] if width % 2 == 0 else [next(name for name, (_, pins) in cells.items()
-                                                         if pins.get("a", (None, None))[1] == f"x{width - 1}")])
+    for gate in block.GATES:
+        inner = [name for name, (cell, _) in cells.items()
+                 if cell == gate and "_l1_" not in name and "spare" not in name]
+        for name in inner:
+            assert {driven[cells[name][1][pin][1]][0] for pin in ("b", "bn")} == {"inv_1"}, name
+        carried = [name for name in inner if driven[cells[name][1]["a"][1]][0] == "port"]
+        assert carried == ([] if width % 2 == 0 else [
+            next(name for name in inner if cells[name][1]["a"][1] == f"x{width - 1}")]), gate
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -398,8 +468,13 @@ def test_structure_of_each_width(tmp_path, width):
      "gates_spare_0 is tied by tie_spare_0 but drives a net"),
     ([("buf_2 buf_pn_l4_0 (.A(pn_l4_0), .X(pn));", ""), (".Y(pn_l4_0));", ".Y(pn));"),
       ("inv_1 inv_p_l4_0 (.A(pn_l4_0)", "inv_1 inv_p_l4_0 (.A(pn)")], "pn does not leave through a buf_2"),
+    (UNRESTORED, "pn_xor_l1_0.y drives xor2pn_1 pn_xor_l2_0.a"),
+    ([(".b(pn_r_l1_1), .bn(pn_rn_l1_1)", ".b(pn_y_l1_1), .bn(pn_rn_l1_1)")],
+     "pn_xor_l2_0.b is driven by xor2pn_1 pn_xor_l1_1"),
+    ([("pn_buf_q_l4_0 (.A(pn_r_l4_0)", "pn_buf_q_l4_0 (.A(pn_y_l4_0)")], "pn_xor_l4_0.y drives buf_2 pn_buf_q_l4_0.A"),
 ], ids=["within leaf", "between leaves", "pass from pass", "pass from port", "constant", "used spare",
-        "spare on a port", "used spare gate", "no output buffer"])
+        "spare on a port", "used spare gate", "no output buffer", "unrestored gate", "b from reduced pass",
+        "unrestored buffer"])
 def test_structure_check_finds_each_fault(tmp_path, changes, message):
     ports, cells = read(corrupt(tmp_path, *changes))
     found = problems(ports, cells)
@@ -430,9 +505,9 @@ def test_pins_follow_the_schematics():
         assert tuple(name for name in line.split()[2:] if name not in SUPPLIES) == pins
 
 
-def rewired(instance, **pins):
-    """Tree with the pins of one instance moved to other nets."""
-    instances = block.tree()
+def rewired(instance, instances=None, **pins):
+    """Tree, or the given instances, with the pins of one instance moved to other nets."""
+    instances = list(block.tree() if instances is None else instances)
     for index, (name, cell, connections) in enumerate(instances):
         if name == instance:
             assert set(pins) <= set(connections)
@@ -475,18 +550,30 @@ def carried_on_b(width):
     (rewired("diode_x3", DIODE="y_l1_0"), "diode_x3 stands on y_l1_0, which is not an input"),
     (rewired("diode_x3", DIODE=None), "diode_x3.DIODE is not connected"),
     (rewired("diode_x3", DIODE="floating"), "diode_x3 stands on floating, which is not an input"),
-    (rewired("xor_l1_1", a="x0", an="xn0"), "x2 drives nothing"),
+    (rewired("pn_xor_l1_1", rewired("xor_l1_1", a="x0", an="xn0"), a="x0", an="xn0"), "x2 drives nothing"),
     (rewired("gates_spare_1", B3="y_l1_0"), "gates_spare_1.B3 of a spare is on y_l1_0, not on a conb_1 output"),
     (rewired("gates_spare_0", Y2="spare_y") + [("inv_load", "inv_1", {"A": "spare_y", "Y": None})],
      "gates_spare_0 is tied by conb_1 but drives spare_y"),
     (rewired("inv_spare_0", A="x3"), "inv_spare_0.A of a spare is on x3, not on a conb_1 output"),
     ([entry for entry in rewired("inv_p_l4_0", Y="p") if entry[0] != "buf_p_l4_0"],
      "p leaves through inv_p_l4_0.Y, not through a buf_2"),
-    (rewired("buf_pn_l4_0", A="p_l4_0"), "p and pn are not a gate's output and its complement"),
+    (rewired("buf_pn_l4_0", A="p_l4_0"), "p and pn are not an xor2tg_1 output and its complement"),
+    (rewired("pn_xor_l2_0", a="pn_y_l1_0"),
+     "pn_xor_l1_0.y drives pn_xor_l2_0.a; an xor2pn_1 output may drive only inv_1"),
+    (rewired("pn_buf_q_l4_0", A="pn_y_l4_0"),
+     "pn_xor_l4_0.y drives pn_buf_q_l4_0.A; an xor2pn_1 output may drive only inv_1"),
+    (rewired("pn_xor_l2_0", b="pn_y_l1_1"), "pn_xor_l2_0.b is driven by the pass output pn_xor_l1_1.y"),
+    (rewired("pn_xor_l2_0", a="y_l1_0", an="an_l1_0"),
+     "pn_xor_l2_0.a comes from xor_l1_0, which is neither a port nor an xor2pn_1"),
+    (rewired("xor_l2_0", b="pn_r_l1_1", bn="pn_rn_l1_1"),
+     "xor_l2_0.b comes from pn_xor_l1_1, which is neither a port nor an xor2tg_1"),
+    (rewired("pn_buf_qn_l4_0", A="pn_r_l4_0"), "q and qn are not an xor2pn_1 output and its complement"),
+    (rewired("pn_buf_q_l4_0", A="p_l4_0"), "q and qn are not an xor2pn_1 output and its complement"),
 ], ids=["b from pass", "bn from pass", "b polarity", "a polarity", "unused net", "two drivers", "no driver",
         "open pin", "same name", "b from port", "no diode", "two diodes", "diode inside", "open diode",
         "diode on no net", "diode alone", "spare on a node", "spare gate used", "inverter spare on a port",
-        "no buffer", "buffer on the wrong node"])
+        "no buffer", "buffer on the wrong node", "unrestored gate", "unrestored buffer", "b from reduced pass",
+        "gate from the other tree", "pass from the other tree", "q and qn alike", "q from the other tree"])
 def test_generator_check_finds_each_fault(instances, message):
     with pytest.raises(block.BlockError) as error:
         block.check(instances)
@@ -546,7 +633,7 @@ def test_width_below_two_or_not_whole_fails(tmp_path, text, message):
 
 
 def test_tree_needs_two_inputs():
-    assert len(block.tree(2)) == 14
+    assert len(block.tree(2)) == 19
     with pytest.raises(block.BlockError, match="at least 2 inputs, not 1"):
         block.tree(1)
 
@@ -560,3 +647,204 @@ def test_width_fails_in_one_line(tmp_path, text):
     assert result.returncode == 1
     assert len(result.stderr.splitlines()) == 1 and result.stderr.startswith("block: --width")
     assert not (tmp_path / "p.v").exists()
+
+
+# Figures of each tree in the routed block
+
+ROUTED_3 = CASES / "block_routed_3.v"
+CELL_SIZES = CASES / "block_cells.lef"
+TIMING = CASES / "block_timing.rpt"
+TREES_SCRIPT = ROOT / "block" / "trees.py"
+
+
+def figures_of(text, tmp_path):
+    netlist = tmp_path / "parity_final.v"
+    netlist.write_text(text)
+    return block.tree_figures(*block.read_netlist(netlist), block.cell_areas([CELL_SIZES]))
+
+
+def test_tree_figures_of_a_routed_netlist_by_hand(tmp_path):
+    # each tree of 3 inputs holds 2 gates, 4 inverters and 2 buffers; the sizes are those of block_cells.lef:
+    # xor2tg_1 and buf_2 1.84 x 4.08 = 7.5072 um2, xor2pn_1 3.22 x 4.08 = 13.1376 um2, inv_1 1.38 x 4.08 = 5.6304 um2
+    figures = figures_of(ROUTED_3.read_text(), tmp_path)
+    print(figures)
+    full, reduced = figures["xor2tg_1"], figures["xor2pn_1"]
+    assert full["outputs"] == ("p", "pn") and reduced["outputs"] == ("q", "qn")
+    assert dict(full["counts"]) == {"xor2tg_1": 2, "inv_1": 4, "buf_2": 2} and full["cells"] == 8
+    assert dict(reduced["counts"]) == {"xor2pn_1": 2, "inv_1": 4, "buf_2": 2} and reduced["cells"] == 8
+    assert full["area_um2"] == Fraction("52.5504") and full["logic_um2"] == Fraction("37.536")
+    assert reduced["area_um2"] == Fraction("63.8112") and reduced["logic_um2"] == Fraction("48.7968")
+    # pn_y_l1_0 and pn_y_l2_0 each drive one inv_1
+    assert reduced["receivers"] == 2
+
+
+def test_tree_figures_of_the_committed_netlist():
+    # 16 inputs: 15 xor2tg_1, 23 inv_1 and 2 buf_2 (112.608 + 129.4992 + 15.0144 um2); 15 xor2pn_1, 30 inv_1 and
+    # 2 buf_2 (197.064 + 168.912 + 15.0144 um2)
+    figures = block.tree_figures(*block.read_netlist(NETLIST), block.cell_areas([CELL_SIZES]))
+    full, reduced = figures["xor2tg_1"], figures["xor2pn_1"]
+    assert dict(full["counts"]) == {"xor2tg_1": 15, "inv_1": 23, "buf_2": 2}
+    assert dict(reduced["counts"]) == {"xor2pn_1": 15, "inv_1": 30, "buf_2": 2}
+    assert (full["cells"], reduced["cells"]) == (40, 47)
+    assert full["area_um2"] == Fraction("257.1216") and reduced["area_um2"] == Fraction("380.9904")
+    assert reduced["receivers"] == 15
+
+
+def test_tree_figures_allow_a_diode_on_a_reduced_output(tmp_path):
+    # repair_antennas may put a diode on any routed net, and a diode is no receiver
+    text = ROUTED_3.read_text().replace("endmodule", " diode_2 ANTENNA_1 (.DIODE(pn_y_l1_0));\nendmodule")
+    assert figures_of(text, tmp_path)["xor2pn_1"]["receivers"] == 2
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    .b(pn_r_l1_0),", "    .b(pn_y_l1_0),",
+     "pn_xor_l1_0.y drives pn_xor_l2_0.b; an xor2pn_1 output may drive only inv_1"),
+    (" buf_2 pn_buf_q_l2_0 (.A(pn_r_l2_0),", " buf_2 pn_buf_q_l2_0 (.A(pn_y_l2_0),",
+     "pn_xor_l2_0.y drives pn_buf_q_l2_0.A; an xor2pn_1 output may drive only inv_1"),
+    (" xor2pn_1 pn_xor_l2_0 (.a(x2),\n    .an(xn2),\n    .b(pn_r_l1_0),\n    .bn(pn_rn_l1_0),",
+     " xor2pn_1 pn_xor_l2_0 (.a(x2),\n    .an(xn2),\n    .b(b_l1_0),\n    .bn(bn_l1_0),",
+     "the cone of q and qn holds xor2pn_1 and xor2tg_1, not xor2pn_1 alone"),
+    (" output q;\n", "", "the netlist has no output q of the xor2pn_1 tree"),
+    ("    .X(q));", "    .X(spare_q));", "q in the xor2pn_1 tree has no driver"),
+    (" inv_1 pn_inv_rn_l1_0 (.A(pn_y_l1_0),\n    .Y(pn_rn_l1_0));\n", "",
+     "pn_rn_l1_0 in the xor2pn_1 tree has no driver"),
+    (" inv_1 inv_spare_0 (.A(spare_lo));", " inv_1 inv_spare_0 (.A(spare_lo), .Y(pn_r_l1_0));",
+     "pn_r_l1_0 is driven by pn_inv_r_l1_0.Y and by inv_spare_0"),
+    (" tap_1 TAP_TAPCELL_ROW_0_0 ();", " tap_1 TAP_TAPCELL_ROW_0_0 (.VPWR(VPWR));",
+     "TAP_TAPCELL_ROW_0_0 of tap_1 has pins VPWR, which the block does not know"),
+    (" inv_1 inv_spare_0 (.A(spare_lo));", " inv_1 inv_spare_0 (.A(spare_lo), .Z(x0));",
+     "inv_spare_0 of inv_1 has pins A, Z, not among A, Y"),
+    (" tap_1 TAP_TAPCELL_ROW_0_0 ();", " tap_1 TAP_TAPCELL_ROW_0_0 (;",
+     "cannot read the statement 'tap_1 TAP_TAPCELL_ROW_0_0 ('"),
+], ids=["reduced into a gate", "reduced into a buffer", "trees mixed", "no output", "undriven output",
+        "no driver", "two drivers", "unknown pins", "wrong pin", "garbled"])
+def test_tree_figures_refuse_each_fault(tmp_path, old, new, message):
+    text = ROUTED_3.read_text()
+    assert text.count(old) == 1, old
+    with pytest.raises(block.BlockError) as error:
+        figures_of(text.replace(old, new), tmp_path)
+    print(error.value)
+    assert str(error.value).endswith(message)
+
+
+def test_tree_figures_need_every_size(tmp_path):
+    sizes = tmp_path / "cells.lef"
+    sizes.write_text(CELL_SIZES.read_text().replace("MACRO xor2pn_1", "MACRO xor2pn_2").replace("END xor2pn_1",
+                                                                                             "END xor2pn_2"))
+    with pytest.raises(block.BlockError, match="no LEF gives the size of xor2pn_1"):
+        block.tree_figures(*block.read_netlist(ROUTED_3), block.cell_areas([sizes]))
+    with pytest.raises(block.BlockError, match="does not exist"):
+        block.cell_areas([tmp_path / "none.lef"])
+    with pytest.raises(block.BlockError, match="does not exist; run make block"):
+        block.read_netlist(tmp_path / "none.v")
+
+
+# Rest current of the receivers of the xor2pn_1 tree
+
+def test_rest_current_by_hand():
+    # 15 receivers at 115.9212 and 51.7902 nA each; 3 at the same figures
+    figure = block.rest_figure(CASES / "block_values.csv")
+    assert figure == {"tt": Decimal("115.9212"), "ss": Decimal("51.7902")}
+    assert block.rest_current(15, figure) == {"tt": Decimal("1738.818"), "ss": Decimal("776.853")}
+    assert block.rest_current(3, figure) == {"tt": Decimal("347.7636"), "ss": Decimal("155.3706")}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("block_values_none.csv", "block_values_none.csv does not exist, so the xor2pn_1 tree's rest current has no "
+                              "figure; run signoff run signoff/ovrail.toml first"),
+    ("block_values_no_pn.csv", "block_values_no_pn.csv has no pn_rest at tt and ss, so the xor2pn_1 tree's rest "
+                               "current has no figure"),
+    ("block_values_no_ss.csv", "block_values_no_ss.csv has no pn_rest at ss, so the xor2pn_1 tree's rest current "
+                               "has no figure"),
+    ("block_values_garbled.csv", "block_values_garbled.csv:3: cannot read the value 'n/a' of pn_rest as a current "
+                                 "at rest"),
+    ("block_values_empty.csv", "block_values_empty.csv:2: cannot read the value '' of pn_rest as a current at rest"),
+    ("block_values_negative.csv", "block_values_negative.csv:2: cannot read the value '-115.9212' of pn_rest as a "
+                                  "current at rest"),
+    ("block_values_unit.csv", "block_values_unit.csv:2: pn_rest is given in uA, not in nA"),
+    ("block_values_twice.csv", "block_values_twice.csv:4: pn_rest is given twice at tt"),
+    ("block_values_header.csv", "block_values_header.csv:1: the header is not row,where,value,unit,netlist"),
+    ("block_values_short.csv", "block_values_short.csv:2: pn_rest has 4 fields, not 5"),
+    ("study_not_utf8.csv", "study_not_utf8.csv: is not UTF-8 text"),
+], ids=["no file", "no row", "no ss", "garbled", "empty", "negative", "unit", "twice", "header", "short",
+        "not utf-8"])
+def test_missing_or_garbled_rest_figure_fails(case, message):
+    with pytest.raises(block.BlockError) as error:
+        block.rest_figure(CASES / case)
+    print(error.value)
+    assert message in str(error.value)
+
+
+# Delays of each tree from block/timing.tcl
+
+def test_tree_delays_are_read():
+    assert block.tree_delays(TIMING.read_text(), TIMING) == {
+        ("xor2tg_1", "tt"): (Decimal("0.6000"), Decimal("0.9000")), ("xor2tg_1", "ss"): (Decimal("0.7500"),
+                                                                                         Decimal("1.1000")),
+        ("xor2pn_1", "tt"): (Decimal("0.7000"), Decimal("0.8000")), ("xor2pn_1", "ss"): (Decimal("0.8500"),
+                                                                                         Decimal("0.9500"))}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tree xor2pn_1 ss worst input to output 0.8500 ns, 0.9500 ns with the derate\n", "",
+     "has no worst delay of the tree of xor2pn_1 at ss"),
+    ("tree xor2tg_1 tt worst", "tree xor2pn_1 tt worst", "gives the xor2pn_1 tree at tt twice"),
+    ("ss worst input to output 0.8500 ns, 1.1000 ns with the derate\n", "", "has no worst delay of the block at ss"),
+    # the xor2pn_1 tree is the slower without the derate and the xor2tg_1 tree with it, so both orders are held
+    ("tt worst input to output 0.7000 ns, 0.9000", "tt worst input to output 0.6000 ns, 0.9000",
+     "the block's worst delay at tt without the derate, 0.6000 ns, is not the slower tree's 0.7000 ns"),
+    ("tt worst input to output 0.7000 ns, 0.9000", "tt worst input to output 0.7000 ns, 0.8000",
+     "the block's worst delay at tt with the derate, 0.8000 ns, is not the slower tree's 0.9000 ns"),
+], ids=["no tree line", "twice", "no block line", "faster tree plain", "faster tree derated"])
+def test_tree_delays_fail_unless_whole(old, new, message):
+    text = TIMING.read_text()
+    assert text.count(old) == 1, old
+    with pytest.raises(block.BlockError) as error:
+        block.tree_delays(text.replace(old, new), TIMING)
+    print(error.value)
+    assert message in str(error.value)
+
+
+# The command that adds the trees to the report
+
+def run_trees(tmp_path, values):
+    lefs = tmp_path / "lef"
+    lefs.mkdir(exist_ok=True)
+    shutil.copy(CELL_SIZES, lefs / "cells.lef")
+    report = tmp_path / "timing.rpt"
+    if not report.exists():
+        shutil.copy(TIMING, report)
+    environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
+    run = subprocess.run([sys.executable, str(TREES_SCRIPT), "--netlist", str(ROUTED_3), "--lef", str(lefs),
+                          "--values", str(values), "--report", str(report)], capture_output=True, text=True,
+                         cwd=ROOT, env=environment)
+    print(run.stdout + run.stderr)
+    return run, report.read_text()
+
+
+def test_trees_command_writes_both_trees(tmp_path):
+    run, text = run_trees(tmp_path, CASES / "block_values.csv")
+    assert run.returncode == 0
+    assert ("tree xor2tg_1: outputs p and pn, 8 cells (2 xor2tg_1, 2 buf_2, 4 inv_1), 52.5504 um2 of cells, "
+            "37.536 um2 without the output buffers") in text
+    assert ("tree xor2pn_1: its xor2pn_1 outputs drive 2 inv_1, and at rest they draw 2 x 115.9212 nA = 231.8424 nA at "
+            "tt and 2 x 51.7902 nA = 103.5804 nA at ss") in text
+    table = text[text.index("Tree "):].splitlines()
+    assert table[2].split() == ["xor2pn_1", "8", "63.81", "0.7000", "0.8500", "0.8000", "0.9500", "231.8424",
+                                "103.5804"]
+
+    # A second run would give the trees twice
+    run, again = run_trees(tmp_path, CASES / "block_values.csv")
+    assert run.returncode == 1 and again == text
+    assert run.stderr.strip().endswith("holds the trees already; run block/timing.tcl again")
+
+
+def test_trees_command_fails_without_the_rest_figure(tmp_path):
+    values = tmp_path / "values.csv"
+    run, text = run_trees(tmp_path, values)
+    assert run.returncode == 1
+    assert run.stderr == (f"trees: {values} does not exist, so the xor2pn_1 tree's rest current has no figure; "
+                          "run signoff run signoff/ovrail.toml first\n")
+    # the report keeps the other figures and says plainly that this one is missing, never zero
+    assert "tree xor2pn_1: its xor2pn_1 outputs drive 2 inv_1, and their current at rest has no figure" in text
+    assert text[text.index("Tree "):].splitlines()[2].split()[-2:] == ["none", "none"]

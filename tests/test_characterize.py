@@ -1,6 +1,7 @@
 """Liberty characteriser"""
 
 import csv
+import math
 import os
 import re
 import subprocess
@@ -464,6 +465,282 @@ def test_command_line_names_the_problem(tmp_path, root):
     assert run.stderr.startswith("characterize: ") and "inv_1.spice does not exist" in run.stderr
 
 
+# Libraries of their own
+
+PN_PORTS = ".subckt xor2pn_1 a an b bn y VGND VNB VPB VPWR\n.ends xor2pn_1\n"
+PN_ENTRY = XOR_ENTRY | {"library": "pn", "thresholds": {"input": 0.3, "output": 0.3, "slew": [0.1, 0.45]},
+                        "high_level": 0.5}
+SS = ch.Corner("ss", "ss", 1.8, 27)
+
+
+def pn_cell(tmp_path, entry=None, **changes):
+    return ch.make_cell("xor2pn_1", (entry or PN_ENTRY) | changes, netlist(tmp_path, PN_PORTS, "xor2pn_1.spice"))
+
+
+def test_cell_of_the_main_library_keeps_the_rails_thresholds(tmp_path):
+    cell = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    assert cell.library == "" and cell.thresholds == ch.FULL_SWING and cell.thresholds.high_level is None
+    assert str(ch.library_path("build/lib", "ss")) == "build/lib/ovrail_ss.lib"
+
+
+def test_own_library_reads_its_thresholds(tmp_path):
+    cell = pn_cell(tmp_path)
+    assert cell.library == "pn"
+    assert cell.thresholds == ch.Thresholds(0.3, 0.3, 0.1, 0.45, 0.5)
+    assert cell.thresholds.span == pytest.approx(0.35)
+    assert str(ch.library_path("build/lib", "ss", "pn")) == "build/lib/ovrail_pn_ss.lib"
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"thresholds": {"input": 0.3, "output": 0.1001, "slew": [0.1, 0.45]}}, None),
+    ({"thresholds": {"input": 0.3, "output": 0.1, "slew": [0.1, 0.45]}}, "must lie between the slew thresholds"),
+    ({"thresholds": {"input": 0.3, "output": 0.4499, "slew": [0.1, 0.45]}}, None),
+    ({"thresholds": {"input": 0.3, "output": 0.45, "slew": [0.1, 0.45]}}, "must lie between the slew thresholds"),
+    ({"high_level": 0.4501}, None),
+    ({"high_level": 0.45}, "must lie above the upper slew threshold"),
+    ({"high_level": 1.0}, None),
+    ({"high_level": 1.0001}, "not above 1"),
+    ({"thresholds": {"input": 0.0001, "output": 0.3, "slew": [0.1, 0.45]}}, None),
+    ({"thresholds": {"input": 0.0, "output": 0.3, "slew": [0.1, 0.45]}}, "between 0 and 1"),
+    ({"thresholds": {"input": 1.0, "output": 0.3, "slew": [0.1, 0.45]}}, "between 0 and 1"),
+])
+def test_thresholds_just_past_their_limits_fail(tmp_path, changes, message):
+    if message is None:
+        pn_cell(tmp_path, **changes)
+    else:
+        with pytest.raises(ch.CharacterizeError, match=message):
+            pn_cell(tmp_path, **changes)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"library": "Pn"}, "must be a lower-case word"),
+    ({"library": 3}, "must be a lower-case word"),
+    ({"thresholds": "low"}, "must be a table"),
+    ({"thresholds": {"input": 0.3, "middle": 0.3}}, "not middle"),
+    ({"thresholds": {"input": 0.3, "output": 0.3, "slew": [0.1]}}, "must be shares of the supply"),
+    ({"thresholds": {"input": "thirty", "output": 0.3, "slew": [0.1, 0.45]}}, "must be shares of the supply"),
+    ({"high_level": "half"}, "must be shares of the supply"),
+])
+def test_garbled_library_keys_fail(tmp_path, changes, message):
+    with pytest.raises(ch.CharacterizeError, match=message):
+        pn_cell(tmp_path, **changes)
+
+
+def test_own_library_without_a_high_level_fails(tmp_path):
+    entry = {key: value for key, value in PN_ENTRY.items() if key != "high_level"}
+    with pytest.raises(ch.CharacterizeError, match="needs high_level"):
+        pn_cell(tmp_path, entry)
+
+
+@pytest.mark.parametrize("changes", [{"high_level": 0.5}, {"thresholds": {"output": 0.3}}])
+def test_main_library_cell_cannot_loosen_its_rails(tmp_path, changes):
+    # a high level or thresholds of its own would judge a full-swing cell against less than its rails
+    with pytest.raises(ch.CharacterizeError, match="need a library of the cell's own"):
+        ch.make_cell("xor2tg_1", XOR_ENTRY | changes, netlist(tmp_path))
+
+
+def rise_and_fall(cell, rise, fall=0.0):
+    """End-of-window levels with every rising output at rise and every falling one at fall."""
+    values = {}
+    for row, _ in enumerate(cell.slews):
+        for arc in cell.arcs():
+            for column, _ in enumerate(cell.loads):
+                for number, (_, out_edge) in enumerate(ch.edges(arc)):
+                    values[f"v{row}_{arc.index}_{column}_{number}"] = rise if out_edge == "rise" else fall
+    return values
+
+
+@pytest.mark.parametrize("level, fails", [
+    (0.9, False), (math.nextafter(0.9, 0.0), True), (1.835, False), (1.837, True)])
+def test_pn_rise_is_judged_against_its_high_level(tmp_path, level, fails):
+    cell = pn_cell(tmp_path)
+    values = rise_and_fall(cell, level)
+    print(f"xor2pn_1: rise ends at {level!r} V against a high level of {0.5 * 1.8!r} V")
+    if fails:
+        with pytest.raises(ch.CharacterizeError, match="outside its high level of 0.900 V"):
+            ch.settle_check(cell, TT, values)
+    else:
+        ch.settle_check(cell, TT, values)
+
+
+@pytest.mark.parametrize("fall, fails", [(0.0359, False), (0.0361, True)])
+def test_pn_fall_is_still_judged_against_its_rail(tmp_path, fall, fails):
+    cell = pn_cell(tmp_path)
+    values = rise_and_fall(cell, 1.1, fall)
+    if fails:
+        with pytest.raises(ch.CharacterizeError, match="fall window"):
+            ch.settle_check(cell, TT, values)
+    else:
+        ch.settle_check(cell, TT, values)
+
+
+def test_full_swing_rise_at_a_pn_level_fails(tmp_path):
+    cell = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    with pytest.raises(ch.CharacterizeError, match="rise window"):
+        ch.settle_check(cell, TT, rise_and_fall(cell, 1.1))
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.1), (1.1, 1.0)])
+def test_rise_level_is_the_lowest_on_the_heaviest_load(tmp_path, first, second):
+    cell = pn_cell(tmp_path)
+    cell.slews = (0.01, 0.05)
+    values = rise_and_fall(cell, 1.2)
+    heaviest = len(cell.loads) - 1
+    rising = [(arc.index, number) for arc in cell.arcs() for number, (_, out_edge) in enumerate(ch.edges(arc))
+              if out_edge == "rise"]
+    values[f"v0_{rising[0][0]}_{heaviest}_{rising[0][1]}"] = first
+    values[f"v1_{rising[-1][0]}_{heaviest}_{rising[-1][1]}"] = second
+    # a lighter load below both is not the heaviest
+    values[f"v0_{rising[0][0]}_{heaviest - 1}_{rising[0][1]}"] = 0.95
+    assert ch.rise_levels(cell, TT, values) == {"y": (cell.loads[-1], 1.0)}
+
+
+def edge_crossings(text, share, vdd=1.8):
+    """Times in ns at which a PULSE source crosses a share of the supply on its first and second edges."""
+    words = [float(word.rstrip("n")) for word in text.split()]
+    first, second, delay, rise, fall, width = words[:6]
+    level = share * vdd
+    ramp = lambda start, edge, source, target: start + edge * (level - source) / (target - source)  # noqa: E731
+    return (ramp(delay, rise, first, second), ramp(delay + rise + width, fall, second, first))
+
+
+def test_main_library_pulses_are_unchanged():
+    assert ch.pulse(0.0531329, 1.8) == "0 1.8 0.1n 0.0885548n 0.0885548n 6n 24.7542n"
+    assert ch.pulse(0.0531329, 1.8, True) == "1.8 0 0.1n 0.0885548n 0.0885548n 6n 24.7542n"
+    assert ch.window_ns(0.0531329) == pytest.approx(6.188554833333333)
+
+
+@pytest.mark.parametrize("slew", ch.SLEWS_NS)
+def test_pair_crosses_the_input_threshold_at_once(tmp_path, slew):
+    # the sign-off drives a pair so that both cross the input threshold together
+    cell = pn_cell(tmp_path)
+    primary = edge_crossings(ch.cell_pulse(cell, slew, 1.8), 0.3)
+    complement = edge_crossings(ch.cell_pulse(cell, slew, 1.8, True), 0.3)
+    # the deck writes six digits, which leaves some fs
+    assert primary == pytest.approx(complement, abs=1e-5)
+    # the later input of a pair ends SETTLE_NS before its window closes
+    window = ch.cell_window(cell, slew)
+    ramp = ch.ramp_ns(slew, 0.35)
+    assert primary[0] - 0.3 * ramp + ramp == pytest.approx(window - ch.SETTLE_NS, abs=1e-5)
+    print(f"xor2pn_1 at {slew} ns: pair crosses 30 % at {primary[0]:.4f} and {primary[1]:.4f} ns")
+
+
+def test_pn_deck_measures_at_its_own_thresholds(tmp_path):
+    cell = pn_cell(tmp_path)
+    text = ch.deck(cell, TT, tmp_path / "xor2pn_1.spice", "models.lib")
+    assert "meas tran d0_0_0_0 trig v(in_0) val=0.54 rise=1 targ v(y_t0_0) val=0.54 rise=1" in text
+    assert "meas tran s0_0_0_0 trig v(y_t0_0) val=0.18 rise=1 targ v(y_t0_0) val=0.81 rise=1" in text
+    assert "meas tran s0_0_0_1 trig v(y_t0_0) val=0.81 fall=1 targ v(y_t0_0) val=0.18 fall=1" in text
+    assert "val=0.9 " not in text and "val=0.36 " not in text
+
+
+def test_main_library_deck_keeps_the_rails_thresholds(tmp_path):
+    cell = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    text = ch.deck(cell, TT, tmp_path / "xor2tg_1.spice", "models.lib")
+    assert "meas tran d0_0_0_0 trig v(in_0) val=0.9 rise=1 targ v(y_t0_0) val=0.9 rise=1" in text
+    assert "meas tran s0_0_0_0 trig v(y_t0_0) val=0.36 rise=1 targ v(y_t0_0) val=1.44 rise=1" in text
+
+
+def test_cells_of_one_library_share_its_thresholds(tmp_path):
+    tg = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    pn = pn_cell(tmp_path)
+    assert ch.libraries({"xor2tg_1": tg, "xor2pn_1": pn}) == {"": ["xor2tg_1"], "pn": ["xor2pn_1"]}
+    other = pn_cell(tmp_path, thresholds={"input": 0.25, "output": 0.25, "slew": [0.1, 0.45]})
+    with pytest.raises(ch.CharacterizeError, match="share the library pn but not its thresholds"):
+        ch.libraries({"xor2pn_1": pn, "xor2pn_2": other})
+
+
+def pn_figures(cell, levels=True):
+    figures = {"leakage": [(logic.condition(state), 0.0) for state in logic.states(cell.free)],
+               "capacitance": {pin: (0.002, 0.003) for pin in cell.inputs},
+               "tables": {arc.index: pair_tables() for arc in cell.arcs()}}
+    if levels:
+        figures["rise_levels"] = {"y": (cell.loads[-1], 0.996)}
+    return figures
+
+
+def write_pn(tmp_path, cell, levels):
+    (tmp_path / "xor2pn_1.lef").write_text("MACRO xor2pn_1\n  SIZE 1.380 BY 4.080 ;\nEND xor2pn_1\n")
+    return libfile.write(tmp_path / "lib" / "ovrail_pn_ss.lib", SS, {"xor2pn_1": cell},
+                         {"xor2pn_1": pn_figures(cell)}, tmp_path, {}, "pn", levels)
+
+
+def test_own_library_states_its_thresholds_and_levels(tmp_path):
+    cell = pn_cell(tmp_path)
+    levels = {"tt": {"xor2pn_1": {"y": (0.05, 1.04)}}, "ss": {"xor2pn_1": {"y": (0.05, 0.996)}}}
+    path = write_pn(tmp_path, cell, levels)
+    text = path.read_text()
+    library = parse_liberty(text)
+    assert str(library.args[0]) == "ovrail_pn_ss"
+    for key, value in (("input_threshold_pct", 30.0), ("output_threshold_pct", 30.0),
+                       ("slew_lower_threshold_pct", 10.0), ("slew_upper_threshold_pct", 45.0)):
+        assert float(library[f"{key}_rise"]) == value and float(library[f"{key}_fall"]) == value
+    note = text[:text.index("*/")]
+    print(note)
+    assert note.startswith("/* ovrail_pn_ss at ss: generated by ovrail.characterize")
+    assert "Inputs are taken at 30 % and outputs at 30 % of the supply, and slews between 10 % and 45 %" in note
+    assert "50 % of the supply or more by the end of its window" in note
+    assert "xor2pn_1 y 1.040 V at tt, xor2pn_1 y 0.996 V at ss" in note and "(0.05 pF)" in note
+
+
+def test_own_library_without_its_levels_fails(tmp_path):
+    with pytest.raises(libfile.LibertyError, match="no rise level was measured for xor2pn_1"):
+        write_pn(tmp_path, pn_cell(tmp_path), {})
+
+
+def test_main_library_header_keeps_the_rails(tmp_path):
+    cell = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    (tmp_path / "xor2tg_1.lef").write_text("MACRO xor2tg_1\n  SIZE 1.840 BY 4.080 ;\nEND xor2tg_1\n")
+    path = libfile.write(tmp_path / "ovrail_tt.lib", TT, {"xor2tg_1": cell}, {"xor2tg_1": pn_figures(cell, False)},
+                         tmp_path, {})
+    text = path.read_text()
+    assert text.startswith("/* ovrail at tt: generated by ovrail.characterize from the netlists that signoff "
+                           "extract writes; do not edit. Pin capacitance is charge over swing")
+    library = parse_liberty(text)
+    assert str(library.args[0]) == "ovrail_tt"
+    assert float(library["output_threshold_pct_rise"]) == 50.0
+    assert float(library["slew_upper_threshold_pct_fall"]) == 80.0
+
+
+def test_one_file_of_two_thresholds_fails(tmp_path):
+    tg = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    with pytest.raises(libfile.LibertyError, match="differ in their thresholds"):
+        libfile.write(tmp_path / "mixed.lib", TT, {"xor2tg_1": tg, "xor2pn_1": pn_cell(tmp_path)}, {}, tmp_path, {})
+
+
+def test_command_writes_each_library_on_its_own(tmp_path, root, monkeypatch):
+    kit = tmp_path / "kit"
+    models = kit.joinpath(*ch.MODELS.parts)
+    models.parent.mkdir(parents=True)
+    models.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    (tmp_path / "cells.toml").write_text(
+        "[xor2tg_1]\ngenerator = \"gdstk\"\ninputs = [\"a\", \"an\", \"b\", \"bn\"]\noutputs = [\"y\"]\n"
+        "functions = { y = \"(a&!b) | (!a&b)\" }\npairs = { an = \"a\", bn = \"b\" }\n"
+        "loads_pf = [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05]\n\n"
+        "[xor2pn_1]\ngenerator = \"gdstk\"\ninputs = [\"a\", \"an\", \"b\", \"bn\"]\noutputs = [\"y\"]\n"
+        "functions = { y = \"(a&!b) | (!a&b)\" }\npairs = { an = \"a\", bn = \"b\" }\n"
+        "loads_pf = [0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05]\nlibrary = \"pn\"\n"
+        "thresholds = { input = 0.3, output = 0.3, slew = [0.1, 0.45] }\nhigh_level = 0.5\n")
+    for name in ("xor2tg_1", "xor2pn_1"):
+        netlist(tmp_path, f".subckt {name} a an b bn y VGND VNB VPB VPWR\n.ends {name}\n", f"{name}.spice")
+        (tmp_path / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 1.840 BY 4.080 ;\nEND {name}\n")
+
+    # stand in for the sessions with figures of the right shape
+    monkeypatch.setattr(ch, "characterize", lambda cell, *args: pn_figures(cell, cell.library == "pn"))
+    ch.main(["--list", str(tmp_path / "cells.toml"), "--extracted", str(tmp_path), "--lef", str(tmp_path),
+             "--corner-file", str(root / "signoff" / "ovrail.limits.toml"), "--out", str(tmp_path / "lib"),
+             "--runs", str(tmp_path / "runs"), "--jobs", "1"])
+    written = sorted(path.name for path in (tmp_path / "lib").iterdir())
+    assert written == ["ovrail_pn_ss.lib", "ovrail_pn_tt.lib", "ovrail_ss.lib", "ovrail_tt.lib"]
+    for corner in ("tt", "ss"):
+        main = parse_liberty((tmp_path / "lib" / f"ovrail_{corner}.lib").read_text())
+        own = parse_liberty((tmp_path / "lib" / f"ovrail_pn_{corner}.lib").read_text())
+        assert [str(cell.args[0]) for cell in main.get_groups("cell")] == ["xor2tg_1"]
+        assert [str(cell.args[0]) for cell in own.get_groups("cell")] == ["xor2pn_1"]
+        assert float(own["output_threshold_pct_rise"]) == 30.0 and float(main["output_threshold_pct_rise"]) == 50.0
+
+
 # Files that are not UTF-8
 
 CASES = ROOT / "tests" / "cases"
@@ -648,3 +925,80 @@ def test_inverter_beside_a_nand2_matches_inv_1_alone(tmp_path, inverter, models)
     print(f"A2 {pair_caps['A2'][0] * 1e3:.4f} fF and B2 {pair_caps['B2'][0] * 1e3:.4f} fF")
     assert sorted(pair_caps) == ["A1", "A2", "B2"]
     assert len(ch.leakages(cell, TT, values)) == 8
+
+
+SECOND_DECK = """* xor2pn_1 at tt, written by hand: one b edge each way with a low, and one a edge each way with b low
+.lib "{models}" tt
+.include "{netlist}"
+.temp 27
+Vlo lo 0 0
+Vhi hi 0 1.8
+* each pair crosses 0.54 V together: the falling input starts 0.4 ramp ahead of the rising one
+Vb b 0 PWL(0 0 {b_up} 0 {b_top} 1.8 {b_down} 1.8 {b_bottom} 0)
+Vbn bn 0 PWL(0 1.8 {bn_down} 1.8 {bn_bottom} 0 {bn_up} 0 {bn_top} 1.8)
+Xb yb b bn lo hi hi 0 hi 0 xor2pn_1
+Cb yb 0 {load}
+Xa ya lo hi b bn hi 0 hi 0 xor2pn_1
+Ca ya 0 {load}
+.control
+set num_threads=1
+tran 0.5p {stop}n
+meas tran b_rise when v(b)=0.54 rise=1
+meas tran b_fall when v(b)=0.54 fall=1
+meas tran yb_up when v(yb)=0.54 rise=1
+meas tran yb_down when v(yb)=0.54 fall=1
+meas tran yb_low when v(yb)=0.18 rise=1
+meas tran yb_high when v(yb)=0.81 rise=1
+meas tran ya_up when v(ya)=0.54 rise=1
+meas tran ya_down when v(ya)=0.54 fall=1
+meas tran ya_low when v(ya)=0.18 rise=1
+meas tran ya_high when v(ya)=0.81 rise=1
+.endc
+.end
+"""
+
+
+@needs_kit
+def test_pn_delay_at_its_own_thresholds_matches_a_second_simulation(tmp_path, models):
+    # The characteriser's b and a arcs against a deck written by hand with PWL sources and crossing times.
+    # In the hand deck the a arc toggles the pair on the b sources, so a and b there are the same edges.
+    path = ROOT / "tests" / "cases" / "derate_xor2pn_1.spice"
+    entry = PN_ENTRY | {"functions": {"y": "(!a&an&b) | (a&!an&bn)"}}
+    cell = ch.make_cell("xor2pn_1", entry, path)
+    load, slew = 0.02, 0.0531329
+    cell.loads = [load]
+    cell.slews = (slew,)
+    values = ch.simulate(cell, TT, path, models, tmp_path / "run")
+    tables = ch.tables(cell, TT, values)
+    arcs = {(arc.pin, tuple(arc.state.items())): arc.index for arc in cell.arcs()}
+    b_arc, a_arc = tables[arcs[("b", (("a", 0),))]], tables[arcs[("a", (("b", 0),))]]
+
+    # one edge each way, the ramp's 10 % to 45 % time being the slew, with the characteriser's 6 ns between
+    # the end of the first ramp and the start of the second, so that y falls from the same level
+    ramp = slew / 0.35
+    lead = 0.4 * ramp
+    first = 1.0
+    second = first + lead + ramp + ch.SETTLE_NS
+    times = {"b_up": first + lead, "b_top": first + lead + ramp, "b_down": second, "b_bottom": second + ramp,
+             "bn_down": first, "bn_bottom": first + ramp, "bn_up": second + lead, "bn_top": second + lead + ramp}
+    deck = SECOND_DECK.format(models=models, netlist=path, load=f"{load}p", stop=second + 6,
+                              **{key: f"{value}n" for key, value in times.items()})
+    (tmp_path / "second").mkdir()
+    (tmp_path / "second" / "second.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path / "second", capture_output=True, text=True)
+    found = ch.read_values(run.stdout, ["b_rise", "b_fall", "yb_up", "yb_down", "yb_low", "yb_high", "ya_up",
+                                        "ya_down", "ya_low", "ya_high"], "second simulation")
+    hand = {"b rise": found["yb_up"] - found["b_rise"], "b fall": found["yb_down"] - found["b_fall"],
+            "b slew": found["yb_high"] - found["yb_low"], "a rise": found["ya_up"] - found["b_rise"],
+            "a fall": found["ya_down"] - found["b_fall"], "a slew": found["ya_high"] - found["ya_low"]}
+    liberty = {"b rise": b_arc["cell_rise"][0][0], "b fall": b_arc["cell_fall"][0][0],
+               "b slew": b_arc["rise_transition"][0][0], "a rise": a_arc["cell_rise"][0][0],
+               "a fall": a_arc["cell_fall"][0][0], "a slew": a_arc["rise_transition"][0][0]}
+    for figure, seconds in hand.items():
+        print(f"xor2pn_1 {figure} at 30 % (slews 10 % to 45 %), {load * 1e3:g} fF: characteriser "
+              f"{liberty[figure] * 1e3:.2f} ps, second simulation {seconds * 1e12:.2f} ps")
+        assert liberty[figure] * 1e-9 == pytest.approx(seconds, rel=0.002)
+
+    # rise and fall differ by far more than the tolerance, so a swapped edge cannot pass
+    assert abs(b_arc["cell_rise"][0][0] / b_arc["cell_fall"][0][0] - 1) > 0.1
+    assert abs(a_arc["cell_rise"][0][0] / a_arc["cell_fall"][0][0] - 1) > 0.1

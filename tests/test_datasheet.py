@@ -647,15 +647,17 @@ def test_garbled_derate_fails(case, message):
 
 
 def energy_result(tmp_path, netlist_text="* netlist\n", **changes):
+    """A result of the input energy bench for xor2tg_1 in tmp_path/energy, with its netlist."""
     netlist = tmp_path / "xor2tg_1.spice"
     netlist.write_text(netlist_text)
     corner = {"folder": "build/datasheet/input_energy/tt", "supply_load_fJ": 47.7, "supply_bare_fJ": 15.3,
               "load_share_fJ": 32.4, "cv2_fJ": 32.4, "ratio": 1.0, "source_load_fJ": 27.0, "source_bare_fJ": 1.9,
               "rest_pA": {"!a&!b": 240.0, "!a&b": 244.0}}
-    result = {"commit": "1a2b3c4", "netlist": "build/extracted/xor2tg_1.spice",
+    result = {"cell": "xor2tg_1", "commit": "1a2b3c4", "netlist": "build/extracted/xor2tg_1.spice",
               "netlist_sha256": hashlib.sha256(netlist_text.encode()).hexdigest(), "load_fF": 10.0,
               "slew_ns": 0.0531329, "tolerance": 0.02, "corners": {"tt": corner}} | changes
-    path = tmp_path / "result.json"
+    path = datasheet.energy_path(tmp_path / "energy", "xor2tg_1")
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result))
     return path, netlist
 
@@ -726,7 +728,7 @@ def drawn(tmp_path_factory):
 def write_sheets(tmp_path, drawn, *extra):
     out = tmp_path / "sheets"
     run = command("--gds", str(drawn), "--out", str(out), "--values", str(tmp_path / "none.csv"),
-                  "--energy", str(tmp_path / "none.json"), "--derate", str(tmp_path / "none.tcl"),
+                  "--energy", str(tmp_path / "none"), "--derate", str(tmp_path / "none.tcl"),
                   "--chain", str(tmp_path / "none.json"), *extra,
                   "inv_1", "xor2tg_1")
     print(run.stdout, run.stderr)
@@ -768,7 +770,7 @@ def test_absent_results_read_not_measured(tmp_path, drawn):
 @needs_kit
 def test_results_are_shown_when_they_exist(tmp_path, drawn):
     energy, netlist = energy_result(tmp_path)
-    xor = (write_sheets(tmp_path, drawn, "--energy", str(energy), "--extracted", str(netlist.parent),
+    xor = (write_sheets(tmp_path, drawn, "--energy", str(tmp_path / "energy"), "--extracted", str(netlist.parent),
                         "--derate", str(CASES / "datasheet_derate_no_limit.tcl"),
                         "--chain", str(CASES / "datasheet_chain.json")) / "xor2tg_1.md").read_text()
     assert "| tt | 47.70 | 15.30 | 32.40 | 32.40 | 1.0000 |" in xor
@@ -908,7 +910,8 @@ def test_sheet_with_a_garbled_well_card_fails_in_one_line(tmp_path, support_gds)
 
 def energy_values(q_b=-24e-15, q_bn=-2.4e-15, q_b_bare=-6.1e-15, q_bn_bare=-2.4e-15):
     values = {"q_b_load": q_b, "q_bn_load": q_bn, "q_b_bare": q_b_bare, "q_bn_bare": q_bn_bare,
-              "e_source_load": 27e-15, "e_source_bare": 1.9e-15, "y_high": 1.8, "y_low": 0.0}
+              "e_source_load": 27e-15, "e_source_bare": 1.9e-15, "y_start": 0.0, "y_high": 1.8, "y_bare_high": 1.8,
+              "y_low": 0.0}
     return values | {f"rest_{state}": 240e-12 for state in bench.STATES}
 
 
@@ -924,7 +927,8 @@ def test_energy_figures_by_hand():
 @pytest.mark.parametrize("share, passes", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False),
                                            (2.0, False), (0.5, False)])
 def test_energy_check_at_its_limit(share, passes):
-    result = {"ratio": share, "load_share_fJ": 32.4 * share, "cv2_fJ": 32.4, "supply_bare_fJ": 15.0}
+    result = {"ratio": share, "load_share_fJ": 32.4 * share, "cv2_fJ": 32.4, "expected_fJ": 32.4,
+              "supply_bare_fJ": 15.0}
     if passes:
         bench.check_energy(result, "tt")
     else:
@@ -934,7 +938,8 @@ def test_energy_check_at_its_limit(share, passes):
 
 def test_unloaded_cell_that_draws_nothing_fails():
     with pytest.raises(bench.BenchError, match="unloaded cell draws"):
-        bench.check_energy({"ratio": 1.0, "load_share_fJ": 32.4, "cv2_fJ": 32.4, "supply_bare_fJ": 0.0}, "tt")
+        bench.check_energy({"ratio": 1.0, "load_share_fJ": 32.4, "cv2_fJ": 32.4, "expected_fJ": 32.4,
+                            "supply_bare_fJ": 0.0}, "tt")
 
 
 @pytest.mark.parametrize("name, level, passes", [("y_high", 1.8 - 0.0359, True), ("y_high", 1.8 - 0.0361, False),
@@ -969,14 +974,15 @@ def test_bench_error_line_fails(tmp_path):
 
 def test_bench_without_netlist_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="does not exist; run the extraction first"):
-        bench.write_deck(TT, tmp_path / "none.spice", 10.0, 0.0531329, tmp_path / "run", "models.lib")
+        bench.write_deck("xor2tg_1", TT, tmp_path / "none.spice", 10.0, 0.0531329, tmp_path / "run", "models.lib")
 
 
 def test_bench_deck_takes_the_corner_and_point(tmp_path):
     netlist = tmp_path / "xor2tg_1.spice"
     netlist.write_text(".subckt xor2tg_1 a an b bn y VGND VNB VPB VPWR\n.ends\n")
     corner = ch.Corner("ss", "ss", 1.8, 27)
-    deck = bench.write_deck(corner, netlist, 4.0, 0.0531329, tmp_path / "run", "/kit/models.lib").read_text()
+    deck = bench.write_deck("xor2tg_1", corner, netlist, 4.0, 0.0531329, tmp_path / "run",
+                            "/kit/models.lib").read_text()
     assert ".lib /kit/models.lib ss\n" in deck
     assert f".include {netlist}\n" in deck
     assert ".param vdd=1.8 cload=4f edge=88.5548p\n" in deck
@@ -989,7 +995,7 @@ def test_energy_through_b_and_bn_is_the_cv2_of_the_load(tmp_path):
     models = os.path.join(os.environ["PDK_ROOT"], ch.MODELS)
     netlist = tmp_path / "xor2tg_1.spice"
     netlist.write_text((ROOT / "cells" / "xor2tg_1.cdl").read_text())
-    result = bench.simulate(TT, netlist, 10.0, 0.0531329, tmp_path / "tt", models)
+    result = bench.simulate("xor2tg_1", TT, netlist, 10.0, 0.0531329, tmp_path / "tt", models)
     cv2 = 10e-15 * 1.8 ** 2 * 1e15
     print(f"xor2tg_1 schematic at tt: {result['supply_load_fJ']:.2f} fJ with 10 fF, "
           f"{result['supply_bare_fJ']:.2f} fJ unloaded, C V2 {cv2:.2f} fJ")
@@ -1054,7 +1060,8 @@ def test_sheets_refuse_input_energy_of_another_commit(tmp_path, drawn):
     energy, netlist = energy_result(tmp_path, commit="1a2b3c4-dirty")
     out = tmp_path / "sheets"
     run = command("--gds", str(drawn), "--out", str(out), "--values", str(tmp_path / "none.csv"),
-                  "--energy", str(energy), "--extracted", str(netlist.parent), "--derate", str(tmp_path / "none.tcl"),
+                  "--energy", str(tmp_path / "energy"), "--extracted", str(netlist.parent),
+                  "--derate", str(tmp_path / "none.tcl"),
                   "--chain", str(tmp_path / "none.json"), "inv_1", "xor2tg_1")
     fails_in_one_line(run, "was measured on 1a2b3c4-dirty, not on commit 1a2b3c4 of the run")
     assert not out.exists()
@@ -1229,3 +1236,372 @@ def test_sheet_of_a_kit_cell_not_in_the_kit_fails_in_one_line(tmp_path, gate_gds
                   "--signoff-report", str(GATES / "report.json"), "--out", str(out), "spare_1")
     fails_in_one_line(run, "the kit's LEF has no nokit__nor2_1, named as the kit cell of spare_1")
     assert not out.exists()
+
+
+# Reduced swing
+
+PN_VALUES = CASES / "datasheet_pn_values.csv"
+LIMITS = ROOT / "signoff" / "ovrail.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def pn_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pn_gds")
+    draw.build("xor2pn_1", ROOT / "cells" / "xor2pn_1.draw.toml", rule_table.load(ROOT / "tech" / "rules.toml"),
+               folder)
+    return folder
+
+
+def pn_libraries(folder):
+    """The main library of the second batch and the case library of xor2pn_1 beside it, as make lib names them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in ("tt", "ss"):
+        (folder / f"ovrail_{corner}.lib").write_text((BATCH / f"ovrail_{corner}.lib").read_text())
+        (folder / f"ovrail_pn_{corner}.lib").write_text((CASES / f"datasheet_pn_{corner}.lib").read_text())
+    return folder
+
+
+def pn_energy(tmp_path, **changes):
+    """A result of the input energy bench for xor2pn_1, y rising by 1.076 V at tt, with its netlist."""
+    netlist = tmp_path / "extracted" / "xor2pn_1.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text("* netlist\n")
+    corner = {"folder": "build/datasheet/input_energy/xor2pn_1/tt", "supply_load_fJ": 32.19,
+              "supply_bare_fJ": 13.08, "load_share_fJ": 19.12, "cv2_fJ": 32.4, "swing_V": 1.076, "y_high_V": 1.076,
+              "y_bare_high_V": 1.144, "expected_fJ": 19.37, "ratio": 0.9868, "source_load_fJ": 12.15,
+              "source_bare_fJ": 1.17, "rest_pA": {"!a&!b": 2.0, "!a&b": 4.8}}
+    result = {"cell": "xor2pn_1", "commit": "1a2b3c4", "netlist": "build/extracted/xor2pn_1.spice",
+              "netlist_sha256": hashlib.sha256(b"* netlist\n").hexdigest(), "load_fF": 10.0,
+              "slew_ns": 0.0531329, "tolerance": 0.02, "high_level": 0.5, "period_ns": 4.2,
+              "corners": {"tt": corner}} | changes
+    path = datasheet.energy_path(tmp_path / "energy", "xor2pn_1")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result))
+    return path, netlist
+
+
+def pn_command(tmp_path, gds, *extra, values=PN_VALUES, libraries=None):
+    libraries = libraries or pn_libraries(tmp_path / "lib")
+    return command("--list", str(CASES / "datasheet_pn_cells.toml"), "--liberty-tt", str(libraries / "ovrail_tt.lib"),
+                   "--liberty-ss", str(libraries / "ovrail_ss.lib"), "--gds", str(gds), "--values", str(values),
+                   "--signoff-report", str(GATES / "report.json"), "--energy", str(tmp_path / "none"),
+                   "--derate", str(tmp_path / "none.tcl"), "--chain", str(tmp_path / "none.json"), *extra,
+                   "--out", str(tmp_path / "sheets"), "xor2pn_1")
+
+
+def pn_sheet(tmp_path, gds, *extra, **options):
+    run = pn_command(tmp_path, gds, *extra, **options)
+    print(run.stdout, run.stderr)
+    assert run.returncode == 0
+    return (tmp_path / "sheets" / "xor2pn_1.md").read_text()
+
+
+@needs_kit
+def test_pn_sheet_reads_its_own_library(tmp_path, pn_gds):
+    energy, netlist = pn_energy(tmp_path)
+    text = pn_sheet(tmp_path, pn_gds, "--energy", str(tmp_path / "energy"), "--extracted", str(netlist.parent),
+                    "--derate", str(CASES / "datasheet_pn_derate.tcl"))
+    print(text)
+    libraries = tmp_path / "lib"
+    assert (f"come from a library of its own, `{libraries / 'ovrail_pn_tt.lib'}` and "
+            f"`{libraries / 'ovrail_pn_ss.lib'}`, and not from the full-swing library "
+            f"`{libraries / 'ovrail_tt.lib'}`") in text
+    assert ("| Threshold (% of the supply) | `ovrail_pn_tt.lib` | `ovrail_tt.lib` | "
+            "`sky130_fd_sc_hd__tt_025C_1v80.lib` |") in text
+    for row in ("| Input, for delays | 30 | 50 | 50 |", "| Output, for delays | 30 | 50 | 50 |",
+                "| Slew, lower | 10 | 20 | 20 |", "| Slew, upper | 45 | 80 | 80 |"):
+        assert row in text
+
+    # flat case tables, read at the third slew of the pn library's own thresholds
+    assert "at an input slew of 0.0531329 ns (10 % to 45 %)" in text
+    assert "| Delay (ps) | 95.0 (a to y, when !b, rise) | 142.5 (a to y, when !b, rise) |" in text
+    assert "| Input capacitance (fF) | 3.30 (bn) | 3.33 (bn) |" in text
+    assert "| b | input | signal | li1 | 3.200 | 3.232 |" in text
+    assert "| `!a&b` | 0.001 | 0.0009 |" in text
+
+    # the two high levels, the swing limit and the rest currents from the study's rows
+    assert ("| High level at rest, the lower of `pn_y01` and `pn_y10` (V) | 1.427 (`pn_y01`) | 1.371 (`pn_y01`) "
+            "| at least 1.35, the swing limit |") in text
+    assert "| Margin of the level at rest over the swing limit | +5.681 % | +1.578 % | - |" in text
+    assert ("| y 1.8 ns after a rising b edge with a = 0 (V) | 1.098 | 1.052 | at least 1 (stretch, gates nothing) |"
+            in text)
+    assert "| largest current at rest, with the receiving inverter (nA) | tt | ss | Limit |" in text
+    assert ("The highest threshold of its library, 45 % of the supply (0.81 V), lies below the level after an edge "
+            "at both corners.") in text
+    assert "| `xor2pn_1` (`pn_rest`) | 115.9 | 51.79 | at most 10 (stretch, gates nothing) |" in text
+    assert "| `xor2tg_1` (`tg_rest`) | 0.4277 | 0.02944 | at most 10 |" in text
+
+    # the energy drawn through b and bn against C V dV, the derate and the chain
+    assert "| Corner | With the load (fJ) | Unloaded (fJ) | Load's share (fJ) | Rise of y (V) | C V dV (fJ) " in text
+    assert "| tt | 32.19 | 13.08 | 19.12 | 1.076 | 19.37 | 0.9868 |" in text
+    assert "a period of 4.2 ns" in text and "(1.144 V against 1.076 V at tt)" in text
+    assert f"`{CASES / 'datasheet_pn_derate.tcl'}` derates `xor2pn_1` as follows." in text
+    assert "| `-late -cell_delay` | 24.411 |" in text
+    assert "`max_capacitance` on y (20 fF at tt, 20 fF at ss)" in text
+    assert "The chain check of the derate is not measured yet." in text
+    assert f"The Liberty figures come from the committed `{libraries / 'ovrail_pn_tt.lib'}`" in text
+
+
+@needs_kit
+def test_pn_sheet_without_a_sign_off_run_reads_not_measured(tmp_path, pn_gds):
+    text = pn_sheet(tmp_path, pn_gds, values=tmp_path / "none.csv")
+    assert "The high levels of y are not measured yet." in text
+    assert "| Margin of the level" not in text
+
+
+@needs_kit
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_missing_pn_library_fails_in_one_line(tmp_path, pn_gds, corner):
+    libraries = pn_libraries(tmp_path / "lib")
+    (libraries / f"ovrail_pn_{corner}.lib").unlink()
+    run = pn_command(tmp_path, pn_gds, libraries=libraries)
+    fails_in_one_line(run, f"Liberty {libraries / f'ovrail_pn_{corner}.lib'}, the pn library that holds xor2pn_1 "
+                           f"at {corner}, does not exist; run make lib")
+    assert not (tmp_path / "sheets").exists()
+
+
+@needs_kit
+@pytest.mark.parametrize("row, corner", [("pn_switch", "ss"), ("pn_y10", "tt"), ("tg_rest", "ss")])
+def test_missing_study_row_fails_in_one_line(tmp_path, pn_gds, row, corner):
+    values = tmp_path / "values.csv"
+    lines = PN_VALUES.read_text().splitlines(keepends=True)
+    values.write_text("".join(line for line in lines if not line.startswith(f"{row},{corner},")))
+    run = pn_command(tmp_path, pn_gds, values=values)
+    fails_in_one_line(run, f"{values} holds no {row} at {corner}, a row of the specification")
+    assert not (tmp_path / "sheets").exists()
+
+
+def test_specification_without_the_switching_row_fails(tmp_path):
+    rows = [row for row in datasheet.spec_rows(LIMITS, "xor2pn_1") if row["name"] != "pn_switch"]
+    with pytest.raises(datasheet.DatasheetError, match=r"has 0 rows of xor2pn_1 named \*_switch, not one"):
+        datasheet.swing_figures("xor2pn_1", rows, datasheet.spec_rows(LIMITS, "xor2tg_1"), None, "values.csv")
+
+
+def swing_values(y01, y10):
+    values = datasheet.study_values(PN_VALUES)
+    for corner in ("tt", "ss"):
+        values[("pn_y01", corner)] = (y01, "V")
+        values[("pn_y10", corner)] = (y10, "V")
+    return values
+
+
+def pn_swing(values):
+    return datasheet.swing_figures("xor2pn_1", datasheet.spec_rows(LIMITS, "xor2pn_1"),
+                                   datasheet.spec_rows(LIMITS, "xor2tg_1"), values, "values.csv")
+
+
+@pytest.mark.parametrize("y01, y10, level, row", [(1.40, 1.38, 1.38, "pn_y10"), (1.38, 1.40, 1.38, "pn_y01"),
+                                                  (1.39, 1.39, 1.39, "pn_y01")])
+def test_lower_high_level_in_either_order(y01, y10, level, row):
+    tt = pn_swing(swing_values(y01, y10))["corners"]["tt"]
+    assert (tt["level"], tt["row"]["name"]) == (level, row)
+    assert tt["margin"] == pytest.approx((level - 1.35) / 1.35)
+
+
+@pytest.mark.parametrize("level, shown", [(1.35, "+0.000 %"), (1.3499, "-0.007 %"), (1.3501, "+0.007 %")])
+def test_swing_margin_at_and_just_past_its_limit(level, shown):
+    figures = pn_swing(swing_values(1.40, level))
+    assert figures["corners"]["ss"]["margin"] == pytest.approx((level - 1.35) / 1.35)
+    assert (figures["corners"]["ss"]["margin"] < 0) == (level < 1.35)
+    data = {"swing": figures, "conditions": [(27.0, 1.8), (27.0, 1.8), (25.0, 1.8)]}
+    text = "\n".join(datasheet.swing_lines("xor2pn_1", data))
+    assert f"| Margin of the level at rest over the swing limit | {shown} | {shown} | - |" in text
+
+
+def test_swing_margin_by_hand():
+    # (1.4267 - 1.35) / 1.35 = 5.6815 % at tt and (1.371304 - 1.35) / 1.35 = 1.5781 % at ss
+    corners = pn_swing(datasheet.study_values(PN_VALUES))["corners"]
+    assert corners["tt"]["margin"] == pytest.approx(0.056815, abs=1e-6)
+    assert corners["ss"]["margin"] == pytest.approx(0.015781, abs=1e-6)
+    assert (corners["tt"]["switch"], corners["tt"]["rest"], corners["tt"]["chosen_rest"]) == (1.09824, 115.9212,
+                                                                                            0.4277366)
+
+
+def test_ramp_of_the_pn_thresholds_by_hand():
+    # 0.0531329 ns between 10 % and 45 % is 0.0531329 / 0.35 = 0.151808 ns from rail to rail, and between
+    # 20 % and 80 % it is 0.0531329 / 0.6 = 0.0885548 ns
+    libraries = {corner: str(CASES / f"datasheet_pn_{corner}.lib") for corner in ("tt", "ss")}
+    figures = datasheet.library_figures(libraries, (BATCH / "ovrail_tt.lib",), BATCH / "ovrail_tt.lib")
+    assert figures["ramp_ns"]["own"] == pytest.approx(0.151808, abs=1e-6)
+    assert figures["ramp_ns"]["kit"] == pytest.approx(0.0885548, abs=1e-7)
+    assert figures["own"]["output_threshold_pct_rise"] == 30.0
+
+
+def test_own_library_path_beside_the_main_one():
+    paths = datasheet.own_liberty({"library": "pn"}, ("lib/ovrail_tt.lib", "build/lib/ovrail_ss.lib"))
+    assert paths == {"tt": "lib/ovrail_pn_tt.lib", "ss": "build/lib/ovrail_pn_ss.lib"}
+    assert datasheet.own_liberty({}, ("a.lib", "b.lib")) == {"tt": "a.lib", "ss": "b.lib"}
+
+
+@pytest.mark.parametrize("old, new, changed, message", [
+    ("output_threshold_pct_fall : 30.0;\n", "", ("ss",), "gives no output_threshold_pct_fall in its header"),
+    ("slew_upper_threshold_pct_fall : 45.0;", "slew_upper_threshold_pct_fall : 50.0;", ("tt", "ss"),
+     "spans its slews over 0.35 of the supply rising and 0.4 falling"),
+    ("input_threshold_pct_rise : 30.0;", "input_threshold_pct_rise : 35.0;", ("ss",),
+     "take their delays and slews at different thresholds"),
+])
+def test_garbled_pn_thresholds_fail(tmp_path, old, new, changed, message):
+    libraries = {}
+    for corner in ("tt", "ss"):
+        text = (CASES / f"datasheet_pn_{corner}.lib").read_text()
+        assert text.count(old) == 1
+        libraries[corner] = str(tmp_path / f"ovrail_pn_{corner}.lib")
+        Path(libraries[corner]).write_text(text.replace(old, new) if corner in changed else text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.library_figures(libraries, (BATCH / "ovrail_tt.lib",), BATCH / "ovrail_tt.lib")
+
+
+def test_pn_energy_without_the_rise_of_y_fails(tmp_path):
+    path, netlist = pn_energy(tmp_path)
+    result = json.loads(path.read_text())
+    del result["corners"]["tt"]["swing_V"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(datasheet.DatasheetError, match="gives no number swing_V at tt"):
+        datasheet.input_energy(tmp_path / "energy", "xor2pn_1", netlist, "1a2b3c4", True)
+
+
+def test_energy_of_another_cell_fails(tmp_path):
+    path, netlist = pn_energy(tmp_path, cell="xor2tg_1")
+    with pytest.raises(datasheet.DatasheetError, match="holds the figures of 'xor2tg_1', not of xor2pn_1"):
+        datasheet.input_energy(tmp_path / "energy", "xor2pn_1", netlist, "1a2b3c4", True)
+
+
+def test_chain_of_each_cell_from_the_table_of_chains(tmp_path):
+    path = tmp_path / "result.json"
+    row = {"ngspice_ps": 1.0, "opensta_ps": 2.0, "derated_ps": 3.0}
+    path.write_text(json.dumps({"corners": {"tt": {"rise": row}}, "chains": {"xor2pn_1": {"ss": {"fall": row}}}}))
+    assert datasheet.read_chain(path, "xor2pn_1") == {"ss": {"fall": row}}
+    assert datasheet.read_chain(path, "xor2tg_1") is None
+    (tmp_path / "old.json").write_text(json.dumps({"corners": {"tt": {"rise": row}}}))
+    assert datasheet.read_chain(tmp_path / "old.json", "xor2tg_1") == {"tt": {"rise": row}}
+    assert datasheet.read_chain(tmp_path / "old.json", "xor2pn_1") is None
+    assert "four levels of `inv_1` and `xor2pn_1`" in "\n".join(datasheet.chain_lines({"ss": {"fall": row}},
+                                                                                        "xor2pn_1"))
+
+
+# Input energy bench of a cell that stops short of the supply
+
+def test_reduced_swing_energy_by_hand():
+    # y rises from 0.02 V to 1.10 V: 10 fF x 1.8 V x 1.08 V = 19.44 fJ, and a share of 10.8 fC is 19.44 fJ
+    values = energy_values(q_b=-(10.8e-15 + 5.2e-15), q_b_bare=-5.2e-15) | {"y_start": 0.02, "y_high": 1.10,
+                                                                            "y_bare_high": 1.16}
+    result = bench.figures(values, 1.8, 10.0, full_swing=False)
+    assert result["swing_V"] == pytest.approx(1.08)
+    assert result["expected_fJ"] == pytest.approx(19.44)
+    assert result["load_share_fJ"] == pytest.approx(19.44)
+    assert result["ratio"] == pytest.approx(1.0)
+    assert result["cv2_fJ"] == pytest.approx(32.4)
+    bench.check_energy(result, "tt")
+
+    # the same charge judged as a full swing is short of C V2
+    with pytest.raises(bench.BenchError, match="0.600 times its C V2 of 32.40 fJ"):
+        bench.check_energy(bench.figures(values, 1.8, 10.0), "tt")
+
+
+@pytest.mark.parametrize("share, passes", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False)])
+def test_reduced_swing_energy_check_at_its_limit(share, passes):
+    result = {"ratio": share, "load_share_fJ": 19.44 * share, "cv2_fJ": 32.4, "expected_fJ": 19.44,
+              "supply_bare_fJ": 13.0}
+    if passes:
+        bench.check_energy(result, "tt")
+    else:
+        with pytest.raises(bench.BenchError, match="times its C V dV of 19.44 fJ"):
+            bench.check_energy(result, "tt")
+
+
+@pytest.mark.parametrize("level, passes", [(0.9001, True), (0.8999, False), (1.8 * 1.02 - 1e-4, True),
+                                           (1.8 * 1.02 + 1e-4, False)])
+def test_high_level_of_a_reduced_swing_just_either_side(level, passes):
+    values = energy_values() | {"y_high": level}
+    if passes:
+        bench.check_settled(values, "tt", 1.8, high_level=0.5)
+    else:
+        with pytest.raises(bench.BenchError, match="outside its high level of 0.900 V to the supply"):
+            bench.check_settled(values, "tt", 1.8, high_level=0.5)
+
+
+def test_reduced_swing_must_still_fall_to_ground():
+    with pytest.raises(bench.BenchError, match="not within 36 mV of 0 V"):
+        bench.check_settled(energy_values() | {"y_high": 1.1, "y_low": 0.0361}, "tt", 1.8, high_level=0.5)
+
+
+def test_full_swing_cell_below_the_rail_still_fails():
+    # a level that passes a cell with a high level fails one without
+    with pytest.raises(bench.BenchError, match="not within 36 mV of 1.8 V"):
+        bench.check_settled(energy_values() | {"y_high": 1.1}, "tt", 1.8)
+
+
+def test_bench_deck_names_the_cell_in_every_instance(tmp_path):
+    netlist = tmp_path / "xor2pn_1.spice"
+    netlist.write_text(".subckt xor2pn_1 a an b bn y VGND VNB VPB VPWR\n.ends\n")
+    deck = bench.write_deck("xor2pn_1", TT, netlist, 10.0, 0.0531329, tmp_path / "run", "/kit/models.lib").read_text()
+    instances = [line for line in deck.splitlines() if line.startswith("X")]
+    assert len(instances) == 6 and all(line.endswith(" xor2pn_1") for line in instances)
+    assert "xor2tg_1" not in deck
+    assert f".include {netlist}\n" in deck
+
+
+def test_bench_netlist_with_other_ports_fails(tmp_path):
+    netlist = tmp_path / "xor2pn_1.spice"
+    netlist.write_text(".subckt xor2pn_1 a an bn b y VGND VNB VPB VPWR\n.ends\n")
+    with pytest.raises(bench.BenchError, match="has the ports a an bn b y VGND VNB VPB VPWR, not a an b bn y"):
+        bench.write_deck("xor2pn_1", TT, netlist, 10.0, 0.0531329, tmp_path / "run", "models.lib")
+
+
+def test_bench_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "xor2pn_1.spice"
+    netlist.write_text(".subckt xor2tg_1 a an b bn y VGND VNB VPB VPWR\n.ends\n")
+    with pytest.raises(bench.BenchError, match="has no .subckt xor2pn_1"):
+        bench.write_deck("xor2pn_1", TT, netlist, 10.0, 0.0531329, tmp_path / "run", "models.lib")
+
+
+def test_bench_takes_every_pass_cell_by_default():
+    listed = {"inv_1": {"inputs": ["A"]}, "xor2tg_1": {"pass_inputs": ["b", "bn"]},
+              "xor2pn_1": {"pass_inputs": ["b", "bn"]}}
+    assert bench.pass_cells(listed, [], "cells.toml") == ["xor2tg_1", "xor2pn_1"]
+    assert bench.pass_cells(listed, ["xor2pn_1"], "cells.toml") == ["xor2pn_1"]
+    with pytest.raises(bench.BenchError, match="inv_1 has the pass inputs"):
+        bench.pass_cells(listed, ["inv_1"], "cells.toml")
+    with pytest.raises(bench.BenchError, match="has no cell nokit_1"):
+        bench.pass_cells(listed, ["nokit_1"], "cells.toml")
+    with pytest.raises(bench.BenchError, match="lists no cell with pass inputs"):
+        bench.pass_cells({"inv_1": {}}, [], "cells.toml")
+
+
+@pytest.mark.parametrize("level", [0.0, 1.5, "half", True])
+def test_garbled_high_level_fails(level):
+    with pytest.raises(bench.BenchError, match="not a share of the supply"):
+        bench.high_level({"high_level": level}, "xor2pn_1", "cells.toml")
+
+
+def test_deck_toggles_with_one_period():
+    assert bench.deck_period() == 4.2
+
+
+@needs_kit
+def test_energy_of_the_reduced_swing_is_c_v_dv_of_the_load(tmp_path):
+    # the schematic at tt, 10 fF on y: y stops near 1.1 V, and the loaded copy draws C V dV more
+    models = os.path.join(os.environ["PDK_ROOT"], ch.MODELS)
+    netlist = tmp_path / "xor2pn_1.spice"
+    netlist.write_text((ROOT / "cells" / "xor2pn_1.cdl").read_text())
+    result = bench.simulate("xor2pn_1", TT, netlist, 10.0, 0.0531329, tmp_path / "tt", models, high_level=0.5)
+    print(f"xor2pn_1 schematic at tt: {result['supply_load_fJ']:.2f} fJ with 10 fF, y rising by "
+          f"{result['swing_V']:.3f} V, share {result['load_share_fJ']:.2f} fJ against C V dV "
+          f"{result['expected_fJ']:.2f} fJ, unloaded y at {result['y_bare_high_V']:.3f} V")
+    assert 0.9 < result["swing_V"] < 1.35
+    assert result["load_share_fJ"] == pytest.approx(10 * 1.8 * result["swing_V"], rel=0.02)
+    assert result["y_bare_high_V"] > result["y_high_V"]
+
+
+@pytest.mark.parametrize("top, where", [
+    (45.0, "45 % of the supply (0.81 V), lies below the level after an edge at both corners"),
+    (60.0, "60 % of the supply (1.08 V), lies below the level after an edge at tt alone"),
+    (62.0, "62 % of the supply (1.12 V), lies above the level after an edge at both corners"),
+])
+def test_highest_threshold_against_the_level_after_an_edge(top, where):
+    # the level after an edge is 1.098 V at tt and 1.052 V at ss
+    own = {f"{stem}_{edge}": 30.0 for _, stem in datasheet.THRESHOLDS for edge in ("rise", "fall")}
+    own["slew_upper_threshold_pct_fall"] = top
+    data = {"swing": pn_swing(datasheet.study_values(PN_VALUES)), "library": {"own": own},
+            "conditions": [(27.0, 1.8), (27.0, 1.8), (25.0, 1.8)]}
+    assert f"The highest threshold of its library, {where}." in "\n".join(datasheet.swing_lines("xor2pn_1", data))

@@ -120,3 +120,38 @@ def test_pfet_removed_copy_draws(root, tmp_path):
     draw.build("xor2tg_1", copy / "cells" / "xor2tg_1.draw.toml", rules.load(root / "tech" / "rules.toml"),
                tmp_path / "gds")
     assert (tmp_path / "gds" / "xor2tg_1.gds").is_file()
+
+
+def limits_rows(path):
+    return {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+
+
+def test_swing_limit_raises_one_row_in_a_copy(root, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "signoff", copy / "signoff")
+    run = apply(root, copy, "swing_limit")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "offset" not in run.stdout
+
+    # check that only the minimum of pn_y01 moved, and upward past the specification's 1.35 V
+    before = limits_rows(root / "signoff" / "ovrail.limits.toml")
+    after = limits_rows(copy / "signoff" / "ovrail.limits.toml")
+    assert before.keys() == after.keys()
+    changed = [name for name in before if before[name] != after[name]]
+    assert changed == ["pn_y01"]
+    assert before["pn_y01"]["min"] == 1.35
+    assert 1.35 < after["pn_y01"]["min"] < 1.4
+    assert {key: value for key, value in after["pn_y01"].items() if key != "min"} == \
+        {key: value for key, value in before["pn_y01"].items() if key != "min"}
+    print(f"pn_y01: min {before['pn_y01']['min']} V raised to {after['pn_y01']['min']} V in the copy")
+
+
+def test_swing_limit_says_it_is_a_test_bug(root):
+    first = (root / "tests" / "faults" / "swing_limit.patch").read_text().splitlines()[0]
+    assert first.lower().startswith("deliberate test bug")
+
+
+def test_swing_limit_is_a_fault_of_the_sign_off(root):
+    faults = tomllib.loads((root / "signoff" / "ovrail.toml").read_text())["fault"]
+    entry = [fault for fault in faults if fault["name"] == "swing_limit"]
+    assert entry == [{"name": "swing_limit", "patch": "tests/faults/swing_limit.patch", "fails": "spec:pn_y01"}]

@@ -211,11 +211,19 @@ def test_deck_is_the_study_with_the_adapter(tmp_path):
     assert lines[0].startswith("* xor_1 on the XOR study bench")
     assert ".lib /kit/sky130.lib.spice tt" in lines and ".temp 27" in lines
     assert ".subckt xor2tg_1 a an b bn y VGND VNB VPB VPWR" in lines
-    assert "Xpublished a an b bn y VPWR xor" in lines
+    assert ".subckt xor2pn_1 a an b bn y VGND VNB VPB VPWR" in lines
+    assert lines.count("Xpublished a an b bn y VPWR xor") == 2
     assert (ROOT / "cells" / "inv_1.cdl").read_text().strip() in deck
     assert (ROOT / "benches" / "study.sp").read_text().replace("{vdd}", "1.8") in deck
     assert "{vdd}" not in deck and lines[-1] == ".end"
     assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"
+
+
+def test_study_with_its_own_rival_fails(tmp_path):
+    study = tmp_path / "study.sp"
+    study.write_text((ROOT / "benches" / "study.sp").read_text() + ".subckt xor2pn_1 a an b bn y VGND VNB VPB VPWR\n.ends\n")
+    with pytest.raises(bench.BenchError, match="its own cell"):
+        bench.write_deck("xor_1", tmp_path / "run", "/kit/sky130.lib.spice", study=study)
 
 
 def test_study_with_another_placeholder_fails(tmp_path):

@@ -3,6 +3,7 @@
 import hashlib
 import json
 import os
+import re
 import subprocess
 import sys
 
@@ -14,6 +15,16 @@ from ovrail import report
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
+
+# thresholds of a full-swing library and of the reduced-swing one, in % of the supply
+FULL = {"input": 50.0, "output": 50.0, "low": 20.0, "high": 80.0}
+PN = {"input": 30.0, "output": 30.0, "low": 10.0, "high": 45.0}
+HEADER_MAIN = {"path": "lib/ovrail_tt.lib", "cells": ["inv_1"], "percent": FULL, "main": True}
+HEADER_PN = {"path": "lib/ovrail_pn_tt.lib", "cells": ["xor2pn_1"], "percent": PN, "main": False}
+HEADER_KIT = {"path": "kit.lib", "cells": None, "percent": FULL, "main": False}
+# the xor2pn_1 tree's own figures, beside those that report_trees.rpt gives
+REDUCED = {"derate": (20.0, "-late -cell_delay"), "energy": None,
+           "libraries": ["lib/ovrail_pn_tt.lib", "lib/ovrail_pn_ss.lib"], "percent": PN, "main_percent": FULL}
 
 
 def command(*words):
@@ -411,10 +422,10 @@ def test_tree_figures_by_hand(tree):
     assert figures["tree_area"] == pytest.approx(54.0)
 
 
-def test_tree_section_by_hand(tree):
-    figures, counts = tree
-    timing = report.block_timing(CASES / "report_timing.rpt")
-    text = "\n".join(report.tree_section(figures, KIT, (2.5, "-late -cell_delay"), timing, counts, None))
+def test_tree_section_by_hand(tree, listed):
+    figures, _ = tree
+    timing = report.block_trees(CASES / "report_trees.rpt", listed)
+    text = "\n".join(report.tree_section(figures, KIT, (2.5, "-late -cell_delay"), timing, None, REDUCED))
     print(text)
     assert "| Delay with ideal edges (ps) | 40.0 | 150.0 |" in text
     assert "| Delay with the derate (ps) | 100.0 | - |" in text
@@ -423,23 +434,44 @@ def test_tree_section_by_hand(tree):
     assert ("| drives b and bn of the next level | `xor2tg_1`, `inv_1` (bn), `inv_1` (b) | 20.000 | 140.0 | 200.0 "
             "| 13.000 |") in text
     assert f"| a node of the kit's tree | `{KIT}` | 9.000 | 150.0 | - | 16.000 |" in text
-    assert "| the block, this run | 3 `xor2tg_1`, 5 `inv_1` | 54.0 | 0.500 | 0.700 | 0.600 | 0.900 |" in text
-    assert f"| the kit's tree, stated in the plan | 15 `{KIT}` | 131.4 | 0.60 | - | - | - |" in text
+    assert f"| the kit's tree, stated in the plan | - | 15 `{KIT}` | 131.4 | 0.60 | - | - | - |" in text
     assert "timed with an input slew of 50.0 ps and no output load" in text
-    # 0.5 / 0.6, 0.7 / 0.6 and 54 / 131.4
-    assert "the block takes 0.83 times the delay at tt (1.17 times with the derate) and 0.41 times the logic area" in text
+    # 0.5 / 0.6, 0.7 / 0.6 and 54 / 131.4, from the xor2tg_1 tree's lines and not the block's
+    assert ("the `xor2tg_1` tree takes 0.83 times the delay at tt (1.17 times with the derate) and 0.41 times the "
+            "logic area") in text
     assert "not a run of this project" in text and "builds the kit's tree with `xor2s_1`" in text
-    assert "The energy drawn through b and bn is not in this run" in text
+    assert "The energy drawn through b and bn of `xor2tg_1` is not in this run" in text
+    assert "The energy drawn through b and bn of `xor2pn_1` is not in this run" in text
 
 
-def test_tree_section_gives_the_input_energy(tree):
-    figures, counts = tree
-    timing = report.block_timing(CASES / "report_timing.rpt")
+@pytest.mark.parametrize("case, ours, reduced", [
+    ("report_trees.rpt", "0.500 | 0.700 | 0.600 | 0.900", "0.800 | 2.400 | 1.000 | 3.000"),
+    ("report_trees_tg_slower.rpt", "0.900 | 1.200 | 1.100 | 1.500", "0.400 | 1.000 | 0.500 | 1.300"),
+], ids=["xor2pn_1 tree slower", "xor2tg_1 tree slower"])
+def test_each_tree_takes_its_own_delays_in_either_order(tree, listed, case, ours, reduced):
+    figures, _ = tree
+    timing = report.block_trees(CASES / case, listed)
+    text = "\n".join(report.tree_section(figures, KIT, (2.5, "-late -cell_delay"), timing, None, REDUCED))
+    assert f"| the `xor2tg_1` tree, this run | p, pn | 3 `xor2tg_1`, 5 `inv_1` | 54.0 | {ours} |" in text
+    assert f"| the `xor2pn_1` tree, this run | q, qn | 3 `xor2pn_1`, 6 `inv_1` | 75.0 | {reduced} |" in text
+
+
+def test_tree_section_gives_the_input_energy(tree, listed):
+    figures, _ = tree
+    timing = report.block_trees(CASES / "report_trees.rpt", listed)
     energy = {"load_fF": 10.0, "corners": {"tt": {"supply_bare_fJ": 15.25, "supply_load_fJ": 47.5},
                                            "ss": {"supply_bare_fJ": 15.5, "supply_load_fJ": 48.0}}}
-    text = "\n".join(report.tree_section(figures, KIT, (2.5, "-late -cell_delay"), timing, counts, energy))
-    assert ("energy drawn through b and bn a cycle: 15.25 fJ at tt and 15.50 fJ at ss with y unloaded, "
+    reduced = {"load_fF": 10.0, "corners": {
+        "tt": {"supply_bare_fJ": 3.5, "supply_load_fJ": 23.25, "swing_V": 1.1, "expected_fJ": 19.8},
+        "ss": {"supply_bare_fJ": 3.75, "supply_load_fJ": 21.5, "swing_V": 1.0, "expected_fJ": 18.0}}}
+    text = "\n".join(report.tree_section(figures, KIT, (2.5, "-late -cell_delay"), timing, energy,
+                                         REDUCED | {"energy": reduced}))
+    assert ("energy drawn through b and bn of `xor2tg_1` a cycle: 15.25 fJ at tt and 15.50 fJ at ss with y unloaded, "
             "and 47.50 and 48.00 fJ with 10 fF on y") in text
+    assert ("energy drawn through b and bn of `xor2pn_1` a cycle: 3.50 fJ at tt and 3.75 fJ at ss with y unloaded, "
+            "and 23.25 and 21.50 fJ with 10 fF on y") in text
+    assert ("Its y rises by 1.100 V at tt and 1.000 V at ss only, so the bench checks the load's share against "
+            "C V dV with that rise (19.80 and 18.00 fJ) and not against C V2.") in text
     assert "not in this run" not in text
 
 
@@ -605,9 +637,10 @@ def test_gate_rows_and_the_leakage_of_the_whole_cell(root):
     assert rows[1][5]["delay"] == (pytest.approx(0.07), "A to Y, negative unate, rise")
     # the kit cell's input power table is the pin's own energy, no arc, and stays out of the switching energy
     assert rows[1][5]["energy"] == (pytest.approx(0.0052), "B to Y")
-    text = "\n".join(report.timing_section(rows, ours, kit, {(4.08, 2.72)}, [("liberty", 10, 0)]))
+    text = "\n".join(report.timing_section(rows, ours, kit, {(4.08, 2.72)}, [("liberty", 10, 0)],
+                                           [HEADER_MAIN | {"cells": ["pair_1"]}, HEADER_KIT], {"pair_1": str(GATES)}))
     print(text)
-    assert ("| `pair_1` Y2 | `kit_nand` | 10.000 | 50.0 (B2 to Y2, when A2, fall) "
+    assert ("| `pair_1` Y2 | `report_gates.lib` | `kit_nand` | 10.000 | 50.0 (B2 to Y2, when A2, fall) "
             "| 70.0 (A to Y, negative unate, rise) |") in text
     assert "| 2.50 (B2) | 2.20 (A) | - | 0.15 |" in text
     assert ("`pair_1` holds 2 gates, each set beside its own kit cell. Its leakage, 0.3 nW on average over its "
@@ -655,11 +688,316 @@ def test_buffer_without_a_readable_function_fails(functions, message):
         report.is_buffer("cell_1", {"inputs": ["A"], "outputs": ["X"], "functions": functions})
 
 
-def test_tree_section_names_the_output_buffers(tree):
-    figures, counts = tree
-    timing = report.block_timing(CASES / "report_timing.rpt")
-    text = "\n".join(report.tree_section(figures, KIT, (2.5, "-late -cell_delay"), timing, counts, None,
-                                         buffers={"buf_2": 2}))
-    assert ("less its taps, fillers, decaps, antenna diodes, tie cell, the spares tied to it and its output buffers "
-            "(2 `buf_2`), holds 3 `xor2tg_1`, 5 `inv_1`.") in text
-    assert "through the output buffers, which the kit's tree does not have, timed with an input slew" in text
+def test_tree_section_names_the_output_buffers(tree, listed):
+    figures, _ = tree
+    timing = report.block_trees(CASES / "report_trees.rpt", listed)
+    text = "\n".join(report.tree_section(figures, KIT, (2.5, "-late -cell_delay"), timing, None, REDUCED))
+    assert ("The taps, fillers, decaps, antenna diodes, tie cell and the spares tied to it belong to neither tree. "
+            "The cells and logic area below leave out the output buffers (2 `buf_2` in each tree).") in text
+    assert "through its output buffers, which the kit's tree does not have, timed with an input slew" in text
+
+
+# Cells of their own library
+
+MAIN_LIB = CASES / "report_main_tt.lib"
+PN_LIB = CASES / "report_pn_tt.lib"
+OWN = {"inv_1": {"kit_cell": "kit_inv", "outputs": ["Y"]},
+       "pass_1": {"kit_cell": "kit_nand", "outputs": ["y"], "library": "pn"}}
+
+
+def own_rows(paths):
+    return report.library_rows(OWN, paths, GATES, CASES / "two_macros.lef")
+
+
+def test_cell_is_read_from_its_own_library():
+    rows, files, ours, _ = own_rows({"": MAIN_LIB, "pn": PN_LIB})
+    assert files == {"inv_1": str(MAIN_LIB), "pass_1": str(PN_LIB)}
+    assert [row[0] for row in rows] == ["inv_1", "pass_1"] and ours == (27.0, 1.8)
+    # 0.0838 ns is in the own library alone
+    assert rows[1][4]["delay"] == (pytest.approx(0.0838), "a to y, non unate, rise")
+    assert rows[0][4]["delay"] == (pytest.approx(0.0533), "A to Y, negative unate, rise")
+
+
+def test_cell_of_an_own_library_is_not_in_the_main_one():
+    with pytest.raises(report.ReportError, match="report_main_tt.lib has no cell pass_1"):
+        own_rows({"": MAIN_LIB, "pn": MAIN_LIB})
+
+
+def test_missing_own_library_fails(tmp_path):
+    with pytest.raises(report.ReportError, match=r"Liberty .*ovrail_pn_tt.lib does not exist"):
+        own_rows({"": MAIN_LIB, "pn": tmp_path / "ovrail_pn_tt.lib"})
+
+
+def test_library_without_a_file_fails():
+    with pytest.raises(report.ReportError, match="pass_1 is in the library 'pn', and no Liberty file is given"):
+        own_rows({"": MAIN_LIB})
+
+
+def test_libraries_at_other_conditions_fail(tmp_path):
+    path = tmp_path / "ovrail_pn_tt.lib"
+    path.write_text(PN_LIB.read_text().replace("temperature : 27.0;", "temperature : 25.0;"))
+    with pytest.raises(report.ReportError, match="is at 25 C and 1.8 V, but .*report_main_tt.lib at 27 C and 1.8 V"):
+        own_rows({"": MAIN_LIB, "pn": path})
+
+
+def test_library_paths_follow_the_characteriser(listed):
+    libraries = report.own_libraries(listed)
+    assert {library: [str(path) for path in item["paths"].values()] for library, item in libraries.items()} == {
+        "": ["lib/ovrail_tt.lib", "lib/ovrail_ss.lib"], "pn": ["lib/ovrail_pn_tt.lib", "lib/ovrail_pn_ss.lib"]}
+    assert libraries["pn"]["cells"] == ["xor2pn_1"] and "xor2tg_1" in libraries[""]["cells"]
+
+
+# Thresholds of each library
+
+PN_ENTRY = {"kit_cell": "kit_nand", "outputs": ["y"], "library": "pn",
+            "thresholds": {"input": 0.3, "output": 0.3, "slew": [0.1, 0.45]}, "high_level": 0.5}
+
+
+def library_folder(tmp_path, pn_ss=None, skip=()):
+    """Case libraries under the names that the characteriser gives them."""
+    texts = {"ovrail_tt.lib": MAIN_LIB.read_text(), "ovrail_ss.lib": MAIN_LIB.read_text(),
+             "ovrail_pn_tt.lib": PN_LIB.read_text(), "ovrail_pn_ss.lib": pn_ss or PN_LIB.read_text()}
+    for name, text in texts.items():
+        if name not in skip:
+            (tmp_path / name).write_text(text)
+    return report.own_libraries({"inv_1": OWN["inv_1"], "pass_1": PN_ENTRY}, tmp_path)
+
+
+def test_thresholds_of_each_library(tmp_path):
+    headers = report.library_headers(library_folder(tmp_path), MAIN_LIB)
+    assert [(header["cells"], header["percent"], header["main"]) for header in headers] == [
+        (["inv_1"], FULL, True), (["pass_1"], PN, False), (None, FULL, False)]
+
+
+def test_missing_own_library_at_ss_fails(tmp_path):
+    with pytest.raises(report.ReportError, match=r"Liberty .*ovrail_pn_ss.lib does not exist"):
+        report.library_headers(library_folder(tmp_path, skip=["ovrail_pn_ss.lib"]), MAIN_LIB)
+
+
+def test_own_library_at_other_thresholds_than_the_list_fails(tmp_path):
+    text = PN_LIB.read_text().replace("output_threshold_pct_rise : 30.0", "output_threshold_pct_rise : 35.0")
+    with pytest.raises(report.ReportError, match="output_threshold_pct 35 rising and 30 falling"):
+        report.library_headers(library_folder(tmp_path, pn_ss=text), MAIN_LIB)
+    text = text.replace("output_threshold_pct_fall : 30.0", "output_threshold_pct_fall : 35.0")
+    with pytest.raises(report.ReportError, match="take their delays and slews at different thresholds"):
+        report.library_headers(library_folder(tmp_path, pn_ss=text), MAIN_LIB)
+    for name in ("ovrail_pn_tt.lib", "ovrail_pn_ss.lib"):
+        (tmp_path / name).write_text(text)
+    libraries = report.own_libraries({"inv_1": OWN["inv_1"], "pass_1": PN_ENTRY}, tmp_path)
+    with pytest.raises(report.ReportError, match="takes its output thresholds at 35 %, but cells/cells.toml gives "
+                                                 "pass_1 30 %; run make lib"):
+        report.library_headers(libraries, MAIN_LIB)
+
+
+def test_library_without_thresholds_fails():
+    with pytest.raises(report.ReportError, match="gives no input_threshold_pct_rise in its header"):
+        report.library_headers({"": {"cells": ["pair_1"], "thresholds": report.ch.FULL_SWING,
+                                     "paths": {"tt": GATES}}}, MAIN_LIB)
+
+
+def test_ramp_of_the_point_slew_by_hand():
+    # 0.0531329 ns over 35 % and over 60 % of the supply
+    assert report.ramp_ps(PN) == pytest.approx(151.808, abs=1e-3)
+    assert report.ramp_ps(FULL) == pytest.approx(88.555, abs=1e-3)
+
+
+def test_timing_section_names_each_library_and_its_thresholds():
+    rows, files, ours, kit = own_rows({"": MAIN_LIB, "pn": PN_LIB})
+    headers = [HEADER_MAIN | {"path": str(MAIN_LIB)}, HEADER_PN | {"path": str(PN_LIB), "cells": ["pass_1"]},
+               HEADER_KIT]
+    text = "\n".join(report.timing_section(rows, ours, kit, {(4.08, 2.72)}, [("liberty", 10, 0)], headers, files))
+    print(text)
+    assert "| `pass_1` | `report_pn_tt.lib` | `kit_nand` | 10.000 | 83.8 (a to y, non unate, rise) |" in text
+    assert "| `inv_1` | `report_main_tt.lib` | `kit_inv` | 10.000 | 53.3 (A to Y, negative unate, rise) |" in text
+    assert f"| `{PN_LIB}` | `pass_1` | 30 | 30 | 10 and 45 | 151.8 |" in text
+    assert f"| `{MAIN_LIB}` | every other cell | 50 | 50 | 20 and 80 | 88.6 |" in text
+    assert "| `kit.lib` | the kit's cells | 50 | 50 | 20 and 80 | 88.6 |" in text
+    assert ("The delays of `pass_1` run from 30 % of the supply at the input to 30 % at the output, and its slews "
+            "are taken from 10 % to 45 %") in text
+    assert "therefore not comparable with the kit's, and this page does not convert them" in text
+    assert text.count("not comparable") == 1
+
+
+# Derate of each pass cell
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["xor2tg_1 first", "xor2pn_1 first"])
+def test_derate_of_each_pass_cell_in_either_order(tmp_path, reverse):
+    lines = (CASES / "report_derate_two.tcl").read_text().splitlines()
+    path = tmp_path / "derate.tcl"
+    path.write_text("\n".join(lines[:3] + (lines[5:] + lines[3:5] if reverse else lines[3:])) + "\n")
+    assert report.derate_factor(path, "xor2tg_1") == (2.218, "-late -cell_delay")
+    assert report.derate_factor(path, "xor2pn_1") == (24.411, "-late -cell_delay")
+
+
+def test_derate_without_the_pn_line_fails(tmp_path):
+    path = tmp_path / "derate.tcl"
+    path.write_text((CASES / "report_derate_two.tcl").read_text().replace("*/xor2pn_1", "*/xor2pn_10"))
+    assert report.derate_factor(path, "xor2tg_1") == (2.218, "-late -cell_delay")
+    with pytest.raises(report.ReportError, match="holds no late cell-delay derate for xor2pn_1"):
+        report.derate_factor(path, "xor2pn_1")
+
+
+# Both trees of the block
+
+TREES = CASES / "report_trees.rpt"
+
+
+def test_both_trees_are_read(listed):
+    timing = report.block_trees(TREES, listed)
+    ours, pn = timing["trees"]["xor2tg_1"], timing["trees"]["xor2pn_1"]
+    assert ours["corners"] == {"tt": (0.5, 0.7), "ss": (0.6, 0.9)}
+    assert pn["corners"] == {"tt": (0.8, 2.4), "ss": (1.0, 3.0)}
+    assert timing["corners"] == {"tt": (0.8, 2.4), "ss": (1.0, 3.0)}
+    assert ours["logic"] == {"xor2tg_1": 3, "inv_1": 5} and ours["buffers"] == {"buf_2": 2}
+    assert pn["logic"] == {"xor2pn_1": 3, "inv_1": 6} and (pn["area_um2"], pn["logic_um2"]) == (90.0, 75.0)
+    assert pn["outputs"] == ("q", "qn") and ours["outputs"] == ("p", "pn")
+
+
+def test_rest_current_by_hand(tree, listed):
+    # 3 x 115.5 = 346.5 nA at tt and 3 x 51.25 = 153.75 nA at ss
+    timing = report.block_trees(TREES, listed)
+    rest = timing["rest"]
+    assert (rest["receivers"], rest["cell"]) == (3, "inv_1")
+    assert rest["total"] == {"tt": report.Decimal("346.5"), "ss": report.Decimal("153.75")}
+    text = "\n".join(report.tree_section(tree[0], KIT, (2.5, "-late -cell_delay"), timing, None, REDUCED))
+    assert "| 3 `inv_1` | 115.5 | 51.25 | 346.5 | 153.75 |" in text
+    assert "takes the current of one from the study's `pn_rest` row in `build/signoff/ovrail/spec/values.csv`" in text
+    # 2.4 / 0.8 with the derate of the case's REDUCED, 20, against 2.5
+    assert ("The late derate of `xor2pn_1` in `lib/ovrail_derate.tcl` is 20 (`-late -cell_delay`) against 2.5 for "
+            "`xor2tg_1`, and with it the tree's worst delay at tt is 3.00 times the one without.") in text
+    assert ("adds the delays of `xor2pn_1`, taken from 30 % to 30 % of the supply in `lib/ovrail_pn_tt.lib` and "
+            "`lib/ovrail_pn_ss.lib`, to those of `inv_1` and `buf_2`, taken from 50 % to 50 %") in text
+
+
+def test_rest_current_without_a_figure_is_said(tmp_path, tree, listed):
+    path = tmp_path / "timing.rpt"
+    lines = TREES.read_text().splitlines()
+    lines[-1] = ("tree xor2pn_1: its xor2pn_1 outputs drive 3 inv_1, and their current at rest has no figure: "
+                 "build/signoff/ovrail/spec/values.csv does not exist")
+    path.write_text("\n".join(lines) + "\n")
+    timing = report.block_trees(path, listed)
+    text = "\n".join(report.tree_section(tree[0], KIT, (2.5, "-late -cell_delay"), timing, None, REDUCED))
+    assert ("The `xor2pn_1` outputs drive 3 `inv_1`, and their current at rest has no figure in this run: "
+            "build/signoff/ovrail/spec/values.csv does not exist") in text
+
+
+LINES = TREES.read_text().splitlines(keepends=True)
+
+
+def line_of(start):
+    found = [line for line in LINES if line.startswith(start)]
+    assert len(found) == 1, start
+    return found[0]
+
+
+@pytest.mark.parametrize("start, message", [
+    ("tree xor2tg_1 tt worst", "has no worst delay of the tree of xor2tg_1 at tt"),
+    ("tree xor2tg_1 ss worst", "has no worst delay of the tree of xor2tg_1 at ss"),
+    ("tree xor2pn_1 tt worst", "has no worst delay of the tree of xor2pn_1 at tt"),
+    ("tree xor2pn_1 ss worst", "has no worst delay of the tree of xor2pn_1 at ss"),
+    ("tree xor2tg_1: outputs", "gives no cells of the xor2tg_1 tree"),
+    ("tree xor2pn_1: outputs", "gives no cells of the xor2pn_1 tree"),
+    ("tree xor2pn_1: its", "gives no rest current of the xor2pn_1 tree"),
+])
+def test_missing_tree_line_fails(tmp_path, listed, start, message):
+    path = tmp_path / "timing.rpt"
+    path.write_text(TREES.read_text().replace(line_of(start), ""))
+    with pytest.raises(report.ReportError, match=message):
+        report.block_trees(path, listed)
+
+
+@pytest.mark.parametrize("start, message", [
+    ("tree xor2tg_1 tt worst", "gives the xor2tg_1 tree at tt twice"),
+    ("tree xor2pn_1 ss worst", "gives the xor2pn_1 tree at ss twice"),
+    ("tree xor2tg_1: outputs", "gives the cells of the xor2tg_1 tree twice"),
+    ("tree xor2pn_1: outputs", "gives the cells of the xor2pn_1 tree twice"),
+    ("tree xor2pn_1: its", "gives the rest current of the xor2pn_1 tree twice"),
+])
+def test_doubled_tree_line_fails(tmp_path, listed, start, message):
+    path = tmp_path / "timing.rpt"
+    path.write_text(TREES.read_text() + line_of(start))
+    with pytest.raises(report.ReportError, match=message):
+        report.block_trees(path, listed)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("tree xor2tg_1 tt worst input to output 0.5000 ns, 0.7000 ns", "tree xor2tg_1 tt worst input to output 0.5000 "
+      "ns, 0.7000 ps"), "cannot read the tree line 'tree xor2tg_1 tt worst"),
+    (("tree xor2tg_1: outputs p", "tree xor2xx_1: outputs p"), "cannot read the tree line 'tree xor2xx_1"),
+    (("10 cells (3 xor2tg_1, 2 buf_2, 5 inv_1)", "10 cells (3 xor2tg_1, 2 buf_2, 4 inv_1)"),
+     "the xor2tg_1 tree gives 10 cells, but 3 xor2tg_1, 2 buf_2, 4 inv_1 are 9"),
+    (("3 xor2pn_1, 2 buf_2", "3 absent_1, 2 buf_2"), "the tree holds absent_1, which is not in the cell list"),
+    (("346.5 nA at tt", "346 nA at tt"), "'3 x 115.5 nA = 346 nA at tt' is not 3 x 115.5 nA"),
+    ((" and 3 x 51.25 nA = 153.75 nA at ss", ""), "the rest current has no figure at ss"),
+    (("from pn_rest in build/signoff/ovrail/spec", "from pn_rest in build/signoff/wip-other/spec"),
+     "comes from build/signoff/wip-other/spec/values.csv, not from the sign-off of the run"),
+    (("\nss worst input to output 1.0000 ns, 3.0000 ns", "\nss worst input to output 0.6000 ns, 3.0000 ns"),
+     "the block's worst delay at ss without the derate, 0.6000 ns, is not the slower tree's 1.0000 ns"),
+])
+def test_garbled_tree_line_fails(tmp_path, listed, change, message):
+    path = tmp_path / "timing.rpt"
+    text = TREES.read_text()
+    assert text.count(change[0]) == 1
+    path.write_text(text.replace(*change))
+    with pytest.raises(report.ReportError, match=re.escape(message)):
+        report.block_trees(path, listed)
+
+
+def test_trees_must_hold_the_netlist_logic(listed):
+    timing = report.block_trees(TREES, listed)
+    counts, buffers = {"xor2tg_1": 3, "xor2pn_1": 3, "inv_1": 11}, {"buf_2": 4}
+    report.check_tree_cells(timing["trees"], counts, buffers, "timing.rpt", "parity_final.v")
+    with pytest.raises(report.ReportError, match="the trees of timing.rpt hold 4 buf_2, 11 inv_1, 3 xor2pn_1, "
+                                                 "3 xor2tg_1, but the logic of parity_final.v is 4 buf_2, 10 inv_1"):
+        report.check_tree_cells(timing["trees"], counts | {"inv_1": 10}, buffers, "timing.rpt", "parity_final.v")
+
+
+def test_reader_of_the_trees_refuses_a_file_that_is_not_utf8(listed):
+    with pytest.raises(report.ReportError, match=r"report_not_utf8.txt: is not UTF-8 text"):
+        report.block_trees(NOT_UTF8, listed)
+
+
+def test_missing_trees_report_fails(tmp_path, listed):
+    with pytest.raises(report.ReportError, match="does not exist; run make timing"):
+        report.block_trees(tmp_path / "timing.rpt", listed)
+
+
+# Input energy of each pass cell
+
+def pn_energy(tmp_path, **changes):
+    netlist = tmp_path / "xor2pn_1.spice"
+    netlist.write_text("* netlist\n")
+    # C V dV of 10 fF, 1.8 V and a rise of 1.1 V: 19.8 fJ
+    corner = {"folder": "tt", "supply_load_fJ": 23.3, "supply_bare_fJ": 3.5, "load_share_fJ": 19.8, "cv2_fJ": 32.4,
+              "ratio": 1.0, "source_load_fJ": 27.0, "source_bare_fJ": 1.9, "rest_pA": {"a&b": 240.0}, "vdd": 1.8,
+              "swing_V": 1.1, "expected_fJ": 19.8} | changes
+    path = report.energy_path(tmp_path / "energy", "xor2pn_1")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"cell": "xor2pn_1", "commit": "1a2b3c4", "netlist": "xor2pn_1.spice",
+                                "netlist_sha256": hashlib.sha256(b"* netlist\n").hexdigest(), "load_fF": 10.0,
+                                "slew_ns": 0.05, "tolerance": 0.02, "corners": {"tt": corner}}))
+    return path, netlist
+
+
+def test_input_energy_of_each_cell_reads(tmp_path):
+    path, netlist = pn_energy(tmp_path)
+    assert path == tmp_path / "energy" / "xor2pn_1" / "result.json"
+    result = report.input_energy(path, netlist, "1a2b3c4", "xor2pn_1", reduced=True)
+    assert result["corners"]["tt"]["expected_fJ"] == 19.8
+
+
+def test_input_energy_of_another_cell_fails(tmp_path):
+    path, netlist = pn_energy(tmp_path)
+    with pytest.raises(report.ReportError, match="holds the figures of 'xor2pn_1', not of xor2tg_1"):
+        report.input_energy(path, netlist, "1a2b3c4", "xor2tg_1")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"expected_fJ": 32.4}, "gives 32.4 fJ at tt as the load's due, not C V dV = 10 fF x 1.8 V x 1.1 V = 19.8 fJ"),
+    ({"swing_V": None}, "gives no number for load_fF and each of vdd, swing_V, expected_fJ at tt"),
+    ({"vdd": "1.8"}, "gives no number for load_fF and each of vdd, swing_V, expected_fJ at tt"),
+])
+def test_reduced_input_energy_without_its_c_v_dv_fails(tmp_path, changes, message):
+    path, netlist = pn_energy(tmp_path, **changes)
+    with pytest.raises(report.ReportError, match=re.escape(message)):
+        report.input_energy(path, netlist, "1a2b3c4", "xor2pn_1", reduced=True)

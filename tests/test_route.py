@@ -258,7 +258,8 @@ def test_timing_refuses_a_derate_not_utf8(tmp_path, root, flow_home, derate, say
     # the routed database is a blank file, so a good derate gets as far as reading it
     odb = tmp_path / "parity.odb"
     odb.write_text("")
-    env = dict(os.environ, OVRAIL_ODB=str(odb), OVRAIL_DERATE=str(derate), OVRAIL_OUT=str(tmp_path / "timing"))
+    env = dict(os.environ, OVRAIL_ODB=str(odb), OVRAIL_DERATE=str(derate), OVRAIL_OUT=str(tmp_path / "timing"),
+               OVRAIL_LIB_DIR=str(blank_libraries(tmp_path)))
     run = subprocess.run(["openroad", "-exit", "-no_init", "block/timing.tcl"], cwd=root, env=env,
                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = run.stdout + run.stderr
@@ -266,6 +267,59 @@ def test_timing_refuses_a_derate_not_utf8(tmp_path, root, flow_home, derate, say
     assert run.returncode != 0
     assert says.format(derate=derate) in log
     assert ("not UTF-8" in log) == ("latin1" in derate.name)
+
+
+def blank_libraries(tmp_path, leave_out=None):
+    """A Liberty folder of empty files, one left out, for a timing run that stops before it reads them."""
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    for name in ("ovrail_tt.lib", "ovrail_ss.lib", "ovrail_pn_tt.lib", "ovrail_pn_ss.lib"):
+        if name != leave_out:
+            (folder / name).write_text("")
+    return folder
+
+
+def run_timing(tmp_path, root, derate, lib_dir):
+    odb = tmp_path / "parity.odb"
+    odb.write_text("")
+    env = dict(os.environ, OVRAIL_ODB=str(odb), OVRAIL_DERATE=str(derate), OVRAIL_LIB_DIR=str(lib_dir),
+               OVRAIL_OUT=str(tmp_path / "timing"))
+    run = subprocess.run(["openroad", "-exit", "-no_init", "block/timing.tcl"], cwd=root, env=env,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = run.stdout + run.stderr
+    print(log.strip().splitlines()[-1])
+    assert run.returncode != 0
+    return log
+
+
+@pytest.mark.parametrize("derate, says", [
+    ("route_derate_tg_only.tcl", "sets no late cell derate on xor2pn_1"),
+    ("route_derate_early.tcl", "sets no late cell derate on xor2pn_1"),
+    ("route_derate_other_cell.tcl", "sets no late cell derate on xor2pn_1"),
+    ("route_derate_both.tcl", "parity.odb is invalid"),
+    ("route_derate_one_line.tcl", "parity.odb is invalid"),
+], ids=["xor2tg_1 alone", "early", "other cell", "both", "one line"])
+def test_timing_needs_a_late_derate_on_each_pass_cell(tmp_path, root, flow_home, derate, says):
+    # the routed database is a blank file, so a derate that covers both cells gets as far as reading it
+    log = run_timing(tmp_path, root, CASES / derate, blank_libraries(tmp_path))
+    assert says in log
+
+
+@pytest.mark.parametrize("missing", ["ovrail_pn_tt.lib", "ovrail_pn_ss.lib", "ovrail_ss.lib"])
+def test_timing_needs_the_liberty_of_both_kinds_at_each_corner(tmp_path, root, flow_home, missing):
+    lib_dir = blank_libraries(tmp_path, missing)
+    log = run_timing(tmp_path, root, CASES / "route_derate_both.tcl", lib_dir)
+    assert f"timing: {lib_dir / missing} does not exist" in log
+
+
+def test_link_reads_both_liberty_files():
+    assert route.liberty_list(route.LIBERTY) == "lib/ovrail_tt.lib lib/ovrail_pn_tt.lib"
+
+
+@pytest.mark.parametrize("path", ["lib/ovrail tt.lib", "lib/{tt}.lib", "lib/$tt.lib", ""])
+def test_liberty_path_that_tcl_would_split_fails(path):
+    with pytest.raises(route.RouteError, match="is empty or holds a space or a Tcl special character"):
+        route.liberty_list(["lib/ovrail_tt.lib", path])
 
 
 def test_flow_needs_its_floorplan(tmp_path, root, flow_home):
@@ -374,3 +428,49 @@ def test_failed_openroad_is_one_line_naming_its_log(tmp_path, monkeypatch):
     assert str(caught.value) == (f"openroad block/flow.tcl failed (exit 3), see {log}: "
                                  "[ERROR GPL-0301] utilisation too high.")
     assert "tail" in log.read_text()
+
+
+# The smallest block, routed and timed with both trees
+
+def test_two_inputs_route_and_time_with_both_trees(tmp_path, root, flow_home, monkeypatch):
+    # The steps of ovrail.route without the stream-out, which needs every cell's GDS
+    monkeypatch.chdir(root)
+    out = tmp_path / "block"
+    env = dict(os.environ, PYTHONPATH=str(root / "src"))
+    run = subprocess.run([sys.executable, "-m", "ovrail.block", "--width", "2", "--out", str(out / "parity.v")],
+                         cwd=root, env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    tracks = tmp_path / "tracks.tcl"
+    tracks.write_text(template.track_file(rules.load()))
+    flow = dict(env, PLATFORM_DIR=str(flow_home / route.PLATFORM), OVRAIL_LEF_DIR="lef",
+                OVRAIL_LIBERTY=route.liberty_list(route.LIBERTY), OVRAIL_NETLIST=str(out / "parity.v"),
+                OVRAIL_OUT=str(out), OVRAIL_TRACKS=str(tracks))
+    log = route.openroad("block/link.tcl", out / "link.log", flow)
+    route.check_link(log, out / "link.log")
+    _, area = route.cell_area(log, out / "link.log")
+    flow["OVRAIL_DIE_AREA"], flow["OVRAIL_CORE_AREA"] = route.areas(*route.floorplan(area, SITE), SITE)
+    figures = route.summary(route.openroad("block/flow.tcl", out / "flow.log", flow), out / "flow.log")
+    print(figures)
+    assert figures["violations"] == 0
+
+    # Time the routed block, then add the trees with a study figure from the test cases
+    run = subprocess.run(["openroad", "-exit", "-no_init", "block/timing.tcl"], cwd=root, capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL,
+                         env=dict(env, OVRAIL_ODB=str(out / "parity.odb"), OVRAIL_OUT=str(out / "timing")))
+    print("\n".join(line for line in run.stdout.splitlines() if line.startswith("timing: ")))
+    assert run.returncode == 0, (run.stdout + run.stderr)[-2000:]
+    run = subprocess.run([sys.executable, "block/trees.py", "--netlist", str(out / "parity_final.v"),
+                          "--values", str(CASES / "block_values.csv"), "--report", str(out / "timing" / "timing.rpt")],
+                         cwd=root, env=env, capture_output=True, text=True)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0
+    text = (out / "timing" / "timing.rpt").read_text()
+
+    # One gate, two inverters and two buffers a tree; the xor2pn_1 output drives one inverter
+    assert re.search(r"^tree xor2tg_1: outputs p and pn, 5 cells \(1 xor2tg_1, 2 buf_2, 2 inv_1\)", text, re.MULTILINE)
+    assert re.search(r"^tree xor2pn_1: outputs q and qn, 5 cells \(1 xor2pn_1, 2 buf_2, 2 inv_1\)", text, re.MULTILINE)
+    assert ("tree xor2pn_1: its xor2pn_1 outputs drive 1 inv_1, and at rest they draw 1 x 115.9212 nA = 115.9212 nA "
+            "at tt") in text
+    for cell in ("xor2tg_1", "xor2pn_1"):
+        for corner in ("tt", "ss"):
+            assert re.search(rf"^tree {cell} {corner} worst input to output [0-9.]+ ns", text, re.MULTILINE)

@@ -1,34 +1,53 @@
 """Parity block netlist"""
 
 import argparse
+import csv
 import re
 import sys
-from collections import namedtuple
+from collections import Counter, namedtuple
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
+
+from . import taps
+from . import text as text_file
 
 MODULE = "parity"
 WIDTH = 16
 OUT = "build/block/parity.v"
+VALUES = "build/signoff/ovrail/spec/values.csv"
+# the study's row of the rest current of xor2pn_1 with one receiving inverter, and the corners of the sign-off
+REST_ROW = "pn_rest"
+REST_UNIT = "nA"
+CORNERS = ("tt", "ss")
 
 # Signal pins in the order of cells/CELL.cdl
 PINS = {
     "xor2tg_1": ("a", "an", "b", "bn", "y"),
+    "xor2pn_1": ("a", "an", "b", "bn", "y"),
     "inv_1": ("A", "Y"),
     "buf_2": ("A", "X"),
     "spare_1": ("A1", "A2", "B2", "A3", "B3", "Y1", "Y2", "Y3"),
     "conb_1": ("HI", "LO"),
     "diode_2": ("DIODE",),
 }
-OUTPUTS = {"xor2tg_1": ("y",), "inv_1": ("Y",), "buf_2": ("X",), "spare_1": ("Y1", "Y2", "Y3"),
+OUTPUTS = {"xor2tg_1": ("y",), "xor2pn_1": ("y",), "inv_1": ("Y",), "buf_2": ("X",), "spare_1": ("Y1", "Y2", "Y3"),
            "conb_1": ("HI", "LO"), "diode_2": ()}
 DIODE = "diode_2"
 TIE = "conb_1"
 BUFFER = "buf_2"
+INVERTER = "inv_1"
 # one-input cells through which a net keeps its source, inverted or not
 LINKS = {"inv_1": ("A", "Y", True), "buf_2": ("A", "X", False)}
 SPARE_GATES = 2
 
-# Pairs of xor2tg_1 pins that must carry a signal and its complement
+# A parity tree: its XOR cell, the prefix of its names, and its outputs, the parity and its complement
+Tree = namedtuple("Tree", "cell prefix true complement")
+TREES = (Tree("xor2tg_1", "", "p", "pn"), Tree("xor2pn_1", "pn_", "q", "qn"))
+GATES = tuple(tree.cell for tree in TREES)
+# the XOR whose high output stops near 1.1 V after an edge, so that only an inverter may take it
+REDUCED = "xor2pn_1"
+
+# Pairs of XOR pins that must carry a signal and its complement
 PAIRS = (("a", "an"), ("b", "bn"))
 PASS_PINS = ("b", "bn")
 
@@ -49,11 +68,11 @@ def inputs(width=WIDTH):
 
 
 def outputs():
-    return ["p", "pn"]
+    return [port for tree in TREES for port in (tree.true, tree.complement)]
 
 
 def tree(width=WIDTH):
-    """Instances of the parity tree as (name, cell, {pin: net}), in netlist order."""
+    """Instances of both parity trees, the spares and the diodes as (name, cell, {pin: net}), in netlist order."""
     if width < 2:
         raise BlockError(f"a parity tree needs at least 2 inputs, not {width}")
     instances = []
@@ -61,12 +80,32 @@ def tree(width=WIDTH):
     def add(name, cell, **pins):
         instances.append((name, cell, pins))
 
+    full_swing(width, add, TREES[0])
+    restored(width, add, TREES[1])
+
+    # Spare gates for later repairs, tied off by one conb_1 so that no input floats and none sits on a rail
+    add("tie_spare_0", TIE, HI="spare_hi", LO="spare_lo")
+    add("xor_spare_0", "xor2tg_1", a="spare_lo", an="spare_hi", b="spare_lo", bn="spare_hi", y=None)
+    add("inv_spare_0", "inv_1", A="spare_lo", Y=None)
+    for number in range(SPARE_GATES):
+        add(f"gates_spare_{number}", "spare_1", A1="spare_lo", A2="spare_lo", B2="spare_lo", A3="spare_lo",
+            B3="spare_lo", Y1=None, Y2=None, Y3=None)
+
+    # Put a diode on every input net, so that the routed block holds one even where no antenna needs it
+    for net in inputs(width):
+        add(f"diode_{net}", DIODE, DIODE=net)
+    return instances
+
+
+def full_swing(width, add, tree):
+    """The xor2tg_1 tree: a node feeds a directly and an through one inv_1, or bn through one inv_1 and b through
+    a second."""
     # Leaves take the primary inputs in both polarities; an odd last input is carried up as a port pair
     level = 1
     nodes = []
     for position in range(width // 2):
         y = f"y_l{level}_{position}"
-        add(f"xor_l{level}_{position}", "xor2tg_1", a=f"x{2 * position}", an=f"xn{2 * position}",
+        add(f"xor_l{level}_{position}", tree.cell, a=f"x{2 * position}", an=f"xn{2 * position}",
             b=f"x{2 * position + 1}", bn=f"xn{2 * position + 1}", y=y)
         nodes.append(Node(y, f"l{level}_{position}", None))
     if width % 2:
@@ -86,14 +125,14 @@ def tree(width=WIDTH):
         # Invert the left child for an, and the right child twice so b and bn both come from an inverter
         for left, right in pairs:
             if left.complement is None:
-                add(f"inv_an_{left.tag}", "inv_1", A=left.net, Y=f"an_{left.tag}")
-            add(f"inv_bn_{right.tag}", "inv_1", A=right.net, Y=f"bn_{right.tag}")
-            add(f"inv_b_{right.tag}", "inv_1", A=f"bn_{right.tag}", Y=f"b_{right.tag}")
+                add(f"inv_an_{left.tag}", INVERTER, A=left.net, Y=f"an_{left.tag}")
+            add(f"inv_bn_{right.tag}", INVERTER, A=right.net, Y=f"bn_{right.tag}")
+            add(f"inv_b_{right.tag}", INVERTER, A=f"bn_{right.tag}", Y=f"b_{right.tag}")
 
         above = []
         for position, (left, right) in enumerate(pairs):
             y = f"y_l{level}_{position}"
-            add(f"xor_l{level}_{position}", "xor2tg_1", a=left.net, an=left.complement or f"an_{left.tag}",
+            add(f"xor_l{level}_{position}", tree.cell, a=left.net, an=left.complement or f"an_{left.tag}",
                 b=f"b_{right.tag}", bn=f"bn_{right.tag}", y=y)
             above.append(Node(y, f"l{level}_{position}", None))
         if len(nodes) % 2:
@@ -102,30 +141,65 @@ def tree(width=WIDTH):
 
     # Restore the root through an inverter pair, and let each output leave through a buf_2
     root = nodes[0]
-    add(f"inv_pn_{root.tag}", "inv_1", A=root.net, Y=f"pn_{root.tag}")
-    add(f"inv_p_{root.tag}", "inv_1", A=f"pn_{root.tag}", Y=f"p_{root.tag}")
-    add(f"buf_p_{root.tag}", BUFFER, A=f"p_{root.tag}", X="p")
-    add(f"buf_pn_{root.tag}", BUFFER, A=f"pn_{root.tag}", X="pn")
+    add(f"inv_pn_{root.tag}", INVERTER, A=root.net, Y=f"pn_{root.tag}")
+    add(f"inv_p_{root.tag}", INVERTER, A=f"pn_{root.tag}", Y=f"p_{root.tag}")
+    add(f"buf_p_{root.tag}", BUFFER, A=f"p_{root.tag}", X=tree.true)
+    add(f"buf_pn_{root.tag}", BUFFER, A=f"pn_{root.tag}", X=tree.complement)
 
-    # Spare gates for later repairs, tied off by one conb_1 so that no input floats and none sits on a rail
-    add("tie_spare_0", TIE, HI="spare_hi", LO="spare_lo")
-    add("xor_spare_0", "xor2tg_1", a="spare_lo", an="spare_hi", b="spare_lo", bn="spare_hi", y=None)
-    add("inv_spare_0", "inv_1", A="spare_lo", Y=None)
-    for number in range(SPARE_GATES):
-        add(f"gates_spare_{number}", "spare_1", A1="spare_lo", A2="spare_lo", B2="spare_lo", A3="spare_lo",
-            B3="spare_lo", Y1=None, Y2=None, Y3=None)
 
-    # Put a diode on every input net, so that the routed block holds one even where no antenna needs it
-    for net in inputs(width):
-        add(f"diode_{net}", DIODE, DIODE=net)
-    return instances
+def restored(width, add, tree):
+    """The xor2pn_1 tree. Each node's y drives one inv_1, which gives its complement rn, and a second inv_1 gives
+    the restored node r from rn. The next level takes a or b from r and an or bn from rn, so every gate pin of the
+    tree is driven by an inverter at full swing and each y reaches a single inverter."""
+    prefix = tree.prefix
+
+    # Restore a node before anything else takes it: after an edge its high level of about 1.1 V, on the next
+    # level's gates, would leave that level's high output near 0.5 V, which reads as 0
+    def restore(y, tag):
+        add(f"{prefix}inv_rn_{tag}", INVERTER, A=y, Y=f"{prefix}rn_{tag}")
+        add(f"{prefix}inv_r_{tag}", INVERTER, A=f"{prefix}rn_{tag}", Y=f"{prefix}r_{tag}")
+        return Node(f"{prefix}r_{tag}", tag, f"{prefix}rn_{tag}")
+
+    # Leaves take the primary inputs in both polarities; an odd last input is carried up as a port pair
+    nodes = []
+    for position in range(width // 2):
+        tag = f"l1_{position}"
+        add(f"{prefix}xor_{tag}", tree.cell, a=f"x{2 * position}", an=f"xn{2 * position}",
+            b=f"x{2 * position + 1}", bn=f"xn{2 * position + 1}", y=f"{prefix}y_{tag}")
+        nodes.append(restore(f"{prefix}y_{tag}", tag))
+    if width % 2:
+        nodes.append(Node(f"x{width - 1}", None, f"xn{width - 1}"))
+
+    # Pair the restored nodes level by level, with a carried input on a so that above the leaves b is an inverter's
+    level = 1
+    while len(nodes) > 1:
+        level += 1
+        above = []
+        for position in range(len(nodes) // 2):
+            left, right = nodes[2 * position], nodes[2 * position + 1]
+            if right.tag is None:
+                left, right = right, left
+            tag = f"l{level}_{position}"
+            add(f"{prefix}xor_{tag}", tree.cell, a=left.net, an=left.complement, b=right.net, bn=right.complement,
+                y=f"{prefix}y_{tag}")
+            above.append(restore(f"{prefix}y_{tag}", tag))
+        if len(nodes) % 2:
+            above.append(nodes[-1])
+        nodes = above
+
+    # Let the restored root and its complement leave through a buf_2 each
+    root = nodes[0]
+    add(f"{prefix}buf_{tree.true}_{root.tag}", BUFFER, A=root.net, X=tree.true)
+    add(f"{prefix}buf_{tree.complement}_{root.tag}", BUFFER, A=root.complement, X=tree.complement)
 
 
 def check(instances, width=WIDTH):
-    """Raise BlockError unless every pin is driven once, each pass pin by a restoring gate of its polarity, every
-    spare is tied through conb_1 and each output leaves through a buf_2."""
+    """Raise BlockError unless every pin is driven once, each pass pin by a restoring gate of its polarity, each
+    xor2pn_1 output by nothing but inverters, each tree by its own cell, every spare is tied through conb_1 and each
+    output leaves through a buf_2."""
     drivers = {net: ("input", None) for net in inputs(width)}
     loads = {net: 0 for net in inputs(width)}
+    takers = {}
     diodes = {}
     names = set()
     for name, cell, pins in instances:
@@ -147,6 +221,7 @@ def check(instances, width=WIDTH):
                 diodes.setdefault(net, []).append(name)
             else:
                 loads[net] = loads.get(net, 0) + 1
+                takers.setdefault(net, []).append((name, cell, pin))
     for net in outputs():
         loads[net] = loads.get(net, 0) + 1
     for net in loads:
@@ -192,7 +267,7 @@ def check(instances, width=WIDTH):
         if cell in LINKS and pins[LINKS[cell][1]] is not None:
             into, out, inverts = LINKS[cell]
             links[pins[out]] = (pins[into], inverts)
-        elif cell == "xor2tg_1" and pins["y"] is not None:
+        elif cell in GATES and pins["y"] is not None:
             sources[pins["y"]] = (name, False)
         elif cell == TIE:
             sources[pins["LO"]] = ("tie", False)
@@ -207,14 +282,14 @@ def check(instances, width=WIDTH):
         source, inverted = polarity(into, depth + 1)
         return source, inverted != inverts
 
-    # Check each xor2tg_1 pair and its pass drivers; only a leaf, whose a and an are ports, takes b from ports
+    # Check each XOR's pairs and its pass drivers; only a leaf, whose a and an are ports, takes b from ports
     for name, cell, pins in instances:
-        if cell != "xor2tg_1":
+        if cell not in GATES:
             continue
         leaf = all(drivers[pins[pin]][0] == "input" for pin in ("a", "an"))
         for pin in PASS_PINS:
             kind, driver = drivers[pins[pin]]
-            if kind == "xor2tg_1":
+            if kind in GATES:
                 raise BlockError(f"{name}.{pin} is driven by the pass output {driver}")
             if kind == "input" and not leaf:
                 raise BlockError(f"{name}.{pin} is driven by the port {pins[pin]} above the leaves")
@@ -224,11 +299,30 @@ def check(instances, width=WIDTH):
                 raise BlockError(f"{name}: {true} ({pins[true]}) and {complement} ({pins[complement]}) "
                                  f"are not a signal and its complement")
 
-    # Check that p is a gate's output and pn its complement
-    gates = {name for name, cell, _ in instances if cell == "xor2tg_1"}
-    source, inverted = polarity("p")
-    if inverted or source not in gates or polarity("pn") != (source, True):
-        raise BlockError("p and pn are not a gate's output and its complement")
+    # Check that a tree's gates take their inputs from its own cell or from the ports; a spare takes ties
+    kinds = {name: cell for name, cell, _ in instances if cell in GATES}
+    ports = {f"x{bit}" for bit in range(width)}
+    for name, cell, pins in instances:
+        if cell not in GATES or pins["y"] is None:
+            continue
+        for pin in ("a", "b"):
+            source = polarity(pins[pin])[0]
+            if source not in ports and kinds.get(source) != cell:
+                raise BlockError(f"{name}.{pin} comes from {source}, which is neither a port nor an {cell}")
+
+    # Check that an xor2pn_1 output reaches only inverters, whose full swing the next level needs
+    for name, cell, pins in instances:
+        if cell != REDUCED or pins["y"] is None:
+            continue
+        for load, load_cell, pin in takers.get(pins["y"], []):
+            if load_cell != INVERTER:
+                raise BlockError(f"{name}.y drives {load}.{pin}; an {REDUCED} output may drive only {INVERTER}")
+
+    # Check that each tree's outputs are one of its gates' output and the complement
+    for tree in TREES:
+        source, inverted = polarity(tree.true)
+        if inverted or kinds.get(source) != tree.cell or polarity(tree.complement) != (source, True):
+            raise BlockError(f"{tree.true} and {tree.complement} are not an {tree.cell} output and its complement")
 
     # Check that every net has a load
     for net in drivers:
@@ -251,14 +345,18 @@ def render(instances, width=WIDTH):
                 nets.append(net)
     lines += [f"    wire {net};" for net in nets]
 
-    # Write one line per instance, grouped by cell
+    # Write one line per instance, grouped by cell, and the restored tree as one group
+    restored_tree = TREES[1]
     previous = None
     for name, cell, pins in instances:
-        group = "spare" if "spare" in name else cell
+        group = "spare" if "spare" in name else "restored" if name.startswith(restored_tree.prefix) else cell
         if group != previous:
             lines.append("")
             if group == "spare":
                 lines.append("    // Tied-off spare gates for later repairs")
+            elif group == "restored":
+                lines.append(f"    // Tree of {restored_tree.cell}, each node restored by an inverter pair, with its "
+                             "output buffers")
             elif group == BUFFER:
                 lines.append("    // Output buffers")
             elif group == DIODE:
@@ -275,6 +373,243 @@ def count(instances):
     for _, cell, _ in instances:
         totals[cell] += 1
     return totals
+
+
+# Trees of a routed netlist
+
+STATEMENT_SKIP = ("module", "input", "output", "wire", "endmodule")
+INSTANCE = re.compile(r"(\w+)\s+(\w+)\s*\((.*)\)", re.DOTALL)
+CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\w*)\s*\)")
+TREES_TITLE = "Trees of"
+BLOCK_DELAY = re.compile(r"^(\S+) worst input to output ([0-9.]+) ns, ([0-9.]+) ns with the derate$", re.MULTILINE)
+DELAY = re.compile(r"^tree (\S+) (\S+) worst input to output ([0-9.]+) ns, ([0-9.]+) ns with the derate$",
+                   re.MULTILINE)
+
+
+def read_netlist(path):
+    """Ports by direction and instances as (name, cell, {pin: net}) of a flat structural netlist, such as the one
+    that ovrail.block or OpenROAD's write_verilog writes; a pin left open is left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"netlist {path} does not exist; run make block")
+    text = text_file.read_text(path, BlockError)
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.DOTALL)
+    text = re.sub(r"^\s*`[^\n]*", " ", text, flags=re.MULTILINE)
+    ports, instances = {}, []
+    for statement in (part.strip() for part in text.split(";")):
+        words = statement.split()
+        if not words or words == ["endmodule"]:
+            continue
+        if words[0] in ("input", "output", "inout"):
+            for port in " ".join(words[1:]).split(","):
+                ports[port.strip()] = words[0]
+            continue
+        if words[0] in STATEMENT_SKIP:
+            continue
+        match = INSTANCE.fullmatch(statement)
+        rest = CONNECTION.sub("", match[3]).replace(",", "").strip() if match else None
+        if rest != "":
+            raise BlockError(f"{path}: cannot read the statement {' '.join(words)[:80]!r}")
+        pins = dict(CONNECTION.findall(match[3]))
+        pins = {pin: net for pin, net in pins.items() if net}
+        if match[1] not in PINS and pins:
+            raise BlockError(f"{path}: {match[2]} of {match[1]} has pins {', '.join(sorted(pins))}, "
+                             "which the block does not know")
+        if match[1] in PINS and not set(pins) <= set(PINS[match[1]]):
+            raise BlockError(f"{path}: {match[2]} of {match[1]} has pins {', '.join(sorted(pins))}, "
+                             f"not among {', '.join(PINS[match[1]])}")
+        instances.append((match[2], match[1], pins))
+    if not instances:
+        raise BlockError(f"{path} holds no instance")
+    return ports, instances
+
+
+def cell_areas(lef_paths):
+    """Area in um2 of every macro of some LEF files, as an exact fraction, by name."""
+    try:
+        macros = taps.lef_macros(lef_paths)
+    except taps.TapError as error:
+        raise BlockError(str(error)) from None
+    return {name: macro.width * macro.height for name, macro in macros.items()}
+
+
+def tree_figures(ports, instances, areas):
+    """Each tree's cells, cell area and the inverters that its XOR outputs drive, found from its two outputs back
+    to the inputs, by XOR cell."""
+    drivers, takers = {}, {}
+    for name, cell, pins in instances:
+        for pin, net in pins.items():
+            if pin in OUTPUTS[cell]:
+                if net in drivers:
+                    raise BlockError(f"{net} is driven by {name}.{pin} and by {drivers[net][0]}")
+                drivers[net] = (name, cell)
+            else:
+                takers.setdefault(net, []).append((name, cell, pin))
+    kinds = {name: cell for name, cell, _ in instances}
+    nets = {name: pins for name, _, pins in instances}
+
+    figures, seen = {}, {}
+    for tree in TREES:
+        # Gather the cone of the two outputs, stopping at the inputs
+        for port in (tree.true, tree.complement):
+            if ports.get(port) != "output":
+                raise BlockError(f"the netlist has no output {port} of the {tree.cell} tree")
+        cone, stack = set(), [tree.true, tree.complement]
+        while stack:
+            net = stack.pop()
+            if ports.get(net) == "input":
+                continue
+            if net not in drivers:
+                raise BlockError(f"{net} in the {tree.cell} tree has no driver")
+            name, cell = drivers[net]
+            if name in cone:
+                continue
+            cone.add(name)
+            stack += [other for pin, other in nets[name].items() if pin not in OUTPUTS[cell]]
+
+        # Check that the cone is the tree of one XOR cell and no other tree's
+        counts = Counter(kinds[name] for name in cone)
+        gates = sorted(cell for cell in GATES if counts[cell])
+        if gates != [tree.cell]:
+            raise BlockError(f"the cone of {tree.true} and {tree.complement} holds {' and '.join(gates) or 'no XOR'}, "
+                             f"not {tree.cell} alone")
+        for name in sorted(cone):
+            if name in seen:
+                raise BlockError(f"{name} lies in the {seen[name]} tree and in the {tree.cell} tree")
+            seen[name] = tree.cell
+        unknown = sorted(cell for cell in counts if cell not in areas)
+        if unknown:
+            raise BlockError(f"no LEF gives the size of {', '.join(unknown)}")
+
+        # Count the inverters on the XOR outputs; only an inverter may take an xor2pn_1 output, a diode aside
+        receivers = 0
+        for name in cone:
+            if kinds[name] != tree.cell:
+                continue
+            for load, cell, pin in takers.get(nets[name]["y"], []):
+                if cell == INVERTER:
+                    receivers += 1
+                elif tree.cell == REDUCED and cell != DIODE:
+                    raise BlockError(f"{name}.y drives {load}.{pin}; an {REDUCED} output may drive only {INVERTER}")
+        area = sum(count * areas[cell] for cell, count in counts.items())
+        figures[tree.cell] = {"outputs": (tree.true, tree.complement), "counts": counts, "cells": sum(counts.values()),
+                              "area_um2": area, "logic_um2": area - counts[BUFFER] * areas.get(BUFFER, 0),
+                              "receivers": receivers}
+    return figures
+
+
+def rest_figure(path, row=REST_ROW, unit=REST_UNIT, corners=CORNERS):
+    """The study's rest current of one xor2pn_1 and its receiving inverter at each corner, in nA, from the
+    sign-off's values; a missing file, row or corner fails, and is never read as zero."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path} does not exist, so the {REDUCED} tree's rest current has no figure; "
+                         "run signoff run signoff/ovrail.toml first")
+    text = text_file.read_text(path, BlockError)
+    try:
+        lines = list(csv.reader(text.splitlines()))
+    except csv.Error as error:
+        raise BlockError(f"{path} cannot be read as CSV: {error}") from None
+    if lines[:1] != [["row", "where", "value", "unit", "netlist"]]:
+        raise BlockError(f"{path}:1: the header is not row,where,value,unit,netlist")
+    found = {}
+    for number, fields in enumerate(lines[1:], 2):
+        if not fields or fields[0] != row:
+            continue
+        if len(fields) != 5:
+            raise BlockError(f"{path}:{number}: {row} has {len(fields)} fields, not 5")
+        where, value, given = fields[1], fields[2], fields[3]
+        try:
+            current = Decimal(value)
+        except InvalidOperation:
+            current = None
+        if current is None or not current.is_finite() or current < 0:
+            raise BlockError(f"{path}:{number}: cannot read the value {value!r} of {row} as a current at rest")
+        if given != unit:
+            raise BlockError(f"{path}:{number}: {row} is given in {given or 'no unit'}, not in {unit}")
+        if where in found:
+            raise BlockError(f"{path}:{number}: {row} is given twice at {where}")
+        found[where] = current
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise BlockError(f"{path} has no {row} at {' and '.join(missing)}, so the {REDUCED} tree's rest current "
+                         "has no figure")
+    return {corner: found[corner] for corner in corners}
+
+
+def rest_current(receivers, figure):
+    """Current at rest of the receivers of a tree's reduced-swing outputs, in nA at each corner."""
+    return {corner: receivers * value for corner, value in figure.items()}
+
+
+def tree_delays(text, where, cells=GATES, corners=CORNERS):
+    """Worst input-to-output delay of each tree at each corner, without and with the derate, from the lines that
+    block/timing.tcl writes."""
+    found = {}
+    for match in DELAY.finditer(text):
+        key = (match[1], match[2])
+        if key in found:
+            raise BlockError(f"{where} gives the {match[1]} tree at {match[2]} twice")
+        found[key] = (Decimal(match[3]), Decimal(match[4]))
+    missing = [f"{cell} at {corner}" for cell in cells for corner in corners if (cell, corner) not in found]
+    if missing:
+        raise BlockError(f"{where} has no worst delay of the tree of {', '.join(missing)}")
+
+    # Check that the block's worst path is the slower tree's, so that no output was left out of the trees
+    block = {match[1]: (Decimal(match[2]), Decimal(match[3])) for match in BLOCK_DELAY.finditer(text)}
+    for corner in corners:
+        if corner not in block:
+            raise BlockError(f"{where} has no worst delay of the block at {corner}")
+        for index, kind in enumerate(("without", "with")):
+            slowest = max(found[(cell, corner)][index] for cell in cells)
+            if block[corner][index] != slowest:
+                raise BlockError(f"{where}: the block's worst delay at {corner} {kind} the derate, "
+                                 f"{block[corner][index]} ns, is not the slower tree's {slowest} ns")
+    return found
+
+
+def plain(value):
+    """A decimal without an exponent or trailing zeros."""
+    text = format(value, "f")
+    return text.rstrip("0").rstrip(".") if "." in text else text
+
+
+def tree_lines(figures, delays, rest, figure, netlist, lefs, values):
+    """Lines of the block report that give both trees."""
+    lines = [f"{TREES_TITLE} {netlist}, found from each tree's outputs back to the inputs, with the cell sizes "
+             f"of {lefs}"]
+    for cell, tree in figures.items():
+        kinds = ", ".join(f"{count} {name}" for name, count in sorted(tree["counts"].items(),
+                                                                     key=lambda item: (item[0] != cell, item[0])))
+        lines.append(f"tree {cell}: outputs {' and '.join(tree['outputs'])}, {tree['cells']} cells ({kinds}), "
+                     f"{plain(Decimal(tree['area_um2'].numerator) / tree['area_um2'].denominator)} um2 of cells, "
+                     f"{plain(Decimal(tree['logic_um2'].numerator) / tree['logic_um2'].denominator)} um2 "
+                     "without the output buffers")
+    receivers = figures[REDUCED]["receivers"]
+    if rest is None:
+        lines.append(f"tree {REDUCED}: its {REDUCED} outputs drive {receivers} {INVERTER}, and their current at rest "
+                     f"has no figure: {figure}")
+    else:
+        lines.append(f"tree {REDUCED}: its {REDUCED} outputs drive {receivers} {INVERTER}, and at rest they draw "
+                     + " and ".join(f"{receivers} x {plain(figure[corner])} nA = {plain(rest[corner])} nA at {corner}"
+                                    for corner in rest)
+                     + f", from {REST_ROW} in {values}")
+
+    # Table of both trees
+    header = ["Tree", "Cells", "Area (um2)"] + [f"{corner} (ns)" for corner in CORNERS] \
+        + [f"{corner} derated (ns)" for corner in CORNERS] + [f"Rest {corner} (nA)" for corner in CORNERS]
+    rows = []
+    for cell, tree in figures.items():
+        area = Decimal(tree["area_um2"].numerator) / tree["area_um2"].denominator
+        rows.append([cell, str(tree["cells"]), f"{area:.2f}"]
+                    + [f"{delays[(cell, corner)][0]:.4f}" for corner in CORNERS]
+                    + [f"{delays[(cell, corner)][1]:.4f}" for corner in CORNERS]
+                    + [("none" if rest is None else plain(rest[corner])) if cell == REDUCED else "-"
+                       for corner in CORNERS])
+    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
+    lines += ["", "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip()]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return lines
 
 
 def parse_width(text):

@@ -17,15 +17,16 @@ from . import catalog as cell_list
 from . import libfile
 from . import logic
 from . import text as text_file
-from .conditions import CAP_SLEW, HIGH, LOW, SLEWS_NS, CharacterizeError  # noqa: F401
+from .conditions import (CAP_SLEW, FULL_SWING, HIGH, LOW, SETTLE_NS, SLEWS_NS, CharacterizeError,  # noqa: F401
+                         Thresholds)
 
 MODELS = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 SUPPLIES = {"VPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "ground"}
 RESULT = re.compile(r"^([a-z]\w*)\s*=\s*(\S+)", re.MULTILINE)
+LIBRARY_NAME = re.compile(r"[a-z][a-z0-9]*")
 
-# transient timing, in ns: edge start, settling time after each edge, longest step
+# start of each input edge, in ns
 START_NS = 0.1
-SETTLE_NS = 6.0
 # an output within this share of the supply of its rail has settled
 SETTLED = 0.02
 # the settling time is sized for the largest load of buf_2's index at ss; the settle check still judges every run
@@ -68,6 +69,8 @@ class Cell:
     loads: list
     slews: tuple = SLEWS_NS
     trees: dict = field(default_factory=dict)
+    library: str = ""
+    thresholds: Thresholds = FULL_SWING
 
     @property
     def free(self):
@@ -170,6 +173,7 @@ def make_cell(name, entry, netlist):
     cell = Cell(name, ports, list(entry["inputs"]), list(entry["outputs"]), dict(functions),
                 dict(entry.get("pairs", {})), list(entry.get("pass_inputs", [])),
                 [float(load) for load in entry.get("loads_pf", [])])
+    cell.library, cell.thresholds = read_library(name, entry)
     for output, text in functions.items():
         try:
             tree = logic.parse(text)
@@ -190,6 +194,50 @@ def make_cell(name, entry, netlist):
     return cell
 
 
+def read_library(name, entry):
+    """The cell's own library and its thresholds; the rails' thresholds for a cell of the main library."""
+    where = f"cells/cells.toml: {name}"
+    library = entry.get("library", "")
+    if library and not (isinstance(library, str) and LIBRARY_NAME.fullmatch(library)):
+        raise CharacterizeError(f"{where}: library {library!r} must be a lower-case word")
+    if "thresholds" not in entry and "high_level" not in entry:
+        return library, FULL_SWING
+    if not library:
+        raise CharacterizeError(f"{where}: thresholds and high_level need a library of the cell's own, "
+                                f"since the main library takes every cell at the rails' thresholds")
+    given = entry.get("thresholds", {})
+    if not isinstance(given, dict):
+        raise CharacterizeError(f"{where}: thresholds must be a table of input, output and slew")
+    unknown = sorted(set(given) - {"input", "output", "slew"})
+    if unknown:
+        raise CharacterizeError(f"{where}: thresholds may name input, output and slew, not {', '.join(unknown)}")
+    try:
+        low, high = given.get("slew", (LOW, HIGH))
+        thresholds = Thresholds(float(given.get("input", 0.5)), float(given.get("output", 0.5)), float(low),
+                                float(high), float(entry["high_level"]) if "high_level" in entry else None)
+    except (TypeError, ValueError):
+        raise CharacterizeError(f"{where}: thresholds {given!r} and high_level {entry.get('high_level')!r} "
+                                f"must be shares of the supply, slew a pair of them") from None
+    shares = [thresholds.input, thresholds.output, thresholds.low, thresholds.high]
+    if not all(0 < share < 1 for share in shares):
+        raise CharacterizeError(f"{where}: every threshold must lie between 0 and 1 of the supply")
+    if thresholds.low >= thresholds.output or thresholds.output >= thresholds.high:
+        raise CharacterizeError(f"{where}: the output threshold {thresholds.output:g} must lie between the "
+                                f"slew thresholds {thresholds.low:g} and {thresholds.high:g}")
+    if thresholds.high_level is None:
+        raise CharacterizeError(f"{where}: a library of its own needs high_level, the share of the supply "
+                                f"that a rising output must reach by the end of its window")
+    if not thresholds.high < thresholds.high_level <= 1:
+        raise CharacterizeError(f"{where}: high_level {thresholds.high_level:g} must lie above the upper slew "
+                                f"threshold {thresholds.high:g} and not above 1")
+    return library, thresholds
+
+
+def library_path(folder, corner, library=""):
+    """The Liberty file of a library at a corner: ovrail_CORNER.lib, or ovrail_LIBRARY_CORNER.lib."""
+    return Path(folder) / (f"ovrail_{library}_{corner}.lib" if library else f"ovrail_{corner}.lib")
+
+
 def check_index(name, loads):
     if len(loads) != 7:
         raise CharacterizeError(f"cells/cells.toml: {name} needs seven loads_pf, not {len(loads)}")
@@ -206,21 +254,31 @@ def cap_slew(cell):
     return cell.slews[min(CAP_SLEW, len(cell.slews) - 1)]
 
 
-def ramp_ns(slew_ns):
-    """Full swing time of a straight ramp whose 20-80 % time is the slew."""
-    return slew_ns / (HIGH - LOW)
+def ramp_ns(slew_ns, span=HIGH - LOW):
+    """Full swing time of a straight ramp whose time between the slew thresholds (20-80 %) is the slew."""
+    return slew_ns / span
 
 
-def window_ns(slew_ns, settle_ns=SETTLE_NS):
+def lag_ns(slew_ns, thresholds):
+    """How much later a rising input starts than its falling complement, so that both cross the input
+    threshold at once; negative where the falling one starts later."""
+    return (1 - 2 * thresholds.input) * ramp_ns(slew_ns, thresholds.span)
+
+
+def window_ns(slew_ns, settle_ns=SETTLE_NS, span=HIGH - LOW, lag=0.0):
     """Time from the start to the second edge; the run lasts twice this."""
-    return START_NS + ramp_ns(slew_ns) + settle_ns
+    return START_NS + abs(lag) + ramp_ns(slew_ns, span) + settle_ns
 
 
-def pulse(slew_ns, vdd, inverted=False, settle_ns=SETTLE_NS):
+def pulse(slew_ns, vdd, inverted=False, settle_ns=SETTLE_NS, span=HIGH - LOW, lag=0.0):
+    """A rise and a fall, or a fall and a rise when inverted, each rising edge lag later than a falling one."""
     low, high = (vdd, 0.0) if inverted else (0.0, vdd)
-    edge = ramp_ns(slew_ns)
-    window = window_ns(slew_ns, settle_ns)
-    return f"{low:g} {high:g} {START_NS:g}n {edge:.6g}n {edge:.6g}n {window - START_NS - edge:.6g}n {4 * window:.6g}n"
+    edge = ramp_ns(slew_ns, span)
+    window = window_ns(slew_ns, settle_ns, span, lag)
+    rising, falling = max(lag, 0.0), max(-lag, 0.0)
+    first = START_NS + (falling if inverted else rising)
+    second = window + (rising if inverted else falling)
+    return f"{low:g} {high:g} {first:.6g}n {edge:.6g}n {edge:.6g}n {second - first - edge:.6g}n {4 * window:.6g}n"
 
 
 def instance(cell, label, nets):
@@ -298,8 +356,9 @@ def deck(cell, corner, netlist, models, part="whole"):
 
     # timing instances, one pulse source for each arc
     for arc in cell.arcs():
-        lines.append(f"Vin_{arc.index} in_{arc.index} 0 PULSE({pulse(cell.slews[0], corner.vdd)})")
-        lines.append(f"Vin_{arc.index}n in_{arc.index}n 0 PULSE({pulse(cell.slews[0], corner.vdd, True)})")
+        lines.append(f"Vin_{arc.index} in_{arc.index} 0 PULSE({cell_pulse(cell, cell.slews[0], corner.vdd)})")
+        lines.append(f"Vin_{arc.index}n in_{arc.index}n 0 "
+                     f"PULSE({cell_pulse(cell, cell.slews[0], corner.vdd, True)})")
     for arc, column, load in timing:
         label = f"t{arc.index}_{column}"
         nets = toggled_nets(cell, arc.pin, arc.held, f"in_{arc.index}")
@@ -318,8 +377,8 @@ def deck(cell, corner, netlist, models, part="whole"):
         for output in cell.outputs:
             nets[output] = f"{output}_{label}"
         lines += instance(cell, label, nets)
-        lines.append(f"Vq_{label} qin_{label} 0 PULSE({pulse(cap_slew(cell), corner.vdd)})")
-        lines.append(f"Vq_{label}n qin_{label}n 0 PULSE({pulse(cap_slew(cell), corner.vdd, True)})")
+        lines.append(f"Vq_{label} qin_{label} 0 PULSE({cell_pulse(cell, cap_slew(cell), corner.vdd)})")
+        lines.append(f"Vq_{label}n qin_{label}n 0 PULSE({cell_pulse(cell, cap_slew(cell), corner.vdd, True)})")
         for output in cell.outputs:
             lines.append(f"C{output}_{label} {output}_{label} 0 {cell.loads[0]:g}p")
 
@@ -337,20 +396,32 @@ def deck(cell, corner, netlist, models, part="whole"):
     return "\n".join(lines) + "\n"
 
 
+def cell_pulse(cell, slew_ns, vdd, inverted=False):
+    """An input edge on the cell's thresholds; an input and its complement cross the input threshold at once,
+    as the sign-off drives a pair, so both take the same delay tables."""
+    return pulse(slew_ns, vdd, inverted, span=cell.thresholds.span, lag=lag_ns(slew_ns, cell.thresholds))
+
+
+def cell_window(cell, slew_ns):
+    return window_ns(slew_ns, span=cell.thresholds.span, lag=lag_ns(slew_ns, cell.thresholds))
+
+
 def transient_lines(cell, corner, timing, charge):
     vdd = corner.vdd
-    half, low, high = vdd / 2, LOW * vdd, HIGH * vdd
+    thresholds = cell.thresholds
+    start, half = thresholds.input * vdd, thresholds.output * vdd
+    low, high = thresholds.low * vdd, thresholds.high * vdd
     lines = []
     for row, slew in enumerate(cell.slews):
         # Run only the pin charge slew for a cell without arcs
         if not timing and slew != cap_slew(cell):
             continue
-        middle = window_ns(slew)
+        middle = cell_window(cell, slew)
         stop = 2 * middle
         step = max(0.5e-3, min(slew / 20, 5e-3))
         for arc in cell.arcs():
-            lines.append(f"alter @vin_{arc.index}[pulse] = [ {pulse(slew, vdd)} ]")
-            lines.append(f"alter @vin_{arc.index}n[pulse] = [ {pulse(slew, vdd, True)} ]")
+            lines.append(f"alter @vin_{arc.index}[pulse] = [ {cell_pulse(cell, slew, vdd)} ]")
+            lines.append(f"alter @vin_{arc.index}n[pulse] = [ {cell_pulse(cell, slew, vdd, True)} ]")
         lines.append(f"tran {step:.6g}n {stop:.6g}n")
         for arc, column, load in timing:
             label = f"t{arc.index}_{column}"
@@ -360,7 +431,7 @@ def transient_lines(cell, corner, timing, charge):
                 span = f"from=0 to={middle:.6g}n" if number == 0 else f"from={middle:.6g}n to={stop:.6g}n"
                 settled = middle if number == 0 else stop
                 lines += [
-                    f"meas tran d{name}_{number} trig v(in_{arc.index}) val={half:g} {edge}=1 "
+                    f"meas tran d{name}_{number} trig v(in_{arc.index}) val={start:g} {edge}=1 "
                     f"targ {node} val={half:g} {out_edge}=1",
                     f"meas tran s{name}_{number} trig {node} val={low if out_edge == 'rise' else high:g} "
                     f"{out_edge}=1 targ {node} val={high if out_edge == 'rise' else low:g} {out_edge}=1",
@@ -482,17 +553,44 @@ def simulate(cell, corner, netlist, models, folder):
 # Figures
 
 def settle_check(cell, corner, values):
-    """Each output must sit at its rail at the end of each edge's window."""
+    """Each output must sit at its rail at the end of each edge's window.
+
+    A rising output of a cell with a high level must stand between that level and the supply instead.
+    """
     timing, _, _ = plan(cell)
+    high_level = cell.thresholds.high_level
     for row, slew in enumerate(cell.slews):
         for arc, column, load in timing:
             for number, (_, out_edge) in enumerate(edges(arc)):
                 level = values[f"v{row}_{arc.index}_{column}_{number}"]
+                if out_edge == "rise" and high_level is not None:
+                    if high_level * corner.vdd <= level <= (1 + SETTLED) * corner.vdd:
+                        continue
+                    raise CharacterizeError(
+                        f"{cell.name} at {corner.name}: {arc.output} stands at {level:.3f} V at the end of "
+                        f"the rise window ({slew} ns, {load} pF), outside its high level of "
+                        f"{high_level * corner.vdd:.3f} V to the supply; the window is too short")
                 rail = corner.vdd if out_edge == "rise" else 0.0
                 if abs(level - rail) > SETTLED * corner.vdd:
                     raise CharacterizeError(
                         f"{cell.name} at {corner.name}: {arc.output} stands at {level:.3f} V at the end of "
                         f"the {out_edge} window ({slew} ns, {load} pF); the window is too short")
+
+
+def rise_levels(cell, corner, values):
+    """Each output's lowest level at the end of its rise windows on the heaviest load, in V, with that load."""
+    timing, _, _ = plan(cell)
+    column = len(cell.loads) - 1
+    found = {}
+    for row, _ in enumerate(cell.slews):
+        for arc, index, _ in timing:
+            if index != column:
+                continue
+            for number, (_, out_edge) in enumerate(edges(arc)):
+                if out_edge == "rise":
+                    level = values[f"v{row}_{arc.index}_{column}_{number}"]
+                    found[arc.output] = min(found.get(arc.output, level), level)
+    return {output: (cell.loads[column], level) for output, level in found.items()}
 
 
 def tables(cell, corner, values):
@@ -506,7 +604,7 @@ def tables(cell, corner, values):
         figures = {key: [[None] * len(cell.loads) for _ in cell.slews] for key in
                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
         for row, slew in enumerate(cell.slews):
-            middle = window_ns(slew) * 1e-9
+            middle = cell_window(cell, slew) * 1e-9
             for _, column, load in [item for item in timing if item[0].index == arc.index]:
                 for number, (_, out_edge) in enumerate(edges(arc)):
                     name = f"{row}_{arc.index}_{column}_{number}"
@@ -553,11 +651,26 @@ def capacitances(cell, corner, values):
     return found
 
 
+def libraries(cells):
+    """Cells by library in their own order; every cell of a library must share its thresholds."""
+    found = {}
+    for name, cell in cells.items():
+        found.setdefault(cell.library, []).append(name)
+    for library, members in found.items():
+        differ = [name for name in members if cells[name].thresholds != cells[members[0]].thresholds]
+        if differ:
+            raise CharacterizeError(f"cells/cells.toml: {differ[0]} and {members[0]} share the library "
+                                    f"{library or 'ovrail'} but not its thresholds")
+    return found
+
+
 def characterize(cell, corner, netlist, models, folder):
     values = simulate(cell, corner, netlist, models, folder)
     figures = {"leakage": [(logic.condition(state), power) for state, power in leakages(cell, corner, values)]}
     if cell.arcs():
         figures["tables"] = tables(cell, corner, values)
+        if cell.thresholds.high_level is not None:
+            figures["rise_levels"] = rise_levels(cell, corner, values)
     if cell.inputs:
         figures["capacitance"] = capacitances(cell, corner, values)
     (Path(folder) / "figures.json").write_text(json.dumps(figures, indent=1))
@@ -590,6 +703,8 @@ def main(argv=None):
             raise CharacterizeError(f"{name} is not in {args.list}")
         cells[name] = make_cell(name, entries[name], Path(args.extracted) / f"{name}.spice")
 
+    libraries(cells)
+
     # one ngspice session for each cell and corner
     start = time.monotonic()
     jobs = [(name, corner) for corner in args.corners for name in names]
@@ -600,11 +715,16 @@ def main(argv=None):
         results = {job: future.result() for job, future in futures.items()}
     print(f"characterize: {len(jobs)} sessions in {time.monotonic() - start:.0f} s on {args.jobs} workers")
 
-    for corner in args.corners:
-        figures = {name: results[(name, corner)] for name in names}
-        path = libfile.write(Path(args.out) / f"ovrail_{corner}.lib", corners[corner], cells, figures,
-                             Path(args.lef), entries)
-        print(f"characterize: wrote {path}")
+    # one Liberty file for each library and corner
+    for library, members in libraries(cells).items():
+        levels = {corner: {name: results[(name, corner)].get("rise_levels", {}) for name in members}
+                  for corner in args.corners}
+        for corner in args.corners:
+            figures = {name: results[(name, corner)] for name in members}
+            path = libfile.write(library_path(args.out, corner, library), corners[corner],
+                                 {name: cells[name] for name in members}, figures, Path(args.lef), entries,
+                                 library, levels)
+            print(f"characterize: wrote {path}")
 
 
 if __name__ == "__main__":

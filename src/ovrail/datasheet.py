@@ -16,6 +16,7 @@ from pathlib import Path
 import gdstk
 
 from . import catalog as cell_list
+from . import characterize as ch
 from . import logic
 from . import report
 from . import rules as rule_table
@@ -29,11 +30,19 @@ DERATE = report.DERATE
 LIMITS = "signoff/ovrail.limits.toml"
 VALUES = "build/signoff/ovrail/spec/values.csv"
 SIGNOFF_REPORT = "build/signoff/ovrail/report.json"
-ENERGY = report.ENERGY
+ENERGY = "build/datasheet/input_energy"
 EXTRACTED = report.EXTRACTED
 NOT_MEASURED = "not measured yet"
 CORNERS = ("tt", "ss")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+# a chain result without a table of chains holds this cell's chain alone
+CHAIN_CELL = "xor2tg_1"
+# the study's chosen cell, whose rest current a reduced-swing cell's is set beside
+CHOSEN = "xor2tg_1"
+# the study's rows of a reduced-swing cell, by the end of their names
+SWING_ROWS = ("y01", "y10", "switch", "rest")
+THRESHOLDS = (("Input, for delays", "input_threshold_pct"), ("Output, for delays", "output_threshold_pct"),
+              ("Slew, lower", "slew_lower_threshold_pct"), ("Slew, upper", "slew_upper_threshold_pct"))
 
 # picture layers from the bottom up, with fill colour and opacity
 PICTURE_LAYERS = (
@@ -371,7 +380,7 @@ def row_margin(row, values):
     """
     if values is None:
         return None
-    limits = study.Row(row["name"], "", row["unit"], row["minimum"], row["maximum"], row["stretch"], (), 0, False, "")
+    limits = limit_row(row)
     least = None
     for (name, where), (value, _) in values.items():
         if name != row["name"]:
@@ -380,6 +389,11 @@ def row_margin(row, values):
         if margin is not None and (least is None or margin < least[0]):
             least = (margin, where)
     return least
+
+
+def limit_row(row):
+    """A row of the specification as the study judges it."""
+    return study.Row(row["name"], "", row["unit"], row["minimum"], row["maximum"], row["stretch"], (), 0, False, "")
 
 
 def check_limit(path, stated, max_load):
@@ -396,6 +410,135 @@ def check_limit(path, stated, max_load):
 def largest_rest(rest):
     """Largest current at rest over the states, with its state; the first of equal values is kept."""
     return report.worst((value, when) for when, value in rest.items())
+
+
+def energy_path(folder, name):
+    return Path(folder) / name / "result.json"
+
+
+def input_energy(folder, name, netlist, commit, reduced):
+    """The input energy bench's result for one cell, or None when it has not run."""
+    path = energy_path(folder, name)
+    result = report.input_energy(path, netlist, commit)
+    if result is None:
+        return None
+    if result.get("cell") != name:
+        raise DatasheetError(f"{path} holds the figures of {result.get('cell')!r}, not of {name}")
+    keys = ("swing_V", "y_high_V", "y_bare_high_V", "expected_fJ") if reduced else ()
+    for corner, row in result["corners"].items():
+        for key in keys:
+            if isinstance(row.get(key), bool) or not isinstance(row.get(key), (int, float)):
+                raise DatasheetError(f"{path} gives no number {key} at {corner}, which a cell that stops short "
+                                     "of the supply needs")
+    return result
+
+
+# Own libraries
+
+def own_liberty(entry, paths):
+    """The Liberty file of each corner that holds the cell: its own library's, or the main one."""
+    library = entry.get("library")
+    if not library:
+        return dict(zip(CORNERS, paths))
+    return {corner: str(ch.library_path(Path(path).parent, corner, library)) for corner, path in zip(CORNERS, paths)}
+
+
+def library_thresholds(library, path):
+    """Every delay and slew threshold of a Liberty header, in % of the supply."""
+    found = {}
+    for _, stem in THRESHOLDS:
+        for edge in ("rise", "fall"):
+            value = library.get(f"{stem}_{edge}")
+            try:
+                found[f"{stem}_{edge}"] = float(value)
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path} gives no {stem}_{edge} in its header") from None
+    return found
+
+
+def threshold_text(thresholds, stem):
+    rise, fall = thresholds[f"{stem}_rise"], thresholds[f"{stem}_fall"]
+    return f"{rise:g}" if rise == fall else f"{rise:g} rising, {fall:g} falling"
+
+
+def slew_span(thresholds, path):
+    """Share of the supply between the slew thresholds, the same for both edges."""
+    spans = [(thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
+             for edge in ("rise", "fall")]
+    if spans[0] != spans[1] or spans[0] <= 0:
+        raise DatasheetError(f"{path} spans its slews over {spans[0]:g} of the supply rising and {spans[1]:g} "
+                             "falling, so no one input ramp can be stated")
+    return spans[0]
+
+
+def library_figures(paths, main_paths, kit_path):
+    """Thresholds of a cell's own library at each corner, which must agree, beside the main library's and the kit's."""
+    found = {}
+    for corner, path in paths.items():
+        library, _ = report.read_liberty(path, [])
+        found[corner] = library_thresholds(library, path)
+    if found["tt"] != found["ss"]:
+        raise DatasheetError(f"{paths['tt']} and {paths['ss']} take their delays and slews at different thresholds")
+    main, _ = report.read_liberty(main_paths[0], [])
+    kit, _ = report.read_liberty(kit_path, [])
+    figures = {"paths": paths, "own": found["tt"], "main": library_thresholds(main, main_paths[0]),
+               "kit": library_thresholds(kit, kit_path), "main_path": str(main_paths[0])}
+    figures["ramp_ns"] = {"own": report.POINT_SLEW / slew_span(figures["own"], paths["tt"]),
+                          "kit": report.POINT_SLEW / slew_span(figures["kit"], kit_path)}
+    return figures
+
+
+# Reduced swing
+
+def swing_row(rows, name, suffix):
+    found = [row for row in rows if row["name"].endswith(f"_{suffix}")]
+    if len(found) != 1:
+        raise DatasheetError(f"the specification has {len(found)} rows of {name} named *_{suffix}, not one")
+    return found[0]
+
+
+def row_value(row, values, corner, path):
+    """One row's value at one corner; a sign-off run that wrote no such value fails."""
+    found = values.get((row["name"], corner))
+    if found is None:
+        raise DatasheetError(f"{path} holds no {row['name']} at {corner}, a row of the specification "
+                             f"({row['about']})")
+    value, unit = found
+    if unit != row["unit"]:
+        raise DatasheetError(f"the study's row {row['name']} at {corner} is in {unit}, not {row['unit']}")
+    return value
+
+
+def lower_level(levels):
+    """The high level with the least margin over its limit, as (margin, value, row); the first of equals is kept."""
+    least = None
+    for value, row in levels:
+        margin = study.margin(limit_row(row), value)
+        if margin is None:
+            raise DatasheetError(f"the specification gives {row['name']} no limit to take a margin from")
+        if least is None or margin < least[0]:
+            least = (margin, value, row)
+    return least
+
+
+def swing_figures(name, spec, chosen_spec, values, path):
+    """The two high levels of y, the swing limit and the rest currents at each corner, or None without values."""
+    rows = {suffix: swing_row(spec, name, suffix) for suffix in SWING_ROWS}
+    chosen = swing_row(chosen_spec, CHOSEN, "rest") if name != CHOSEN else None
+    figures = {"rows": rows, "chosen": chosen, "corners": None}
+    if values is None:
+        return figures
+    figures["corners"] = {}
+    for corner in CORNERS:
+        levels = [(row_value(rows[suffix], values, corner, path), rows[suffix]) for suffix in ("y01", "y10")]
+        margin, level, row = lower_level(levels)
+        figures["corners"][corner] = {
+            "level": level, "row": row, "margin": margin,
+            "switch": row_value(rows["switch"], values, corner, path),
+            "rest": row_value(rows["rest"], values, corner, path),
+            "chosen_rest": None if chosen is None else row_value(chosen, values, corner, path),
+        }
+    return figures
 
 
 # Runs
@@ -708,11 +851,15 @@ def pin_lines(pins, our_cells):
     return lines
 
 
-def timing_lines(name, kit_cell, rows, passing):
+def timing_lines(name, kit_cell, rows, passing, library=None):
     tt, ss = rows["tt"], rows["ss"]
     load = tt["load"]
+    span = "20 % to 80 %"
+    if library is not None:
+        own = library["own"]
+        span = f"{own['slew_lower_threshold_pct_rise']:g} % to {own['slew_upper_threshold_pct_rise']:g} %"
     lines = [
-        f"Every figure is read from the Liberty tables at an input slew of {report.POINT_SLEW} ns (20 % to 80 %) "
+        f"Every figure is read from the Liberty tables at an input slew of {report.POINT_SLEW} ns ({span}) "
         f"and a load of {load * 1000:.4g} fF, the third entry of the cell's load index, by bilinear "
         "interpolation. Delay and transition are the largest over the arcs, with the arc and output edge named. "
         "Input capacitance is the largest over the inputs. Switching energy is the largest sum of rise and fall "
@@ -734,6 +881,105 @@ def timing_lines(name, kit_cell, rows, passing):
         lines += ["", f"The energy and leakage of `{name}` here are those of its wells alone, and its delays hold "
                       "for ideal edges on b and bn. Pass inputs below gives what its drivers spend and the derate."]
     return lines
+
+
+def library_lines(name, kit_cell, data):
+    """The cell's own library and its thresholds beside the main library's and the kit's."""
+    library = data["library"]
+    paths = library["paths"]
+    columns = [("own", Path(paths["tt"]).name), ("main", Path(library["main_path"]).name),
+               ("kit", Path(report.KIT_LIBERTY).name)]
+    own = library["own"]
+    lower, upper = own["slew_lower_threshold_pct_rise"], own["slew_upper_threshold_pct_rise"]
+    kit = library["kit"]
+    kit_lower, kit_upper = kit["slew_lower_threshold_pct_rise"], kit["slew_upper_threshold_pct_rise"]
+    lines = [
+        f"The Liberty figures of `{name}` come from a library of its own, `{paths['tt']}` and `{paths['ss']}`, "
+        f"and not from the full-swing library `{library['main_path']}`. Its thresholds differ from those of the "
+        "full-swing library and of the kit, as its header states:",
+        "",
+        "| Threshold (% of the supply) | " + " | ".join(f"`{file}`" for _, file in columns) + " |",
+        "|---|---|---|---|",
+    ]
+    for label, stem in THRESHOLDS:
+        lines.append(f"| {label} | " + " | ".join(threshold_text(library[key], stem) for key, _ in columns) + " |")
+    output = threshold_text(own, "output_threshold_pct")
+    kit_output = threshold_text(kit, "output_threshold_pct")
+    lines += [
+        "",
+        f"A slew of {report.POINT_SLEW} ns between {lower:g} % and {upper:g} % is a straight ramp of "
+        f"{library['ramp_ns']['own'] * 1000:.1f} ps from rail to rail, and between {kit_lower:g} % and "
+        f"{kit_upper:g} % one of {library['ramp_ns']['kit'] * 1000:.1f} ps, so the input edges of the two "
+        f"columns below differ. The delays of `{name}` end where y crosses {output} % of the supply, and those "
+        f"of `{kit_cell}` where its output crosses {kit_output} %, so set side by side they only rank the cells.",
+        "",
+    ]
+    return lines
+
+
+def swing_lines(name, data):
+    """The two high levels of y, the swing limit with its margins and the current that the receiver draws."""
+    swing = data["swing"]
+    rows, corners = swing["rows"], swing["corners"]
+    level_row, switch_row, rest_row = rows["y01"], rows["switch"], rows["rest"]
+    limit = " and ".join(sorted({row["limit"] for row in (rows["y01"], rows["y10"])}))
+    lines = [
+        f"`{name}` passes a high to y through an nfet alone, so y stops short of the supply, and it has two high "
+        "levels. At rest, from the DC operating point, y stands where the subthreshold current of the pass "
+        "device meets the current that leaves y, which includes ngspice's gmin, so that level moves with gmin. "
+        "After an edge y rises quickly to about a threshold below the supply and then creeps up over "
+        "microseconds. Both come from the study's bench with the receiving inverter on y, and the swing limit "
+        f"({limit} {level_row['unit']}) applies to the level at rest.",
+        "",
+    ]
+    if corners is None:
+        return lines + [f"The high levels of y are {NOT_MEASURED}.", ""]
+
+    def row_limit(row):
+        return row["limit"] + (" (stretch, gates nothing)" if row["stretch"] else "")
+
+    lines += [
+        "| Figure | tt | ss | Limit |",
+        "|---|---|---|---|",
+        f"| High level at rest, the lower of `{rows['y01']['name']}` and `{rows['y10']['name']}` (V) | "
+        + " | ".join(f"{corners[corner]['level']:.4g} (`{corners[corner]['row']['name']}`)" for corner in CORNERS)
+        + f" | {limit}, the swing limit |",
+        "| Margin of the level at rest over the swing limit | "
+        + " | ".join(study.percent(corners[corner]["margin"]) for corner in CORNERS) + " | - |",
+        f"| {switch_row['about']} ({switch_row['unit']}) | "
+        + " | ".join(f"{corners[corner]['switch']:.4g}" for corner in CORNERS) + f" | {row_limit(switch_row)} |",
+        "",
+        "A margin is the distance from the level to its limit as a fraction of the limit, and it is negative "
+        "when the limit is missed.",
+    ]
+    library = data.get("library")
+    if library is not None:
+        top = max(library["own"].values())
+        supplies = dict(zip(CORNERS, (volts for _, volts in data["conditions"])))
+        volts = top / 100 * supplies["tt"]
+        below = [corner for corner in CORNERS if top / 100 * supplies[corner] < corners[corner]["switch"]]
+        where = ("below the level after an edge at both corners" if len(below) == len(CORNERS) else
+                 f"below the level after an edge at {report.spoken(below)} alone" if below else
+                 "above the level after an edge at both corners")
+        lines += ["", f"The highest threshold of its library, {top:g} % of the supply ({volts:.3g} V), lies "
+                      f"{where}."]
+    lines += [
+        "",
+        "At rest the receiving inverter's input stands at the high level, below the supply, so its pfet does "
+        "not turn fully off and the inverter draws current from its supply. The study's rest row counts that "
+        "current with the cell's own rails.",
+        "",
+        f"| {rest_row['about']} ({rest_row['unit']}) | tt | ss | Limit |",
+        "|---|---|---|---|",
+        f"| `{name}` (`{rest_row['name']}`) | "
+        + " | ".join(f"{corners[corner]['rest']:.4g}" for corner in CORNERS) + f" | {row_limit(rest_row)} |",
+    ]
+    chosen = swing["chosen"]
+    if chosen is not None:
+        lines.append(f"| `{CHOSEN}` (`{chosen['name']}`) | "
+                     + " | ".join(f"{corners[corner]['chosen_rest']:.4g}" for corner in CORNERS)
+                     + f" | {row_limit(chosen)} |")
+    return lines + [""]
 
 
 def gate_timing_lines(name, data):
@@ -1045,6 +1291,8 @@ def pass_lines(name, data):
     ]
     if energy is None:
         lines += [f"The energy drawn through b and bn is {NOT_MEASURED}.", ""]
+    elif data.get("swing"):
+        lines += reduced_energy_lines(energy)
     else:
         load = energy["load_fF"]
         lines += [
@@ -1101,21 +1349,59 @@ def pass_lines(name, data):
                   "not see.", ""]
     else:
         limits = [f"{value * 1000:.4g} fF at {corner}" for corner, value in data["max_load"].items()]
-        lines += [f"`{DERATE}` derates `{name}` as follows. Its load limit is the `max_capacitance` on y "
-                  f"({', '.join(limits)}), and you must keep the load on y within it.", "",
+        lines += [f"`{data['derate_path']}` derates `{name}` as follows. Its load limit is the `max_capacitance` "
+                  f"on y ({', '.join(limits)}), and you must keep the load on y within it.", "",
                   "| Flags | Factor |", "|---|---|"]
-        lines += [f"| `{flags}` | {factor:.4g} |" for flags, factor in derate]
+        lines += [f"| `{flags}` | {factor:g} |" for flags, factor in derate]
         lines.append("")
-    lines += chain_lines(data.get("chain"))
+    lines += chain_lines(data.get("chain"), name)
     return lines
 
 
-def chain_lines(chain):
+def reduced_energy_lines(energy):
+    """The energy drawn through b and bn of a cell whose y stops short of the supply."""
+    load, corners = energy["load_fF"], energy["corners"]
+    lines = [
+        f"The inputs b and bn are toggled by ideal sources with a = 0, at a slew of {energy['slew_ns']} ns and a "
+        f"period of {energy['period_ns']:g} ns, once with {load:g} fF on y and once with y unloaded. A driver fed "
+        "from its supply pays the supply voltage times the charge it gives while its output rises, so the energy "
+        "of a cycle is that product for b and for bn. A rising y stops short of the supply, so the load takes "
+        "C V dV from the driver, with dV the rise of y by the end of b's high half cycle. The load's share, the "
+        f"difference between the two copies, must equal that within {energy['tolerance']:.0%}, which the bench "
+        "checks at every corner.",
+        "",
+        "| Corner | With the load (fJ) | Unloaded (fJ) | Load's share (fJ) | Rise of y (V) | C V dV (fJ) "
+        "| Share over C V dV |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, row in corners.items():
+        lines.append(f"| {corner} | {row['supply_load_fJ']:.2f} | {row['supply_bare_fJ']:.2f} | "
+                     f"{row['load_share_fJ']:.2f} | {row['swing_V']:.3f} | {row['expected_fJ']:.2f} | "
+                     f"{row['ratio']:.4f} |")
+    bare = " and ".join(f"{row['y_bare_high_V']:.3f} V against {row['y_high_V']:.3f} V at {corner}"
+                        for corner, row in corners.items())
+    sources = ", ".join(f"{row['source_load_fJ']:.2f} fJ with the load and {row['source_bare_fJ']:.2f} fJ "
+                        f"unloaded at {corner}" for corner, row in corners.items())
+    lines += [
+        "",
+        f"The unloaded y rises further within the half cycle ({bare}), so the cell's own y takes more charge "
+        "in the unloaded copy, and the share differs from C V dV by that charge. A high y keeps creeping up "
+        "after the half cycle, so the energy grows with the time that b stays high.",
+        "",
+        "The unloaded figure is the charge of the cell's own nodes (y, b and bn). The ideal sources "
+        f"themselves give out less over the cycle ({sources}), because an ideal source takes energy back "
+        "while its edge falls, which a driving gate does not.",
+        "",
+    ]
+    return lines
+
+
+def chain_lines(chain, name=CHAIN_CELL):
     """The chain check's three delays, the derate's second simulation."""
     lines = ["### Chain check", ""]
     if chain is None:
         return lines + [f"The chain check of the derate is {NOT_MEASURED}.", ""]
-    lines += ["`benches/chain.py` strings four levels of `inv_1` and `xor2tg_1`, every pass input driven by "
+    lines += [f"`benches/chain.py` strings four levels of `inv_1` and `{name}`, every pass input driven by "
               "`inv_1` and the load limit on every y, and compares the delay from the first input to the last "
               "output in ngspice with OpenSTA's, with and without the derate.", "",
               "| Corner | Input edge | ngspice (ps) | OpenSTA (ps) | OpenSTA with the derate (ps) |",
@@ -1127,12 +1413,19 @@ def chain_lines(chain):
     return lines + [""]
 
 
-def read_chain(path):
+def read_chain(path, name=CHAIN_CELL):
+    """One cell's chain delays by corner and edge, or None when the chain bench has not run it."""
     path = Path(path)
     if not path.is_file():
         return None
     try:
-        corners = json.loads(text_file.read_text(path, report.ReportError))["corners"]
+        result = json.loads(text_file.read_text(path, report.ReportError))
+        if "chains" in result:
+            corners = result["chains"].get(name)
+        else:
+            corners = result["corners"] if name == CHAIN_CELL else None
+        if not corners:
+            return None
         for edges in corners.values():
             for row in edges.values():
                 [float(row[key]) for key in ("ngspice_ps", "opensta_ps", "derated_ps")]
@@ -1237,7 +1530,12 @@ def sheet(name, entry, data):
     if data["timing"]["tt"]["load"] is not None and several:
         lines += ["## Timing and power", ""] + gate_timing_lines(name, data) + [""]
     elif data["timing"]["tt"]["load"] is not None:
-        lines += ["## Timing and power", ""] + timing_lines(name, kit_cell, data["timing"], data["pass"]) + [""]
+        lines += ["## Timing and power", ""]
+        if data.get("library"):
+            lines += library_lines(name, kit_cell, data)
+        lines += timing_lines(name, kit_cell, data["timing"], data["pass"], data.get("library")) + [""]
+    if data.get("swing"):
+        lines += ["## High level of y", ""] + swing_lines(name, data)
     lines += ["## Leakage per state", ""]
     lines += leakage_lines(name, data["leakage"], data["kit_leakage"], kit=not several)
     if data["kit_leakage"] is None and not several:
@@ -1274,11 +1572,17 @@ def gather(name, entry, args, rules, kit_root, shared):
             raise DatasheetError(f"the kit's LEF has no {kit_cell}, named as the kit cell of {name}")
     kit_cell = gates[0][1]
 
+    # a cell of a library of its own is read from that library alone
+    paths = own_liberty(entry, (args.liberty_tt, args.liberty_ss))
+    for corner, path in paths.items():
+        if not Path(path).is_file():
+            raise DatasheetError(f"Liberty {path}, the {entry['library']} library that holds {name} at {corner}, "
+                                 "does not exist; run make lib")
     if entry["outputs"]:
-        timing, cells, leakage, conditions, kit_leakage = arc_figures(name, entry, args, kit_root)
+        timing, cells, leakage, conditions, kit_leakage = arc_figures(name, entry, paths, kit_root)
         kit_group = None
     else:
-        timing, cells, leakage, conditions, kit_leakage, kit_group = rest_figures(name, entry, args, kit_root,
+        timing, cells, leakage, conditions, kit_leakage, kit_group = rest_figures(name, entry, paths, kit_root,
                                                                                   shared)
 
     classes = report.lef_classes(lef).get(name, "")
@@ -1307,7 +1611,7 @@ def gather(name, entry, args, rules, kit_root, shared):
         "gds": str(Path(args.gds) / f"{name}.gds"),
         "pass": passing,
         "run": shared["run"],
-        "liberty": (args.liberty_tt, args.liberty_ss),
+        "liberty": (paths["tt"], paths["ss"]),
         "lef": str(lef),
         "loads": entry.get("loads_pf", []),
         "netlist": str(netlist),
@@ -1321,10 +1625,17 @@ def gather(name, entry, args, rules, kit_root, shared):
         data["decap"] = decap_figures(name, data, netlist, kit_root / KIT_SPICE, kit_cell)
     if "ANTENNACELL" in kinds:
         data["diode"] = diode_figures(name, data, netlist, kit_root, kit_cell, kit_group)
+    if entry.get("library"):
+        data["library"] = library_figures(paths, (args.liberty_tt, args.liberty_ss), kit_root / report.KIT_LIBERTY)
+    if "high_level" in entry:
+        data["swing"] = swing_figures(name, data["spec"], spec_rows(args.limits, CHOSEN), shared["values"],
+                                      args.values)
     if passing:
-        data["energy"] = report.input_energy(args.energy, Path(args.extracted) / f"{name}.spice", shared["run"][0])
+        data["energy"] = input_energy(args.energy, name, Path(args.extracted) / f"{name}.spice", shared["run"][0],
+                                      "high_level" in entry)
         data["derate"] = report.derate_lines(args.derate, name)
-        data["chain"] = read_chain(args.chain)
+        data["derate_path"] = args.derate
+        data["chain"] = read_chain(args.chain, name)
         output = entry["outputs"][0]
         data["max_load"] = {corner: pin_limit(cells[corner], output, "max_capacitance") for corner in CORNERS}
         if data["derate"] is not None:
@@ -1334,14 +1645,14 @@ def gather(name, entry, args, rules, kit_root, shared):
     return data
 
 
-def arc_figures(name, entry, args, kit_root):
+def arc_figures(name, entry, paths, kit_root):
     """Liberty figures of a cell with outputs, read at the point of the report's table."""
     listed = {name: entry}
     timing = {}
     cells = {}
     leakage = {}
     conditions = []
-    for corner, path in (("tt", args.liberty_tt), ("ss", args.liberty_ss)):
+    for corner, path in paths.items():
         rows, ours, kit = report.timing_rows(listed, path, kit_root / report.KIT_LIBERTY, kit_root / report.KIT_LEF)
         _, _, _, load, our_figures, kit_figures = rows[0]
         timing[corner] = {"load": load, "ours": our_figures, "kit": kit_figures,
@@ -1359,7 +1670,7 @@ def arc_figures(name, entry, args, kit_root):
     return timing, cells, leakage, conditions, kit_leakage
 
 
-def rest_figures(name, entry, args, kit_root, shared):
+def rest_figures(name, entry, paths, kit_root, shared):
     """Liberty groups, leakage and conditions of a cell without outputs, which has no arc to read."""
     # the kit gives its antenna diode input power tables of one index, which the arc reader cannot take
     kit_cell = entry["kit_cell"]
@@ -1367,7 +1678,7 @@ def rest_figures(name, entry, args, kit_root, shared):
     cells = {}
     leakage = {}
     conditions = []
-    for corner, path in (("tt", args.liberty_tt), ("ss", args.liberty_ss)):
+    for corner, path in paths.items():
         library, found = report.read_liberty(path, [name])
         cells[corner] = found[name]
         leakage[corner] = leakage_states(found[name], path)
@@ -1445,15 +1756,17 @@ def main(argv=None):
     parser.add_argument("--list", default="cells/cells.toml")
     parser.add_argument("--cells", default="cells", help="folder of the schematics")
     parser.add_argument("--lef", default="lef")
-    parser.add_argument("--liberty-tt", default=report.OUR_LIBERTY)
-    parser.add_argument("--liberty-ss", default=OUR_SS)
+    parser.add_argument("--liberty-tt", default=report.OUR_LIBERTY,
+                        help="the main library at tt; a cell's own library ovrail_LIBRARY_tt.lib is read beside it")
+    parser.add_argument("--liberty-ss", default=OUR_SS,
+                        help="the main library at ss; a cell's own library ovrail_LIBRARY_ss.lib is read beside it")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--values", default=VALUES)
     parser.add_argument("--signoff-report", default=SIGNOFF_REPORT)
     parser.add_argument("--derate", default=DERATE)
     parser.add_argument("--chain", default="build/chain/result.json")
-    parser.add_argument("--energy", default=ENERGY)
+    parser.add_argument("--energy", default=ENERGY, help="folder of the input energy results, CELL/result.json")
     parser.add_argument("--extracted", default=EXTRACTED)
     parser.add_argument("--rules", default=str(rule_table.DEFAULT_PATH))
     parser.add_argument("--well-card", help=f"model card of the well junction; $PDK_ROOT/{WELL_CARD} by default")

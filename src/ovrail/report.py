@@ -7,12 +7,14 @@ import os
 import re
 import sys
 from collections import Counter
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from . import block as parity
 from . import catalog as cell_list
 from . import characterize as ch
 from . import logic
@@ -22,6 +24,12 @@ from . import text as text_file
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 OUR_LIBERTY = "lib/ovrail_tt.lib"
+# folder of the committed Liberty of every library, the main one and each cell's own
+LIBERTY_FOLDER = "lib"
+LIBERTY_CORNERS = ("tt", "ss")
+# Liberty header attributes of the delay and slew thresholds, each with a rise and a fall form
+THRESHOLDS = (("input", "input_threshold_pct"), ("output", "output_threshold_pct"),
+              ("low", "slew_lower_threshold_pct"), ("high", "slew_upper_threshold_pct"))
 # the kit's third slew, in ns, which is also where our pin capacitance and energy are taken
 POINT_SLEW = ch.SLEWS_NS[2]
 # the kit leaves its physical-only cells out of its Liberty
@@ -39,12 +47,15 @@ CORES = "build/cores.txt"
 DERATE = "lib/ovrail_derate.tcl"
 TIMING = "build/block/timing/timing.rpt"
 NETLIST = "build/block/parity_final.v"
-ENERGY = "build/datasheet/input_energy/result.json"
+# one folder for each cell, holding result.json
+ENERGY = "build/datasheet/input_energy"
 EXTRACTED = "build/extracted"
 MODEL_SETS = "build/model_sets/table.md"
 ENERGY_KEYS = ("commit", "netlist", "netlist_sha256", "load_fF", "slew_ns", "tolerance", "corners")
 ENERGY_CORNER_KEYS = ("folder", "supply_load_fJ", "supply_bare_fJ", "load_share_fJ", "cv2_fJ", "ratio",
                       "source_load_fJ", "source_bare_fJ", "rest_pA")
+# the figures of a cell whose y stops short of the supply, which the bench checks against C V dV
+REDUCED_ENERGY_KEYS = ("vdd", "swing_V", "expected_fJ")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 CPU_LIST = re.compile(r"\d+(-\d+)?(,\d+(-\d+)?)*")
 
@@ -457,6 +468,103 @@ def timing_rows(listed, our_path, kit_path, kit_lef):
     return rows, conditions(our_library, our_path), conditions(kit_library, kit_path)
 
 
+def own_libraries(listed, folder=LIBERTY_FOLDER, corners=LIBERTY_CORNERS):
+    """The Liberty files of every library that the listed cells name, '' for the main one, with its cells and the
+    thresholds that the cell list gives them."""
+    found = {}
+    for name, entry in listed.items():
+        try:
+            library, thresholds = ch.read_library(name, entry)
+        except ch.CharacterizeError as error:
+            raise ReportError(str(error)) from None
+        item = found.setdefault(library, {"cells": [], "thresholds": thresholds,
+                                          "paths": {corner: ch.library_path(folder, corner, library)
+                                                    for corner in corners}})
+        if thresholds != item["thresholds"]:
+            raise ReportError(f"cells/cells.toml: {name} and {item['cells'][0]} share the library "
+                              f"{library or 'ovrail'} but not its thresholds")
+        item["cells"].append(name)
+    return found
+
+
+def library_rows(listed, paths, kit_path, kit_lef):
+    """The rows of timing_rows with each cell read from the Liberty of its own library.
+
+    paths gives that file by library, '' for the main one. Returns the rows in the list's order, the file of each
+    cell, our operating conditions, which every library must share, and the kit's.
+    """
+    groups = {}
+    for name, entry in listed.items():
+        library = entry.get("library", "")
+        if library not in paths:
+            raise ReportError(f"{name} is in the library {library!r}, and no Liberty file is given for it")
+        groups.setdefault(library, {})[name] = entry
+    rows, files, ours, kit = [], {}, None, None
+    for library, members in groups.items():
+        found, shared, kit = timing_rows(members, paths[library], kit_path, kit_lef)
+        if ours is not None and shared != ours[1]:
+            raise ReportError(f"{paths[library]} is at {shared[0]:g} C and {shared[1]:g} V, but {ours[0]} at "
+                              f"{ours[1][0]:g} C and {ours[1][1]:g} V")
+        ours = ours or (paths[library], shared)
+        rows += found
+        files.update({name: str(paths[library]) for name in members})
+    order = list(listed)
+    rows.sort(key=lambda row: order.index(row[0]))
+    return rows, files, ours[1], kit
+
+
+def library_thresholds(library, path):
+    """Delay and slew thresholds of a Liberty header in % of the supply, each the same rising and falling."""
+    found = {}
+    for key, stem in THRESHOLDS:
+        values = []
+        for edge in ("rise", "fall"):
+            try:
+                values.append(float(library.get(f"{stem}_{edge}")))
+            except (TypeError, ValueError):
+                raise ReportError(f"{path} gives no {stem}_{edge} in its header") from None
+        if values[0] != values[1]:
+            raise ReportError(f"{path} gives {stem} {values[0]:g} rising and {values[1]:g} falling, "
+                              "and this page states one threshold for both edges")
+        found[key] = values[0]
+    return found
+
+
+def library_headers(libraries, kit_path):
+    """Thresholds of each of our libraries and of the kit's, as their headers give them.
+
+    Every corner of a library must give the same ones, and they must be those that the cell list gives its cells.
+    """
+    headers = []
+    for library, item in libraries.items():
+        stated = None
+        for corner, path in item["paths"].items():
+            header, _ = read_liberty(path, [])
+            found = library_thresholds(header, path)
+            if stated is not None and found != stated[1]:
+                raise ReportError(f"{stated[0]} and {path} take their delays and slews at different thresholds")
+            stated = (path, found)
+        given = item["thresholds"]
+        listed = {"input": given.input, "output": given.output, "low": given.low, "high": given.high}
+        differ = [key for key in listed if abs(listed[key] * 100 - stated[1][key]) > 1e-6]
+        if differ:
+            raise ReportError(f"{stated[0]} takes its {' and '.join(differ)} thresholds at "
+                              f"{', '.join(f'{stated[1][key]:g} %' for key in differ)}, but cells/cells.toml gives "
+                              f"{item['cells'][0]} {', '.join(f'{listed[key] * 100:g} %' for key in differ)}; "
+                              "run make lib and make views")
+        headers.append({"path": str(item["paths"][LIBERTY_CORNERS[0]]), "cells": item["cells"],
+                        "percent": stated[1], "main": not library})
+    header, _ = read_liberty(kit_path, [])
+    headers.append({"path": Path(kit_path).name, "cells": None, "percent": library_thresholds(header, kit_path),
+                    "main": False})
+    return headers
+
+
+def ramp_ps(percent):
+    """Rail-to-rail time of the straight input ramp whose slew is the point slew, in ps."""
+    return POINT_SLEW / ((percent["high"] - percent["low"]) / 100) * 1000
+
+
 def shown(figure, scale, digits):
     if figure is None:
         return "-"
@@ -464,30 +572,80 @@ def shown(figure, scale, digits):
     return f"{value * scale:.{digits}f} ({label})"
 
 
-def timing_section(rows, ours, kit, heights, stages):
+def span_text(percent):
+    return f"{percent['low']:g} % to {percent['high']:g} %"
+
+
+def library_lines(headers):
+    """The thresholds of each library, and why the rows of a library with other thresholds are not compared."""
+    lines = [
+        "| Liberty | Cells | Delay from input (% of the supply) | Delay to output (%) | Slew between (%) "
+        "| Ramp of the point slew, rail to rail (ps) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for header in headers:
+        percent = header["percent"]
+        if header["cells"] is None:
+            cells = "the kit's cells"
+        elif not header["main"]:
+            cells = ", ".join(f"`{name}`" for name in header["cells"])
+        else:
+            cells = "every other cell" if len(headers) > 2 else "every cell"
+        lines.append(f"| `{header['path']}` | {cells} | {percent['input']:g} | {percent['output']:g} "
+                     f"| {percent['low']:g} and {percent['high']:g} | {ramp_ps(percent):.1f} |")
+    kit = headers[-1]["percent"]
+    for header in headers[:-1]:
+        percent = header["percent"]
+        if percent == kit:
+            continue
+        names = spoken([f"`{name}`" for name in header["cells"]])
+        lines += [
+            "",
+            f"The delays of {names} run from {percent['input']:g} % of the supply at the input to "
+            f"{percent['output']:g} % at the output, and its slews are taken from {span_text(percent)}, because "
+            f"its output stops short of the supply. The kit's delays run from {kit['input']:g} % to "
+            f"{kit['output']:g} % and its slews from {span_text(kit)}. The delay and transition of its row are "
+            "therefore not comparable with the kit's, and this page does not convert them. The same point slew "
+            f"is also a slower input ramp in its library, {ramp_ps(percent):.1f} ps from rail to rail against "
+            f"{ramp_ps(kit):.1f} ps.",
+        ]
+    return lines
+
+
+def timing_section(rows, ours, kit, heights, stages, headers, files):
     liberty = [(seconds, status) for name, seconds, status in stages if name == "liberty"]
     if not liberty:
         raise ReportError("the stage times hold no liberty stage, so the characterisation time is unknown")
     seconds, status = liberty[-1]
+    missing = sorted({name for name, *_ in rows} - set(files))
+    if missing:
+        raise ReportError(f"no Liberty file is named for {', '.join(missing)}")
     lines = [
         "## Timing and power at tt against the kit",
         "",
-        f"Our figures come from the committed `{OUR_LIBERTY}` and the kit's from `{Path(KIT_LIBERTY).name}`. "
+        "Each of our cells is read from the committed Liberty of its own library, named in the table, and the "
+        f"kit's cells from `{Path(KIT_LIBERTY).name}`. "
         f"Delay, transition and switching energy are read at one point, an input slew of {POINT_SLEW} ns "
         "(the third entry of the kit's slew index) and the third load of our cell's own index, given in the table. "
-        "Both sets of tables are interpolated bilinearly at that slew and load and are never extrapolated.",
+        "Both sets of tables are interpolated bilinearly at that slew and load and are never extrapolated. "
+        "Each library takes its delays and slews at the thresholds that its header states:",
+        "",
+    ]
+    lines += library_lines(headers)
+    lines += [
         "",
         "Delay and transition are the largest over every arc of the cell, named with its output edge. "
         "Input capacitance is the largest over the input pins. Switching energy is the largest sum of the "
         "rise and fall energy of one internal power group. Cells without an arc show leakage alone.",
         "",
-        "| Cell | Kit cell | Load (fF) | Delay (ps) | Kit delay (ps) | Transition (ps) | Kit transition (ps) "
+        "| Cell | Liberty | Kit cell | Load (fF) | Delay (ps) | Kit delay (ps) | Transition (ps) | Kit transition (ps) "
         "| Input cap (fF) | Kit input cap (fF) | Leakage (nW) | Kit leakage (nW) | Energy (fJ) | Kit energy (fJ) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     absent = []
     for name, outputs, kit_cell, load, our_figures, kit_figures in rows:
-        cells = [gate_label(name, outputs), f"`{kit_cell}`", "-" if load is None else f"{load * 1000:.3f}"]
+        cells = [gate_label(name, outputs), f"`{Path(files[name]).name}`", f"`{kit_cell}`",
+                 "-" if load is None else f"{load * 1000:.3f}"]
         if kit_figures is None:
             absent.append(f"`{kit_cell}`")
         for key, scale, digits in (("delay", 1000, 1), ("transition", 1000, 1), ("capacitance", 1000, 2),
@@ -504,12 +662,15 @@ def timing_section(rows, ours, kit, heights, stages):
     rows_text = ", ".join(f"{our_height:.2f} um tall against {kit_height:.2f} um in the kit"
                           for our_height, kit_height in sorted(heights))
     supply = f"both at {ours[1]:g} V" if ours[1] == kit[1] else f"at {kit[1]:g} V and {ours[1]:g} V"
+    passes = [name for name in parity.GATES if name in {row[0] for row in rows}] or ["xor2tg_1"]
+    several = len(passes) > 1
     lines += [
         "",
         f"The kit's corner is at {kit[0]:g} C and ours at {ours[0]:g} C, {supply}. Our rows are {rows_text}.",
-        "`xor2tg_1` takes both polarities of each input, and its pass devices touch no rail, so its Liberty "
-        "leakage and switching energy, measured at the rails, show only the wells. The charge for y flows in "
-        "through b and bn from the cells that drive them. The kit's `xor2_1` is a static gate that draws both "
+        f"{spoken([f'`{name}`' for name in passes])} {'take' if several else 'takes'} both polarities of each "
+        f"input, and {'their' if several else 'its'} pass devices touch no rail, so {'their' if several else 'its'} "
+        "Liberty leakage and switching energy, measured at the rails, show only the wells. The charge for y flows "
+        "in through b and bn from the cells that drive them. The kit's `xor2_1` is a static gate that draws both "
         "from its own rails.",
     ]
     if absent:
@@ -643,8 +804,16 @@ def derate_factor(path, cell):
     return worst((factor, flags) for flags, factor in found if late(flags))
 
 
-def input_energy(path, netlist, commit):
-    """The input energy bench's result, or None when it has not run; a stale result fails."""
+def energy_path(folder, cell):
+    return Path(folder) / cell / "result.json"
+
+
+def input_energy(path, netlist, commit, cell=None, reduced=False):
+    """The input energy bench's result, or None when it has not run; a stale result fails.
+
+    Given a cell, the result must be that cell's. A reduced cell's load share is checked against C V dV, so its
+    result must give the rise dV of y and that product at every corner.
+    """
     path = Path(path)
     if not path.is_file():
         return None
@@ -664,6 +833,20 @@ def input_energy(path, netlist, commit):
     if missing or not corners:
         raise ReportError(f"{path} is not a result of benches/input_energy.py "
                           f"(it lacks {', '.join(missing) or 'corners'})")
+    if cell is not None and result.get("cell") != cell:
+        raise ReportError(f"{path} holds the figures of {result.get('cell')!r}, not of {cell}")
+    if reduced:
+        for name, corner in corners.items():
+            numbers = [corner.get(key) for key in REDUCED_ENERGY_KEYS]
+            if any(isinstance(value, bool) or not isinstance(value, (int, float))
+                   for value in numbers + [result["load_fF"]]):
+                raise ReportError(f"{path} gives no number for load_fF and each of {', '.join(REDUCED_ENERGY_KEYS)} "
+                                  f"at {name}, which a cell whose y stops short of the supply needs")
+            vdd, swing, expected = numbers
+            product = result["load_fF"] * vdd * swing
+            if abs(expected - product) > 1e-6 * abs(product):
+                raise ReportError(f"{path} gives {expected} fJ at {name} as the load's due, not C V dV = "
+                                  f"{result['load_fF']:g} fF x {vdd:g} V x {swing:g} V = {product:.6g} fJ")
     netlist = Path(netlist)
     if not netlist.is_file():
         raise ReportError(f"{netlist} does not exist, so {path} cannot be matched with the cell; "
@@ -700,6 +883,145 @@ def block_timing(path):
     if missing:
         raise ReportError(f"{path} has no summary line for {' and '.join(missing)}")
     return {"slew_ns": float(slew[1]), "corners": found}
+
+
+TREE_CELLS = re.compile(r"tree (\S+): outputs (\w+) and (\w+), (\d+) cells \(([^()]*)\), ([0-9.]+) um2 of cells, "
+                        r"([0-9.]+) um2 without the output buffers")
+TREE_REST = re.compile(r"tree (\S+): its (\S+) outputs drive (\d+) (\S+), and (.*)")
+REST_DRAWN = re.compile(r"at rest they draw (.+), from (\S+) in (.+)")
+REST_PART = re.compile(r"(\d+) x ([0-9.]+) nA = ([0-9.]+) nA at (\w+)")
+REST_NONE = re.compile(r"their current at rest has no figure: (.+)")
+
+
+def decimal(text, path, number):
+    try:
+        return Decimal(text)
+    except InvalidOperation:
+        raise ReportError(f"{path}:{number}: cannot read the number {text!r}") from None
+
+
+def tree_counts(text, path, number, listed):
+    """Count of each cell in the list of a tree line, such as '15 xor2tg_1, 2 buf_2, 23 inv_1'."""
+    counts = Counter()
+    for part in text.split(", "):
+        match = re.fullmatch(r"(\d+) (\w+)", part)
+        if not match:
+            raise ReportError(f"{path}:{number}: cannot read the cell count {part!r}")
+        if match[2] not in listed:
+            raise ReportError(f"{path}:{number}: the tree holds {match[2]}, which is not in the cell list")
+        if match[2] in counts:
+            raise ReportError(f"{path}:{number}: the tree counts {match[2]} twice")
+        counts[match[2]] = int(match[1])
+    return counts
+
+
+def rest_line(match, path, number, values):
+    """Receivers of a reduced tree and their current at rest, or the reason that it has no figure."""
+    receivers = int(match[3])
+    rest = {"receivers": receivers, "cell": match[4]}
+    empty = REST_NONE.fullmatch(match[5])
+    if empty:
+        return rest | {"missing": empty[1]}
+    drawn = REST_DRAWN.fullmatch(match[5])
+    if not drawn:
+        raise ReportError(f"{path}:{number}: cannot read the rest current in {match[0]!r}")
+    if drawn[2] != parity.REST_ROW:
+        raise ReportError(f"{path}:{number}: the rest current comes from the row {drawn[2]}, not {parity.REST_ROW}")
+    if drawn[3] != str(values):
+        raise ReportError(f"{path}:{number}: the rest current comes from {drawn[3]}, not from the sign-off of the "
+                          f"run ({values}); run make timing after the sign-off")
+    each, total = {}, {}
+    for part in drawn[1].split(" and "):
+        found = REST_PART.fullmatch(part)
+        if not found or found[4] in each:
+            raise ReportError(f"{path}:{number}: cannot read {part!r} as one corner's rest current")
+        count, one, together = int(found[1]), decimal(found[2], path, number), decimal(found[3], path, number)
+        if count != receivers or count * one != together:
+            raise ReportError(f"{path}:{number}: {part!r} is not {receivers} x {found[2]} nA")
+        each[found[4]], total[found[4]] = one, together
+    missing = [corner for corner in parity.CORNERS if corner not in each]
+    if missing:
+        raise ReportError(f"{path}:{number}: the rest current has no figure at {' and '.join(missing)}")
+    return rest | {"each": each, "total": total, "source": drawn[3]}
+
+
+def block_trees(path, listed, values=parity.VALUES):
+    """Each tree of the block from its own lines of the timing report: its outputs, cells, areas and worst delays,
+    and the rest current of the reduced tree's receivers.
+
+    Every tree line must be read, and each tree must give each kind of line exactly once.
+    """
+    timing = block_timing(path)
+    text = text_file.read_text(path, ReportError)
+
+    # read every tree line, the delays below
+    trees = {cell: {} for cell in parity.GATES}
+    rest = None
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("tree "):
+            continue
+        delay, cells, drawn = parity.DELAY.fullmatch(line), TREE_CELLS.fullmatch(line), TREE_REST.fullmatch(line)
+        cell = (delay or cells or drawn or [None, None])[1]
+        if cell not in trees:
+            raise ReportError(f"{path}:{number}: cannot read the tree line {line!r}")
+        if delay:
+            continue
+        if cells:
+            if "counts" in trees[cell]:
+                raise ReportError(f"{path} gives the cells of the {cell} tree twice")
+            counts = tree_counts(cells[5], path, number, listed)
+            if sum(counts.values()) != int(cells[4]):
+                raise ReportError(f"{path}:{number}: the {cell} tree gives {cells[4]} cells, but {cells[5]} "
+                                  f"are {sum(counts.values())}")
+            if not counts[cell]:
+                raise ReportError(f"{path}:{number}: the {cell} tree holds no {cell}")
+            area, logic_area = float(cells[6]), float(cells[7])
+            if logic_area > area:
+                raise ReportError(f"{path}:{number}: the {cell} tree has more area without its buffers than with")
+            buffers = {name for name in counts if is_buffer(name, listed[name])}
+            trees[cell] |= {"outputs": (cells[2], cells[3]), "cells": int(cells[4]), "counts": counts,
+                            "logic": Counter({name: count for name, count in counts.items() if name not in buffers}),
+                            "buffers": Counter({name: count for name, count in counts.items() if name in buffers}),
+                            "area_um2": area, "logic_um2": logic_area}
+            continue
+        if cell != parity.REDUCED or drawn[2] != cell:
+            raise ReportError(f"{path}:{number}: cannot read the tree line {line!r}")
+        if rest is not None:
+            raise ReportError(f"{path} gives the rest current of the {cell} tree twice")
+        rest = rest_line(drawn, path, number, values)
+
+    missing = [cell for cell, tree in trees.items() if "counts" not in tree]
+    if missing:
+        raise ReportError(f"{path} gives no cells of the {' and '.join(missing)} tree; run make timing")
+    if rest is None:
+        raise ReportError(f"{path} gives no rest current of the {parity.REDUCED} tree; run make timing")
+
+    # each tree's delays, checked by the block's reader to be there once and to give the block's worst
+    try:
+        delays = parity.tree_delays(text, path)
+    except parity.BlockError as error:
+        raise ReportError(str(error)) from None
+    for cell, tree in trees.items():
+        tree["corners"] = {corner: (float(delays[(cell, corner)][0]), float(delays[(cell, corner)][1]))
+                           for corner in parity.CORNERS}
+        for corner, (plain_ns, derated_ns) in tree["corners"].items():
+            if plain_ns <= 0 or derated_ns <= 0:
+                raise ReportError(f"{path} gives the {cell} tree at {corner} {plain_ns:g} ns and {derated_ns:g} ns "
+                                  "with the derate, and a tree takes more than 0 ns")
+    return timing | {"trees": trees, "rest": rest}
+
+
+def check_tree_cells(trees, counts, buffers, path, netlist):
+    """The trees of the timing report must hold every logic cell and output buffer of the netlist, and no other."""
+    together = Counter()
+    for tree in trees.values():
+        together.update(tree["counts"])
+    held = Counter(counts) + Counter(buffers)
+    if together != held:
+        shown_counts = {name: ", ".join(f"{count} {cell}" for cell, count in sorted(found.items()))
+                        for name, found in (("trees", together), ("netlist", held))}
+        raise ReportError(f"the trees of {path} hold {shown_counts['trees']}, but the logic of {netlist} is "
+                          f"{shown_counts['netlist']}; run make timing on the routed block")
 
 
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\S+)\s*\((.*?)\)\s*;", re.MULTILINE | re.DOTALL)
@@ -805,11 +1127,39 @@ def tree_figures(figures, sizes, kit_cell, factor, counts):
             "kit": kit_node, "tree_area": tree_area}
 
 
-def tree_section(tree, kit_cell, derate, timing, counts, energy, paths=None, buffers=None):
-    """The tree node, the block and the kit's tree, with the derate and the inverters that a node needs."""
+def energy_lines(cell, energy, path, reduced=False):
+    """What the drivers of a pass cell's b and bn spend a cycle, from the input energy bench."""
+    if energy is None:
+        return [f"The energy drawn through b and bn of `{cell}` is not in this run: `{path}`, which "
+                "`make datasheets` writes with `benches/input_energy.py`, does not exist.", ""]
+    corners = energy["corners"]
+    bare = " and ".join(f"{row['supply_bare_fJ']:.2f} fJ at {corner}" for corner, row in corners.items())
+    loaded = " and ".join(f"{row['supply_load_fJ']:.2f}" for row in corners.values()) + " fJ"
+    lines = [f"`benches/input_energy.py` measured the energy drawn through b and bn of `{cell}` a cycle: {bare} "
+             f"with y unloaded, and {loaded} with {energy['load_fF']:g} fF on y. The drivers of b and bn spend it, "
+             "and no Liberty figure carries it."]
+    if reduced:
+        swings = " and ".join(f"{row['swing_V']:.3f} V at {corner}" for corner, row in corners.items())
+        due = " and ".join(f"{row['expected_fJ']:.2f}" for row in corners.values()) + " fJ"
+        lines.append(f"Its y rises by {swings} only, so the bench checks the load's share against C V dV with that "
+                     f"rise ({due}) and not against C V2.")
+    return [" ".join(lines), ""]
+
+
+def tree_row(cell, tree):
+    counts = ", ".join(f"{count} `{name}`" for name, count in sorted(tree["logic"].items(),
+                                                                   key=lambda item: (item[0] != cell, item[0])))
+    corners = tree["corners"]
+    return (f"| the `{cell}` tree, this run | {', '.join(tree['outputs'])} | {counts} | {tree['logic_um2']:.1f} | "
+            f"{corners['tt'][0]:.3f} | {corners['tt'][1]:.3f} | {corners['ss'][0]:.3f} | {corners['ss'][1]:.3f} |")
+
+
+def tree_section(tree, kit_cell, derate, timing, energy, reduced, paths=None):
+    """The tree node and the kit's beside it, then both trees of the block and the rest current of the reduced one."""
     paths = {"derate": DERATE, "timing": TIMING, "netlist": NETLIST, "energy": ENERGY} | (paths or {})
     factor, flags = derate
     xor, kit = tree["xor"], tree["kit"]
+    ours, pn = timing["trees"]["xor2tg_1"], timing["trees"][parity.REDUCED]
     lines = [
         "## xor2tg_1 in a parity tree",
         "",
@@ -825,17 +1175,7 @@ def tree_section(tree, kit_cell, derate, timing, counts, energy, paths=None, buf
         f"| Energy at its rails (fJ) | {xor['energy']:.3f} | {kit['energy']:.3f} |",
         "",
     ]
-    if energy is None:
-        lines += [f"The energy drawn through b and bn is not in this run: `{paths['energy']}`, which `make datasheets` "
-                  "writes with `benches/input_energy.py`, does not exist.", ""]
-    else:
-        corners = energy["corners"]
-        bare = " and ".join(f"{row['supply_bare_fJ']:.2f} fJ at {corner}" for corner, row in corners.items())
-        loaded = " and ".join(f"{row['supply_load_fJ']:.2f}" for row in corners.values()) + " fJ"
-        lines += [f"`benches/input_energy.py` measured the energy drawn through b and bn a cycle: {bare} with y "
-                  f"unloaded, and {loaded} with {energy['load_fF']:g} fF on y. The drivers of b and bn spend it, "
-                  "and no Liberty figure carries it.", ""]
-
+    lines += energy_lines("xor2tg_1", energy, energy_path(paths["energy"], "xor2tg_1"))
     lines += [
         "A node that feeds the next level's a side drives a directly and an through one `inv_1`. A node that "
         "feeds the b side drives bn through one `inv_1` and b through a second. The figures of a node below "
@@ -854,37 +1194,77 @@ def tree_section(tree, kit_cell, derate, timing, counts, energy, paths=None, buf
     lines += [f"| a node of the kit's tree | `{kit_cell}` | {kit['area']:.3f} | {kit['delay']:.1f} | - | "
               f"{kit['energy']:.3f} |", ""]
 
-    ours = ", ".join(f"{count} `{name}`" for name, count in sorted(counts.items(),
-                                                                    key=lambda item: (item[0] != "xor2tg_1", item[0])))
-    corners = timing["corners"]
-    if buffers:
-        held = " and ".join(f"{count} `{name}`" for name, count in sorted(buffers.items()))
-        left_out = (f"tie cell, the spares tied to it and its output buffers ({held}), holds {ours}. "
-                    f"`{paths['timing']}` gives its worst input-to-output delay, through the output buffers, "
-                    "which the kit's tree does not have,")
-    else:
-        left_out = (f"tie cell and the spares tied to it, holds {ours}. `{paths['timing']}` gives its worst "
-                    "input-to-output delay,")
+    # both trees of the block
+    held = {name: " and ".join(f"{count} `{cell}`" for cell, count in sorted(found["buffers"].items())) or "none"
+            for name, found in timing["trees"].items()}
+    buffers = (f"{next(iter(held.values()))} in each tree" if len(set(held.values())) == 1
+               else "; ".join(f"{text} in the `{name}` tree" for name, text in held.items()))
     lines += [
-        f"The routed block (`{paths['netlist']}`), less its taps, fillers, decaps, antenna diodes, {left_out} "
-        f"timed with an input slew of {timing['slew_ns'] * 1000:.1f} ps and no output load.",
+        "## Parity block",
         "",
-        "| Tree | Cells | Logic area (um2) | tt (ns) | tt with the derate (ns) | ss (ns) | ss with the derate (ns) |",
-        "|---|---|---|---|---|---|---|",
-        f"| the block, this run | {ours} | {tree['tree_area']:.1f} | {corners['tt'][0]:.3f} | "
-        f"{corners['tt'][1]:.3f} | {corners['ss'][0]:.3f} | {corners['ss'][1]:.3f} |",
-        f"| the kit's tree, stated in the plan | {KIT_TREE['cells']} `{kit_cell}` | {KIT_TREE['area_um2']:.1f} | "
+        f"The routed block (`{paths['netlist']}`) holds two parity trees on the same inputs. The `xor2tg_1` tree "
+        f"drives {' and '.join(ours['outputs'])}. The `{parity.REDUCED}` tree drives "
+        f"{' and '.join(pn['outputs'])}, and two `inv_1` restore the output of each of its nodes. "
+        f"`{paths['timing']}` gives each tree's cells, found from its outputs back to the inputs, and its worst "
+        f"input-to-output delay through its output buffers, which the kit's tree does not have, timed with an "
+        f"input slew of {timing['slew_ns'] * 1000:.1f} ps and no output load. The taps, fillers, decaps, antenna "
+        f"diodes, tie cell and the spares tied to it belong to neither tree. The cells and logic area below leave "
+        f"out the output buffers ({buffers}).",
+        "",
+        "| Tree | Outputs | Cells | Logic area (um2) | tt (ns) | tt with the derate (ns) | ss (ns) "
+        "| ss with the derate (ns) |",
+        "|---|---|---|---|---|---|---|---|",
+        tree_row("xor2tg_1", ours),
+        tree_row(parity.REDUCED, pn),
+        f"| the kit's tree, stated in the plan | - | {KIT_TREE['cells']} `{kit_cell}` | {KIT_TREE['area_um2']:.1f} | "
         f"{KIT_TREE['delay_ns']:.2f} | - | - | - |",
         "",
         f"The kit's tree is a {KIT_TREE['inputs']}-input parity tree of {KIT_TREE['cells']} `{kit_cell}`, built "
         "by the OpenROAD flow scripts on sky130hd at tt with no port buffers, no input slew and no output load. "
         "Its figures are stated in the project's plan and are not a run of this project. The project builds "
-        "the kit's tree with `xor2s_1`, whose row stands in `signoff/pending`. Against those figures, the block takes "
-        f"{corners['tt'][0] / KIT_TREE['delay_ns']:.2f} times the delay at tt "
-        f"({corners['tt'][1] / KIT_TREE['delay_ns']:.2f} times with the derate) and "
+        "the kit's tree with `xor2s_1`, whose row stands in `signoff/pending`. Against those figures, the "
+        f"`xor2tg_1` tree takes {ours['corners']['tt'][0] / KIT_TREE['delay_ns']:.2f} times the delay at tt "
+        f"({ours['corners']['tt'][1] / KIT_TREE['delay_ns']:.2f} times with the derate) and "
         f"{tree['tree_area'] / KIT_TREE['area_um2']:.2f} times the logic area.",
         "",
     ]
+
+    # the reduced tree: its thresholds, derate and receivers
+    own, main = reduced["percent"], reduced["main_percent"]
+    pn_factor, pn_flags = reduced["derate"]
+    worst_tt = pn["corners"]["tt"]
+    if own != main:
+        lines += [
+            f"A path of the `{parity.REDUCED}` tree adds the delays of `{parity.REDUCED}`, taken from "
+            f"{own['input']:g} % to {own['output']:g} % of the supply in "
+            f"{' and '.join(f'`{path}`' for path in reduced['libraries'])}, to those of `inv_1` and `buf_2`, "
+            f"taken from {main['input']:g} % to {main['output']:g} %. Its delays are therefore not comparable with "
+            "those of the `xor2tg_1` tree or the kit's, and this page does not convert them."]
+    lines += [
+        f"The late derate of `{parity.REDUCED}` in `{paths['derate']}` is {pn_factor:g} (`{pn_flags}`) against "
+        f"{factor:g} for `xor2tg_1`, and with it the tree's worst delay at tt is {worst_tt[1] / worst_tt[0]:.2f} "
+        "times the one without.",
+        "",
+    ]
+    rest = timing["rest"]
+    if "missing" in rest:
+        lines += [f"The `{parity.REDUCED}` outputs drive {rest['receivers']} `{rest['cell']}`, and their current at "
+                  f"rest has no figure in this run: {rest['missing']}", ""]
+    else:
+        lines += [
+            f"At rest, the input of each `{rest['cell']}` that takes an `{parity.REDUCED}` output stands below the "
+            "supply, so the inverter draws current from its supply. "
+            f"`{paths['timing']}` counts these receivers and takes the current of one from the study's "
+            f"`{parity.REST_ROW}` row in `{rest['source']}`.",
+            "",
+            "| Receivers | One at tt (nA) | One at ss (nA) | All at tt (nA) | All at ss (nA) |",
+            "|---|---|---|---|---|",
+            f"| {rest['receivers']} `{rest['cell']}` | {parity.plain(rest['each']['tt'])} | "
+            f"{parity.plain(rest['each']['ss'])} | {parity.plain(rest['total']['tt'])} | "
+            f"{parity.plain(rest['total']['ss'])} |",
+            "",
+        ]
+    lines += energy_lines(parity.REDUCED, reduced["energy"], energy_path(paths["energy"], parity.REDUCED), True)
     return lines
 
 
@@ -940,19 +1320,21 @@ def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, run, site_
         "|---|---|---|---|---|---|---|",
     ]
     sizes, heights = size_rows(listed, ours, kit, site_width)
+    passes = [name for name in parity.GATES if name in listed] or ["xor2tg_1"]
     lines += sizes
     rows = ", ".join(f"{ours_height:.2f} um tall here and {kit_height:.2f} um in the kit"
                      for ours_height, kit_height in sorted(heights))
     lines += [
         "",
         f"Rows are {rows}. The kit's `xor2_1` takes a and b alone,",
-        "while `xor2tg_1` takes both polarities of each input.",
+        f"while {spoken([f'`{name}`' for name in passes])} {'take' if len(passes) > 1 else 'takes'} both "
+        "polarities of each input.",
         "",
     ]
-    rows, our_conditions, kit_conditions = timing
-    lines += timing_section(rows, our_conditions, kit_conditions, heights, stages)
+    rows, files, our_conditions, kit_conditions = timing
+    lines += timing_section(rows, our_conditions, kit_conditions, heights, stages, tree["headers"], files)
     lines += tree_section(tree["figures"], listed["xor2tg_1"]["kit_cell"], tree["derate"], tree["timing"],
-                          tree["counts"], tree["energy"], tree["paths"], tree.get("buffers"))
+                          tree["energy"], tree["reduced"], tree["paths"])
     lines += [
         "## Wiring of xor2tg_1",
         "",
@@ -1002,7 +1384,9 @@ def main(argv=None):
     parser.add_argument("--derate", default=DERATE)
     parser.add_argument("--timing", default=TIMING)
     parser.add_argument("--netlist", default=NETLIST)
-    parser.add_argument("--energy", default=ENERGY)
+    parser.add_argument("--energy", default=ENERGY, help="the folder of the input energy bench's CELL/result.json")
+    parser.add_argument("--values", default=parity.VALUES,
+                        help="the sign-off's values, from which the timing report must take the rest current")
     parser.add_argument("--extracted", default=EXTRACTED)
     parser.add_argument("--model-sets", default=MODEL_SETS)
     args = parser.parse_args(argv)
@@ -1022,25 +1406,48 @@ def main(argv=None):
                 raise ReportError(f"{name} or its kit cell {kit_cell} has no size")
     verdict, figures = signoff_figures("build/signoff/ovrail/report.json")
     y_wiring = wiring_on("build/signoff/ovrail/netlists/xor2tg_1.spice", "y")
-    timing = timing_rows(listed, OUR_LIBERTY, Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY,
-                         Path(os.environ["PDK_ROOT"]) / KIT_LEF)
+    libraries = own_libraries(listed)
+    kit_liberty = Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY
+    timing = library_rows(listed, {library: item["paths"]["tt"] for library, item in libraries.items()},
+                          kit_liberty, Path(os.environ["PDK_ROOT"]) / KIT_LEF)
+    headers = library_headers(libraries, kit_liberty)
     pins = listed["xor2tg_1"]["inputs"] + listed["xor2tg_1"]["outputs"]
     access = (pin_access("doc/pin_access_4site.md", pins), pin_access("build/pin_access/xor2tg_1.md", pins))
 
-    # the tree's figures from the rows above, the derate, the block and the input energy bench
+    # the tree's figures from the rows above, the derate, each tree of the block and the input energy bench
     kit_cell = listed["xor2tg_1"]["kit_cell"]
     by_cell = {name: row_ours for name, outputs, _, _, row_ours, _ in timing[0] if outputs is None}
     by_cell[kit_cell] = next(row_kit for name, _, _, _, _, row_kit in timing[0] if name == "xor2tg_1")
     sizes = {name: ours[name] for name in listed} | {kit_cell: kit[kit_cell]}
     derate = derate_factor(args.derate, "xor2tg_1")
-    counts, buffers = block_cells(args.netlist, listed)
+    trees = block_trees(args.timing, listed, args.values)
+    check_tree_cells(trees["trees"], *block_cells(args.netlist, listed), args.timing, args.netlist)
+    ours_tree = trees["trees"]["xor2tg_1"]
+    nodes = tree_figures(by_cell, sizes, kit_cell, derate[0], ours_tree["logic"])
+    if abs(nodes["tree_area"] - ours_tree["logic_um2"]) > 1e-3:
+        raise ReportError(f"{args.timing} gives the xor2tg_1 tree {ours_tree['logic_um2']:g} um2 of logic, but its "
+                          f"cells take {nodes['tree_area']:.4f} um2 in the committed LEF; run make timing")
+    if parity.REDUCED not in listed:
+        raise ReportError(f"cells/cells.toml has no {parity.REDUCED}, whose tree the block holds")
+    pn_library = libraries[listed[parity.REDUCED].get("library", "")]
+    by_path = {header["path"]: header["percent"] for header in headers}
+    main_library = next(header for header in headers if header["main"])
     tree = {
-        "figures": tree_figures(by_cell, sizes, kit_cell, derate[0], counts),
+        "figures": nodes,
         "derate": derate,
-        "timing": block_timing(args.timing),
-        "counts": counts,
-        "buffers": buffers,
-        "energy": input_energy(args.energy, Path(args.extracted) / "xor2tg_1.spice", run[0]),
+        "timing": trees,
+        "energy": input_energy(energy_path(args.energy, "xor2tg_1"), Path(args.extracted) / "xor2tg_1.spice",
+                               run[0], "xor2tg_1"),
+        "reduced": {
+            "derate": derate_factor(args.derate, parity.REDUCED),
+            "energy": input_energy(energy_path(args.energy, parity.REDUCED),
+                                   Path(args.extracted) / f"{parity.REDUCED}.spice", run[0], parity.REDUCED,
+                                   reduced=True),
+            "libraries": [str(path) for path in pn_library["paths"].values()],
+            "percent": by_path[str(pn_library["paths"][LIBERTY_CORNERS[0]])],
+            "main_percent": main_library["percent"],
+        },
+        "headers": headers,
         "model_sets": model_sets(args.model_sets),
         "paths": {"derate": args.derate, "timing": args.timing, "netlist": args.netlist, "energy": args.energy,
                   "model_sets": args.model_sets},

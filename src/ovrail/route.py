@@ -33,6 +33,8 @@ ASPECT = 2.5
 # Sites and rows between the core and the die, where the pins stand
 MARGIN_SITES = 8
 MARGIN_ROWS = 1
+# Liberty at tt of the full-swing cells and of xor2pn_1, whose thresholds lie below its high level
+LIBERTY = ("lib/ovrail_tt.lib", "lib/ovrail_pn_tt.lib")
 
 
 class RouteError(RuntimeError):
@@ -141,6 +143,14 @@ def cell_counts(log, where):
     return counts
 
 
+def liberty_list(paths):
+    """The Liberty paths as one Tcl list for block/link.tcl, refusing a path that Tcl would split or read apart."""
+    for path in paths:
+        if not path or re.search(r'[\s{}"\\$\[\];]', str(path)):
+            raise RouteError(f"the Liberty path {str(path)!r} is empty or holds a space or a Tcl special character")
+    return " ".join(str(path) for path in paths)
+
+
 def openroad(script, log, env):
     run = subprocess.run(["openroad", "-exit", "-no_init", str(script)], env=env, capture_output=True,
                          stdin=subprocess.DEVNULL)
@@ -168,25 +178,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="place and route the parity block and stream its GDS")
     parser.add_argument("--netlist", default="build/block/parity.v")
     parser.add_argument("--lef", default="lef")
-    parser.add_argument("--liberty", default="lib/ovrail_tt.lib", help="the Liberty that the link reads")
+    parser.add_argument("--liberty", nargs="+", default=list(LIBERTY),
+                        help="the Liberty files that the link reads, the full-swing cells' and the xor2pn_1 one's")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--tracks", default="build/tech/tracks.tcl")
     parser.add_argument("--out", default="build/block")
     args = parser.parse_args(argv)
 
+    liberty = liberty_list(args.liberty)
     if not os.environ.get("FLOW_HOME"):
         raise RouteError("FLOW_HOME is not set, so the sky130hd platform cannot be found")
     platform = Path(os.environ["FLOW_HOME"]) / PLATFORM
     for path in (platform / "lef" / "sky130_fd_sc_hd.tlef", platform / "sky130hd.lyt", Path(args.netlist),
-                 Path(args.tracks), Path(args.liberty)):
+                 Path(args.tracks), *map(Path, args.liberty)):
         if not path.is_file():
             raise RouteError(f"{path} does not exist")
     text_file.read_text(args.netlist, RouteError)
     site = site_size(Path(args.lef) / f"{SITE}.lef")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, PLATFORM_DIR=str(platform), OVRAIL_LEF_DIR=args.lef, OVRAIL_LIBERTY=args.liberty,
-               OVRAIL_NETLIST=args.netlist, OVRAIL_OUT=str(out), OVRAIL_TRACKS=args.tracks)
+    env = dict(os.environ, PLATFORM_DIR=str(platform), OVRAIL_LEF_DIR=args.lef,
+               OVRAIL_LIBERTY=liberty, OVRAIL_NETLIST=args.netlist, OVRAIL_OUT=str(out),
+               OVRAIL_TRACKS=args.tracks)
 
     # link alone first, since OpenROAD only warns of a pin it cannot find
     start = time.monotonic()
