@@ -131,12 +131,12 @@ def test_deck_prints_every_nor_row_of_the_specification():
 # Gate area of the NOR2 alone
 
 def test_nor_gate_area_of_the_committed_schematic():
-    # three series pairs of 1.0 and 0.71 um, two nfets of 0.545 um and one of 0.84 um, all 0.15 um long
+    # four series pairs of 0.64 um pfets and four nfets of 0.485 um, all 0.15 um long
     text = (ROOT / "cells" / "spare_1.cdl").read_text()
     nor = gates.gate_area(text, "spare_1", "cdl", NOR_GATES)
     whole = gates.gate_area(text, "spare_1", "cdl")
     print(f"spare_1: NOR2 {nor:.4f} um2 of {whole:.4f} um2")
-    assert nor == pytest.approx(0.15 * (3 * 1.0 + 3 * 0.71 + 2 * 0.545 + 0.84), abs=1e-9)
+    assert nor == pytest.approx(0.15 * (8 * 0.64 + 4 * 0.485), abs=1e-9)
     assert whole == pytest.approx(nor + 0.15 * (0.65 + 1.0) + 0.15 * (2 * 0.65 + 2 * 1.0), abs=1e-9)
 
 
