@@ -54,8 +54,9 @@ The rule loader refuses a table in which a length is zero or negative, a length 
 | `conb_1` | HI and LO ties; each output is driven by a transistor whose gate sits on a diode, so no gate is tied to a rail | 3 sites | gdstk |
 | `inv_1` | Y = !A (nfet 0.65 um, pfet 1.0 um) | 3 sites | gdstk |
 | `xor2tg_1` | y = a ^ b from a, an, b and bn (nfets 0.42 um, pfets 0.84 um) | 4 sites | gdstk |
+| `xor2pn_1` | y = a ^ b from a, an, b and bn through two nfet pass devices of 1 um, the study's reduced-swing baseline | 7 sites | gdstk |
 | `buf_2` | X = A in two stages (nfet 0.42 um and pfet 0.84 um, then two nfets of 0.65 um and two pfets of 1.0 um) | 4 sites | gdstk |
-| `spare_1` | Y1 = !A1, Y2 = !(A2 B2) and Y3 = !(A3 + B3), each gate with its own pins, for repairs that change only metal | 11 sites | gdstk |
+| `spare_1` | Y1 = !A1, Y2 = !(A2 B2) and Y3 = !(A3 + B3), each gate with its own pins, for repairs that change only metal | 12 sites | gdstk |
 
 `xor2tg_1` has no metal inside it but its rails. The poly of a runs from its n gate out to the right side and back along a run to its p gate, and an crosses that run on an li1 bridge, so a and an cross without a met1 jumper. The device rows stand apart (n diffusion 0.615 to 1.035 um, p diffusion 2.835 to 3.675 um) to give the crossing its height. The pins b, y, an, bn and a stand in five li1 columns at x = 0.17, 0.51, 0.85, 1.19 and 1.53 um, on the met1 grid, and each offers at least four access points on the met1 tracks (see `doc/cells.md`).
 
@@ -98,19 +99,32 @@ Read from both Liberty files at tt, at an input slew of 0.0531 ns and a load of 
 
 Our pfets are of standard threshold and the kit's of high threshold, which gives the leakage its factor of 200, as for `inv_1`. About 0.5 fF of the input capacitance is wiring on A, part of it coupled to the inner node. These figures come from the run of `make test` on commit 692fca0 on 2 cores.
 
-`spare_1` holds an inverter and a NAND2 at the sizes of the kit's `inv_1` and `nand2_1` (nfets 0.65 um, pfets 1.0 um) and a NOR2 sized to "Size the NOR to Match the NAND": rise at most 80 ps and fall at most 51 ps on each input into 10 fF with 50 ps edges at tt, in a gate area of at most 1.06 um2. The NOR2's pull-up is three stacks of a 1.0 um pfet on A3 at VPWR and a 0.71 um pfet on B3 at Y3, its pull-down two 0.545 um nfets on A3 and one 0.84 um nfet on B3. The cell is 11 sites wide with no metal but its rails, and each pin has two access points on the met1 tracks. `benches/nor.sp` runs the reference's bench on the NOR2 of the extracted cell, and `benches/gates.py spare_1 --gate A3 --gate B3` sums W times L over its devices. `tests/test_nor.py` runs the same bench on the published starter, which gives every published figure within 0.16 %.
+`spare_1` holds an inverter and a NAND2 at the sizes of the kit's `inv_1` and `nand2_1` (nfets 0.65 um, pfets 1.0 um) and a NOR2 sized to "Size the NOR to Match the NAND": rise at most 80 ps and fall at most 51 ps on each input into 10 fF with 50 ps edges at tt, in a gate area of at most 1.06 um2. The NOR2's pull-up is four series pairs of equal 0.64 um pfets. Two pairs have the B3 pfet at VPWR and the A3 pfet at Y3, and the other two the reverse, so that a rise from either input finds two middle nodes already high and the two rises come out equal. Its pull-down is four nfets of 0.485 um, two on each input. The cell is 12 sites wide with no metal but its rails. `benches/nor.sp` runs the reference's bench on the NOR2 of the extracted cell, and `benches/gates.py spare_1 --gate A3 --gate B3` sums W times L over its devices. `tests/test_nor.py` runs the same bench on the published starter, which gives every published figure within 0.16 %.
 
 | Row | `spare_1` at tt | Limit | Margin | Published starter on the same bench |
 |---|---|---|---|---|
-| `nor_rise_a` | 86.44 ps | at most 80 ps | -8.05 % | 159.66 ps (published 159.6 ps) |
-| `nor_rise_b` | 75.70 ps | at most 80 ps | +5.37 % | 149.35 ps (149.3 ps) |
-| `nor_fall_a` | 50.04 ps | at most 51 ps | +1.89 % | 39.19 ps (39.13 ps) |
-| `nor_fall_b` | 49.14 ps | at most 51 ps | +3.65 % | 36.95 ps (36.9 ps) |
+| `nor_rise_a` | 79.78 ps | at most 80 ps | +0.28 % | 159.66 ps (published 159.6 ps) |
+| `nor_rise_b` | 79.49 ps | at most 80 ps | +0.64 % | 149.35 ps (149.3 ps) |
+| `nor_fall_a` | 50.57 ps | at most 51 ps | +0.84 % | 39.19 ps (39.13 ps) |
+| `nor_fall_b` | 50.40 ps | at most 51 ps | +1.17 % | 36.95 ps (36.9 ps) |
 | `nor_gate_area` | 1.059 um2 | at most 1.06 um2 | +0.09 % | 0.600 um2 (0.600 um2) |
 
-`nor_rise_a` is missed and stands in `signoff/pending`. On the schematic the chosen sizes pass every row (76.91, 67.52, 45.52 and 44.47 ps); the folded junctions add 5.7 ps to the rise from A3 and the extracted wiring on Y3 a further 3.8 ps. Of 296 candidates simulated with the junctions of the folded layout, none within 1.06 um2 met all four delays, and 15 drawn and extracted ones within 1.06 um2 gave 83.7 to 87.5 ps on `nor_rise_a`. Every delay passes only from about 1.18 um2 of gate area, and a drawn cell of 1.2 um2 still rose in 81.7 ps. The sizes chosen leave the rise from A3 as the one failing row; the most even sizes within the area fail the rise and the fall from A3 together. The rows of `spare_1` come from the sign-off in the run of `make test` on commit 692fca0 on 2 cores, the starter's from `tests/test_nor.py`, and the candidates from the sizing runs made while the cell was drawn, which `make test` does not repeat.
+Every row passes, with little room: the rise and the fall from A3 pass by 0.3 % and 0.8 %. The rows come from the sign-off in the run of `make test` on commit 93dc234 on 2 cores, and the starter's from `tests/test_nor.py`.
 
-`buf_2` and `spare_1` added 958 s to the `liberty` stage of `make test` on 2 cores (`taskset -c 0,1`), from 430 s on commit c1d178c to 1388 s on commit 692fca0. Nearly all of it is the sessions of `spare_1`, 811 s at tt and 822 s at ss, against about 120 s for `xor2tg_1`; why its five arcs take that long was not worked out. The whole `make test` took 1910 s on 2 cores, and `.ci/run` on a clean clone 1614 s of `make test` on 6 cores.
+The first drawing (commit 692fca0) had three pairs, each with a 1.0 um A3 pfet at VPWR and a 0.71 um B3 pfet at Y3, over two 0.545 um A3 nfets and one 0.84 um B3 nfet. It passed every row on the schematic and missed `nor_rise_a` at 86.44 ps once extracted. Scratch runs on copies of its extracted netlist with the devices rescaled, made while the cell was redrawn and not repeated by `make test`, showed why. No sizes within 1.06 um2 brought the rise from A3 below 83.4 ps with both falls passing, because the extraction added about 9.5 ps to it: 3.7 ps from the wiring on Y3, whose li1 crossed five gates, 3.9 ps from Y3's junctions and 1.8 ps from the middle nodes' junctions. With A3 at VPWR in every pair, a rise from A3 must also charge every middle node, while a rise from B3 finds them high. Reversing half the pairs shares that cost between the inputs, equal widths let the middle nodes shrink to the 0.21 um poly spacing, and the Y3 li1 now runs as one trunk across the middle of the cell that crosses A3 twice and B3 nowhere.
+
+`buf_2` and `spare_1` added 958 s to the `liberty` stage of `make test` on 2 cores (`taskset -c 0,1`), from 430 s on commit c1d178c to 1388 s on commit 692fca0, with the first drawing of `spare_1`, whose sessions took 811 s at tt and 822 s at ss against about 120 s for `xor2tg_1`. The redrawn `spare_1` takes 613 s and 557 s (run of commit 93dc234); why its five arcs take that long was not worked out.
+
+| Stage of `make test` on 2 cores | 692fca0 | 93dc234 |
+|---|---|---|
+| unit | 310 s | 267 s |
+| liberty | 1388 s | 1073 s |
+| block | 9 s | 7 s |
+| signoff | 83 s | 72 s |
+| study | 111 s | 106 s |
+| whole run | 1910 s | 1558 s |
+
+`xor2pn_1` added sessions of 48 s at tt and 52 s at ss to the characterisation, which run beside those of `spare_1`, and 149 s and 145 s of derate sessions, which run beside those of `xor2tg_1`, so the `liberty` stage still waits on `spare_1`. The block stage no longer holds the timing, which moved after the sign-off into the study stage.
 
 ## Liberty and Verilog
 
@@ -128,7 +142,9 @@ Our pfets are of standard threshold and the kit's of high threshold, which gives
 
 The rails of `xor2tg_1` feed only its wells, because y is charged through b and bn. Its Liberty leakage (6 to 12 pW at tt) and energy (about 2 fJ an edge, of opposite signs on the two edges) are the wells' alone. At tt the operating point also draws about 445 pW from the inputs that hold b and bn, which no Liberty figure of the cell carries.
 
-`ovrail.verilog` writes a model of each cell from the tt Liberty. Each `specify` path takes cell_rise and cell_fall at the third slew and the third load of its table, as the file's first lines state. The paths are written as full connections (`+*>`), which equal parallel ones for one-bit ports, so that Yosys reads the same file with and without `-specify`.
+`xor2pn_1` is characterised into a library of its own on lower thresholds (see Reduced-swing baseline), and the table above holds for every other cell.
+
+`ovrail.verilog` writes a model of each cell from the tt Liberty that holds it. Each `specify` path takes cell_rise and cell_fall at the third slew and the third load of its table, as the file's first lines state. The paths are written as full connections (`+*>`), which equal parallel ones for one-bit ports, so that Yosys reads the same file with and without `-specify`.
 
 `tests/test_characterize.py` compares each kind of figure once with a second source:
 
@@ -176,31 +192,43 @@ The three new cells and the support-cell generator added about 110 s to `make te
 
 ## Parity block
 
-`block/parity.v` is a 16-input parity tree of 15 `xor2tg_1`, generated by `ovrail.block`. `make netlist` writes it into `build/block/parity.v`, never over the committed file, and the sign-off's `[[rebuilt]]` entry compares the two, so an edit to the committed netlist fails the sign-off; `make views` copies the built one over it. `make block WIDTH=24` builds and routes the tree of any width from 2; a width that is not a power of two carries the odd node up a level. Each input comes with its complement (`x0` to `x15`, `xn0` to `xn15`), and the outputs are the parity `p` and its complement `pn`. A node that feeds the next level's a side drives a directly and an through one `inv_1`. A node that feeds the b side drives bn through one `inv_1` and b through a second, so every pass input is driven by a restoring gate. The root ends in an `inv_1` pair, and p and pn each leave through a `buf_2`. One `conb_1` ties off a spare `xor2tg_1`, a spare `inv_1` and two `spare_1`, every input of which is tied through it and none straight to a rail, so the tree itself has no constant input. A `diode_2` sits on every input net, so that the antenna cell stands in the block even where no antenna needs it. `tests/test_block.py` proves with Yosys, over all 65,536 input patterns, that the netlist computes the parity of its inputs with the cells' Verilog models, proves the trees of 2, 3, 5, 6, 7 and 24 inputs the same way, and shows that the proof fails on a netlist with a complement swapped within a leaf or between two leaves.
+`block/parity.v` holds two 16-input parity trees on the same inputs, one of 15 `xor2tg_1` and one of 15 `xor2pn_1`, generated by `ovrail.block`. `make netlist` writes it into `build/block/parity.v`, never over the committed file, and the sign-off's `[[rebuilt]]` entry compares the two, so an edit to the committed netlist fails the sign-off; `make views` copies the built one over it. `make block WIDTH=24` builds and routes the trees of any width from 2; a width that is not a power of two carries the odd node up a level. Each input comes with its complement (`x0` to `x15`, `xn0` to `xn15`).
+
+The `xor2tg_1` tree gives the parity `p` and its complement `pn`. A node that feeds the next level's a side drives a directly and an through one `inv_1`. A node that feeds the b side drives bn through one `inv_1` and b through a second, so every pass input is driven by a restoring gate. The root ends in an `inv_1` pair.
+
+The `xor2pn_1` tree gives `q` and `qn`. Each node's y drives exactly one `inv_1`, which gives its complement at full swing, and a second `inv_1` on that gives the restored node. The next level takes a or b from the restored node and an or bn from the complement, so no gate and no pass input sees the reduced high level. Without that, a high y of about 1.1 V after an edge, on the next level's gates, leaves that level's high output near 0.5 V, which reads as 0 while the Yosys proof and `routed` both pass (C1 in `doc/design_review.rst`). `ovrail.block` refuses a netlist in which an `xor2pn_1` output drives anything but one `inv_1`, and `block/trees.py` checks the routed netlist again, where an antenna diode may also stand on y.
+
+Each tree's two outputs leave through a `buf_2`. One `conb_1` ties off a spare `xor2tg_1`, a spare `inv_1` and two `spare_1`, every input of which is tied through it and none straight to a rail, so the trees themselves have no constant input. A `diode_2` sits on every input net, so that the antenna cell stands in the block even where no antenna needs it. `tests/test_block.py` proves with Yosys, over all 65,536 input patterns, that the netlist computes the parity of its inputs on both trees with the cells' Verilog models, proves the trees of 2, 3, 5, 6, 7 and 24 inputs the same way, and shows that the proof fails on a netlist with a complement swapped within a leaf or between two leaves, and that it passes an unrestored `xor2pn_1` tree, which the structure check refuses.
 
 `make block` links the netlist (a warning from linking stops the flow), then runs `block/flow.tcl` in OpenROAD on the committed LEF and Liberty with the kit's sky130hd technology LEF: rows of `ovrail12t` in a core sized from the netlist's cell area (the cells fill 17.6 % of it before the taps, and it is about 2.5 times as wide as it is tall, which gives the 16-input tree 60.72 by 24.48 um), the template's tracks, `tapcell -distance 14` with `tap_1`, met1 rails and met4 straps, placement, global routing, antenna repair with `diode_2`, detailed routing on met1 to met4 with li1 for pin access only, the antenna check, and fill: `decap_4` wherever four sites are free, then `fill_2` and `fill_1`. `block/stream.py` then streams `build/block/parity.gds` with each cell's own GDS through KLayout. `make taps` holds every row of the routed DEF to the template's tap rule.
 
 `make taps` also requires every tap to stand on a site of its row and to overlap no other instance, with the size of every placed cell taken from its LEF.
 
-| Figure | 16 inputs | 24 inputs |
-|---|---|---|
-| Core area | 2492.4 um2 (8 rows of 166 sites) | 3564.0 um2 (9 rows of 211 sites) |
-| Cells, taps included, before fill | 484 um2, 19 % of the core | 696 um2, 20 % |
-| Logic, buffers, spares and diodes | 16 `xor2tg_1`, 24 `inv_1`, 2 `buf_2`, 2 `spare_1`, 1 `conb_1`, 32 `diode_2` | 24 `xor2tg_1`, 36 `inv_1`, 2 `buf_2`, 2 `spare_1`, 1 `conb_1`, 48 `diode_2` |
-| Taps and fill | 25 `tap_1`, 241 `decap_4`, 34 `fill_2`, 38 `fill_1` | 38 `tap_1`, 352 `decap_4`, 39 `fill_2`, 42 `fill_1` |
-| Routed wire | 784 um, with no routing and no antenna violation | 1378 um, with no routing and no antenna violation |
-| Worst delay at tt and ss, through the output buffers | 0.725 and 0.882 ns (0.897 and 1.094 ns with the derate) | 0.864 and 1.056 ns (1.140 and 1.386 ns with the derate) |
-| Largest load on a pass output at tt | 9.10 fF | 10.59 fF |
-| Taps | the tap rule holds in all 8 rows | the tap rule holds in all 9 rows |
-| `routed` in `signoff` | DRC in KLayout and Magic and LVS clean | not run |
+| Figure | 16 inputs |
+|---|---|
+| Core area | 4686.4 um2 (11 rows of 227 sites) |
+| Cells, taps included, before fill | 906 um2, 19 % of the core |
+| Logic, buffers, spares and diodes | 16 `xor2tg_1`, 15 `xor2pn_1`, 54 `inv_1`, 4 `buf_2`, 2 `spare_1`, 1 `conb_1`, 32 `diode_2` |
+| Taps and fill | 45 `tap_1`, 466 `decap_4`, 51 `fill_2`, 48 `fill_1` |
+| Routed wire | 1388 um, with no routing and no antenna violation |
+| Largest load on a pass output at tt | 10.74 fF |
+| Taps | the tap rule holds in all 11 rows |
+| `routed` in `signoff` | DRC in KLayout and Magic and LVS clean |
 
-The 16-input figures come from the run of `make test` on commit 692fca0 on 2 cores (`taskset -c 0,1`). The 24-input figures come from `python -m ovrail.block --width 24`, `python -m ovrail.route` into a folder of its own, `python -m ovrail.taps` and `block/timing.tcl` on the code and committed views of commit 692fca0; the sign-off does not judge that block. The `routed` check does not judge the block's timing, antennas or density. The block uses every row cell of the library but not yet the rival XORs, and it has no clock or timing constraints; its timing is reported, not gated.
+| Tree | Cells, without the output buffers | Logic area | Worst delay at tt and ss | With the derate |
+|---|---|---|---|---|
+| `xor2tg_1` | 15 `xor2tg_1`, 23 `inv_1` | 242.1 um2 | 0.738 and 0.897 ns | 0.949 and 1.154 ns |
+| `xor2pn_1` | 15 `xor2pn_1`, 30 `inv_1` | 366.0 um2 | 0.789 and 0.971 ns | 5.344 and 6.179 ns |
+
+The delays run from an input to a tree's output through its output buffer. A path of the `xor2pn_1` tree adds its cells' delays, taken at 30 % of the supply, to those of `inv_1` and `buf_2`, taken at 50 %, so its delays are not comparable with the other tree's, and its derated delays carry the factor of 24.411 (see Reduced-swing baseline). The 15 receivers of the `xor2pn_1` outputs draw 15 x 115.9 = 1738.8 nA at rest at tt and 15 x 51.8 = 776.9 nA at ss, from the study's `pn_rest`, which uses a receiver of nfet 1 um and pfet 2 um at the level at rest; the block's `inv_1` is smaller, and after an edge y stands lower for microseconds. `make timing` runs after the sign-off in `make test`, because it reads `pn_rest` from the sign-off's values, and fails when that figure is missing.
+
+These figures come from the run of `make test` on commit 93dc234 on 2 cores (`taskset -c 0,1`). The `routed` check does not judge the block's timing, antennas or density. The block uses every row cell of the library, and it has no clock or timing constraints; its timing is reported, not gated.
 
 Magic writes no cut layers into a LEF, so `ovrail.cells` adds the mcon cuts inside each signal pin's li1 to that pin. Without them the router dropped an mcon that overlapped the cell's own by 5 nm on the an pin of `xor2tg_1`, which both DRC decks rejected. `tap_1` is written as `CORE WELLTAP` and `fill_1` as `CORE SPACER`.
 
 ## XOR study
 
-`benches/study.sp` holds every rival that exists, today `xor2tg_1`, each in five places with its own receiving inverter (nfet 1 um, pfet 2 um) on a supply of its own: four with the inputs held in one row and one with b and bn switching with 50 ps edges while a is low. A sixth copy has b and bn driven by `inv_1`. The deck starts from the DC operating point and reads the rows at rest 1 ns after the start. The rest current is the largest current of a row's own supply, which feeds the cell's rails and the receiver; the ideal sources that hold a, an, b and bn are not counted, as in the XOR reference. `benches/gates.py` sums W times L over the devices of the extracted `xor2tg_1`: 0.378 um2, equal to the hand sum 2 x 0.42 x 0.15 + 2 x 0.84 x 0.15.
+`benches/study.sp` holds every rival that exists, today `xor2tg_1` and `xor2pn_1`, each in five places with its own receiving inverter (nfet 1 um, pfet 2 um) on a supply of its own: four with the inputs held in one row and one with b and bn switching with 50 ps edges while a is low. A sixth copy has b and bn driven by `inv_1`. The deck starts from the DC operating point and reads the rows at rest 1 ns after the start. The rest current is the largest current of a row's own supply, which feeds the cell's rails and the receiver; the ideal sources that hold a, an, b and bn are not counted, as in the XOR reference. `benches/gates.py` sums W times L over the devices of the extracted `xor2tg_1`: 0.378 um2, equal to the hand sum 2 x 0.42 x 0.15 + 2 x 0.84 x 0.15.
 
 | Row | tt | ss | Limit | Margin at the worse corner |
 |---|---|---|---|---|
@@ -214,6 +242,47 @@ Magic writes no cut layers into a LEF, so `ovrail.cells` adds the mcon cuts insi
 These figures come from the sign-off in the run of `make test` on commit 3662f4a on 2 cores (`taskset -c 0,1`). `make study` writes `build/study.md` from the run's `spec/values.csv`: every row of every rival at every corner with its margin (the distance to the limit divided by the limit), and the rivals ranked by their margins from the worst up. Margins are compared at 0.1 % of the limit and a tie goes to the next worst, because a full-swing cell's high rows cannot have more than 2.9 % of margin. The ranking reads each rival's binding rows alone; ranking every rival on the same rows, stretch rows included, is not built yet and stands in the pending list as `brief:study:ranking`.
 
 `make published` runs the three published netlists of the XOR reference ("Turn a two-transistor pass XOR into one whose output reaches both rails, in a small gate area", its three examples) through the same deck in ngspice 45 at tt, and writes `build/published/table.csv`. `tools/copy_published.py` copied the netlists and their figures into `tests/fixtures/published/` from the reference documents; CI reads only the copies. The comparison is printed and gates nothing. Every figure of the first two-nfet netlist came within 0.04 % of its published value (1.42654 against 1.427 V, 116.195 against 116.2 nA, 66.449 against 66.45 ps), and the worst figure of the three netlists is the second one's delay, 146.53 against 146.4 ps (+0.09 %).
+
+## Reduced-swing baseline
+
+`xor2pn_1` is the users' first XOR, kept as the study's baseline so that each rival is measured against the problem it solves. It is the first published netlist of the XOR reference: two `sky130_fd_pr__nfet_01v8` pass devices of W = 1 um and L = 0.15 um, one passing b while a is low and one passing bn while a is high. A high y stops about a threshold below the supply, so the inverter that receives it draws current at rest.
+
+The template's n row holds at most 0.84 um of diffusion. Each device therefore lies on its side in the n row, its gate running across a 1 um wide island with y below and b or bn above, and each gate turns up beside its island to a pad. The cell is 7 sites (3.22 um) wide, with its pins on li1 and no metal but its rails, and misses the stretch row `pn_width` (at most 1.76 um) at 3.60 um. Folding each device into two fingers of 0.5 um would fit 5 sites, but the kit's models bin a 0.5 um device apart from a 1 um one: the reference's second netlist, of two 0.5 um devices, rests at 1.393 V at tt against the first one's 1.427 V (`make published`), and a folded draft of this cell, not kept, rested at 1.331 V at ss in `signoff sim signoff/ovrail.toml study --corner ss`, below the swing limit.
+
+| Row | `xor2pn_1` at tt | at ss | Limit | Margin at the worse corner | `xor2tg_1` at tt and ss |
+|---|---|---|---|---|---|
+| `pn_y00`, `pn_y11` | 0.19 nV | 0.02 nV | at most 0.05 V | +100 % | 0.56 and 0.08 uV |
+| `pn_y01`, `pn_y10` | 1.4267 V | 1.3713 V | at least 1.35 V | +1.58 % | 1.800 and 1.800 V |
+| `pn_rest` (stretch) | 115.9 nA | 51.8 nA | at most 10 nA | -1059 % | 0.43 and 0.03 nA |
+| `pn_delay` (stretch) | 78.3 ps | 155.8 ps | at most 60 ps | -160 % | 29.3 and 34.9 ps |
+| `pn_driven` (stretch) | 77.0 ps | 152.6 ps | at most 60 ps | -154 % | 44.0 and 56.4 ps |
+| `pn_switch` (stretch) | 1.098 V | 1.052 V | at least 1.0 V | +5.2 % | |
+| `pn_gate_area` (stretch) | 0.300 um2 | 0.300 um2 | at most 0.4 um2 | +25.0 % | 0.378 um2 |
+| `pn_width` (stretch) | 3.60 um | 3.60 um | at most 1.76 um | -104.5 % | 2.22 um |
+
+The rest rows and the swing rows bind, and the others are printed and gate nothing. `pn_switch` is y 1.8 ns after b starts to rise with a low, well short of its level at rest. The rest current is the users' original problem, measured: the inverter that receives a high y of `xor2pn_1` draws 115.9 nA at tt, against 0.43 nA for `xor2tg_1`. These figures come from the sign-off in the run of `make test` on commit 93dc234 on 2 cores.
+
+Against the published first netlist on the same bench (`make published`, the same run), the extracted cell keeps its levels and rest current and is slower, because each 1 um device brings a junction of 0.265 um2 on y and on b or bn, and y's li1 runs under both islands.
+
+| Figure | Published | Published netlist, `make published` | Extracted `xor2pn_1` |
+|---|---|---|---|
+| y for a = 0, b = 1 | 1.427 V | 1.4265 V | 1.4267 V |
+| Largest current at rest | 116.2 nA | 116.2 nA | 115.9 nA |
+| Slower b-to-y delay | 66.45 ps | 66.45 ps | 78.3 ps |
+| Gate area | 0.300 um2 | 0.300 um2 | 0.300 um2 |
+
+`xor2pn_1` has its own Liberty, `lib/ovrail_pn_tt.lib` and `lib/ovrail_pn_ss.lib`, because after an edge y reaches only about 1.1 V within 2 ns and then creeps up over microseconds. On the heaviest load of its index (76.9 fF) y stands at 0.996 V at ss at the end of its window, 6 ns after the input ramp, so delays are taken at 30 % of the supply at inputs and outputs alike and slews between 10 % and 45 %, as the header states. Inputs are taken at 30 % too, because y follows b through a pass device and would otherwise cross its threshold before b crosses 50 %. The characteriser requires each rising y to stand at 50 % or more at the end of its window. The library's leakage is zero, because no device touches VPWR or VPB. The `[[cell]]` entry of `signoff/ovrail.toml` gives the logic check `levels = { y = [0.18, 0.9] }`: the lowest 1 lies 0.15 V below `pn_switch` at ss. The Liberty and Verilog pass `logic`, `liberty`, `arcs` and `rebuilt` in the sign-off.
+
+`ovrail.derate` measures `xor2pn_1` as it measures `xor2tg_1`. Its derate is 24.411, worst at ss on the b arc with a low and y rising into the next `inv_1` alone at a 23.1 ps input slew, where the real delay is 243.5 ps over the static-timing sum on a 10.4 ps cell delay. The excess is the slow creep of y from 30 % of the supply up to the switching point of the next `inv_1`, about 0.86 V, which no threshold below y's level removes. The factor multiplies every arc of the cell, so it is far too pessimistic on the a arcs, and the derated delays of the `xor2pn_1` tree below mean little. `benches/chain.py` runs four levels of `xor2pn_1` restored as in the block beside the chain of `xor2tg_1`, and the derated OpenSTA figure stays above ngspice's.
+
+| Corner | Input edge | ngspice | OpenSTA | OpenSTA with the derate |
+|---|---|---|---|---|
+| tt | rise | 2246.8 ps | 895.1 ps | 7240.2 ps |
+| tt | fall | 1001.7 ps | 650.8 ps | 6103.3 ps |
+| ss | rise | 3363.3 ps | 1164.0 ps | 8838.4 ps |
+| ss | fall | 1361.5 ps | 804.4 ps | 7146.8 ps |
+
+The swing-limit fault raises the limit of `pn_y01` to 1.375 V in a copy of the limits, just above the level at ss and below the one at tt; see Planted faults.
 
 ## Pass inputs and timing
 
@@ -233,18 +302,18 @@ The a arc is the worst, because the `inv_1` that holds b or bn charges y through
 
 | Corner | Input edge | ngspice | OpenSTA | OpenSTA with the derate |
 |---|---|---|---|---|
-| tt | rise | 1260.0 ps | 845.4 ps | 1490.7 ps |
+| tt | rise | 1260.1 ps | 845.4 ps | 1490.7 ps |
 | tt | fall | 1169.1 ps | 876.4 ps | 1478.8 ps |
-| ss | rise | 1581.2 ps | 1062.2 ps | 1887.1 ps |
+| ss | rise | 1581.1 ps | 1062.2 ps | 1887.1 ps |
 | ss | fall | 1497.1 ps | 1111.2 ps | 1897.7 ps |
 
-`block/timing.tcl` extracts the routed block's parasitics with OpenRCX and the platform's rules and times it in OpenSTA with the committed Liberty of each corner and a 53 ps input slew. The worst input-to-output delay, through the output buffers, is 0.725 ns at tt (0.897 ns with the derate) and 0.882 ns at ss (1.094 ns with the derate). The largest load on any y of the block is 9.10 fF, inside the load limit. Before the antenna diodes and the output buffers it was 0.634 ns at tt (run of commit 3662f4a), and with the diodes alone 0.666 ns (run of commit c1d178c). Level 1 takes b and bn straight from the block's inputs, whose drivers the derate does not cover. The plan states 0.60 ns at tt for the users' tree of `sky130_fd_sc_hd__xor2_1`, built by the OpenROAD flow scripts on sky130hd with no input slew; the project does not build that tree yet. Against that figure this tree, with its inverter on every inner node and its inverter pair at the output, is not faster, and `doc/cells.md` sets its nodes beside the kit's cell.
+`block/timing.tcl` extracts the routed block's parasitics with OpenRCX and the platform's rules and times it in OpenSTA with the committed Liberty of each corner and a 53 ps input slew, and `block/trees.py` gives each tree's worst path (see Parity block). The worst input-to-output delay of the `xor2tg_1` tree, through its output buffers, is 0.738 ns at tt (0.949 ns with the derate) and 0.897 ns at ss (1.154 ns with the derate), from the run of `make test` on commit 93dc234. The largest load on any y of the block is 10.74 fF, inside the load limit. With the tree alone it was 0.725 ns at tt (run of commit 692fca0), before the antenna diodes and the output buffers 0.634 ns (run of commit 3662f4a), and with the diodes alone 0.666 ns (run of commit c1d178c). Level 1 takes b and bn straight from the block's inputs, whose drivers the derate does not cover. The plan states 0.60 ns at tt for the users' tree of `sky130_fd_sc_hd__xor2_1`, built by the OpenROAD flow scripts on sky130hd with no input slew; the project does not build that tree yet. Against that figure this tree, with its inverter on every inner node and its inverter pair at the output, is not faster, and `doc/cells.md` sets its nodes beside the kit's cell.
 
-The figures of this section come from the run of `make test` on commit 692fca0 on 2 cores (`taskset -c 0,1`), unless a commit is named.
+The derate and chain figures of this section come from the run of `make test` on commit 93dc234 on 2 cores (`taskset -c 0,1`), unless a commit is named.
 
 ## Datasheets
 
-`make datasheets` writes `doc/datasheets/CELL.md` and a picture of each layout, `doc/datasheets/CELL.svg`, drawn from its GDS by `ovrail.datasheet`. Each sheet gives the function, the pins, the width and area (`spare_1` each gate beside its own kit cell, `sky130_fd_sc_hd__inv_1`, `nand2_1` and `nor2_1`, as `kit_cells` in `cells/cells.toml` names them), and for each logic cell its delay, transition, input capacitance, leakage for each state and switching energy at one stated slew and load, beside the nearest `sky130_fd_sc_hd` cell from the kit's tt Liberty, with the conditions that differ (row height, the pfets' threshold flavour, the kit's corners). The sheet of `xor2tg_1` also gives the derate and its load limit, the study's rows at tt and ss, and the energy drawn through b and bn, which `benches/input_energy.py` measures and checks against C V2 of a 10 fF load. Each sheet names the run that made its figures. You run `make datasheets` and then `make report` after `make test` on a clean commit, and commit the pages; CI never writes the documents. Both generators refuse a run whose commit had uncommitted changes, and each page states the commit and the CPUs that its run had. `make datasheets` comes first because its energy bench records the commit at its own start, which `make report` would leave with changes.
+`make datasheets` writes `doc/datasheets/CELL.md` and a picture of each layout, `doc/datasheets/CELL.svg`, drawn from its GDS by `ovrail.datasheet`. Each sheet gives the function, the pins, the width and area (`spare_1` each gate beside its own kit cell, `sky130_fd_sc_hd__inv_1`, `nand2_1` and `nor2_1`, as `kit_cells` in `cells/cells.toml` names them), and for each logic cell its delay, transition, input capacitance, leakage for each state and switching energy at one stated slew and load, beside the nearest `sky130_fd_sc_hd` cell from the kit's tt Liberty, with the conditions that differ (row height, the pfets' threshold flavour, the kit's corners). The sheets of the pass XORs also give the derate and its load limit, the study's rows at tt and ss, and the energy drawn through b and bn, which `benches/input_energy.py` measures and checks against C V2 of a 10 fF load for `xor2tg_1`, and against C V dV for `xor2pn_1`, whose y rises by only dV. The sheet of `xor2pn_1` also gives the thresholds of its own library, its two high levels with the margin of the level at rest over the swing limit, and the rest current of its receiver beside that of `xor2tg_1`. Each sheet names the run that made its figures. You run `make datasheets` and then `make report` after `make test` on a clean commit, and commit the pages; CI never writes the documents. Both generators refuse a run whose commit had uncommitted changes, and each page states the commit and the CPUs that its run had. `make datasheets` comes first because its energy bench records the commit at its own start, which `make report` would leave with changes.
 
 ## Flow
 
@@ -266,13 +335,13 @@ The figures of this section come from the run of `make test` on commit 692fca0 o
 | `make study` | `build/study.md`, the rivals' margins from the last sign-off |
 | `make published` | the published XOR netlists through the study's deck, in `build/published/table.csv` |
 | `make model-sets` | the study's `tg_delay` under both of the kit's model sets, in `build/model_sets/table.md` |
-| `make derate` | the derate of `xor2tg_1`, in `build/derate/ovrail_derate.tcl`, with every point in `build/derate/points.txt` |
-| `make chain` | four levels of `inv_1` and `xor2tg_1`, ngspice against OpenSTA with and without the derate |
+| `make derate` | the derate of each pass XOR, `xor2tg_1` and `xor2pn_1`, in `build/derate/ovrail_derate.tcl`, with every point in `build/derate/points.txt` |
+| `make chain` | four levels of `inv_1` and `xor2tg_1`, and four of `xor2pn_1` restored by `inv_1` pairs, ngspice against OpenSTA with and without the derate |
 | `make timing` | the routed block's worst delay in OpenSTA with its own parasitics; the paths are in `build/block/timing/timing.rpt` |
 | `make datasheets` | `doc/datasheets/` from the last `make test` |
 | `make report` | `doc/cells.md` from the last `make test` |
 | `make signoff` | `signoff run signoff/ovrail.toml` on the committed views |
-| `make test` | unit tests, layout and abstracts, Liberty and Verilog, the block and its taps, sign-off, the study, the published netlists, the chain and the model sets, with stage times |
+| `make test` | unit tests, layout and abstracts, Liberty and Verilog, the block and its taps, sign-off, then the block's timing, the study, the published netlists, the chains and the model sets, with stage times |
 
 The sign-off reads the committed views in `lef/`, `lib/` and `verilog/`, and its `[[rebuilt]]` entries compare each with its twin in `build/`, so a stale committed view fails CI.
 
@@ -286,10 +355,11 @@ The specification's swap fault has two halves, each with its own patch and `[[fa
 | a and an swapped in the schematic and the layout source of `xor2tg_1` together, so y becomes the XNOR (the function half) | `tests/faults/a_an_swapped.patch` | `logic` |
 | one tap of the routed block moved 1 um past the template's tap pitch, with no new routing | `tests/faults/move_tap.py` on the copy's DEF | `make taps` |
 | the pfet that passes b while a is low removed from the schematic and the layout source of `xor2tg_1` together | `tests/faults/pfet_removed.patch` | `spec:tg_y01` (y stops near 1.3 V) and `spec:tg_rest` (the receiver draws 166 to 237 nA), two entries |
+| the swing limit of `pn_y01` raised from 1.35 V to 1.375 V in a copy of `signoff/ovrail.limits.toml`, just above the level of `xor2pn_1` at ss and below the one at tt | `tests/faults/swing_limit.patch` | `spec:pn_y01` at ss, with tt passing |
 
 ## Listed misses
 
-The NOR2 of `spare_1` misses `nor_rise_a` (see Buffer and spare), which stands in `signoff/pending` with its figure.
+`xor2pn_1` is 7 sites wide and misses the stretch row `pn_width` at 3.60 um (see Reduced-swing baseline); its stretch rows of rest current and delay are missed too, which is the problem that the baseline stands for.
 
 `xor2tg_1` stays 4 sites wide, so the stretch row `tg_width` (at most 1.76 um, the layout's bounding box at 3 sites) is missed at 2.22 um. The attempts at 3 sites below were tried on paper against the kit's rules and the template's margins, and none of them was drawn. The last column says how far each was taken: worked out against the named rules, or not worked through in full, where the row was estimated from another row or its text does not show how its figure was reached.
 

@@ -33,10 +33,10 @@ The layout is drawn from its GDS, with the layers in these colours: nwell pale g
 | Pin | Direction | Use | Layer | Capacitance at tt (fF) | Capacitance at ss (fF) |
 |---|---|---|---|---|---|
 | A1 | input | signal | li1 | 2.698 | 2.640 |
-| A2 | input | signal | li1 | 2.697 | 2.638 |
+| A2 | input | signal | li1 | 2.731 | 2.672 |
 | B2 | input | signal | li1 | 2.687 | 2.625 |
-| A3 | input | signal | li1 | 6.119 | 5.964 |
-| B3 | input | signal | li1 | 4.844 | 4.740 |
+| A3 | input | signal | li1 | 5.871 | 5.740 |
+| B3 | input | signal | li1 | 5.757 | 5.626 |
 | Y1 | output | signal | li1 | - | - |
 | Y2 | output | signal | li1 | - | - |
 | Y3 | output | signal | li1 | - | - |
@@ -49,10 +49,10 @@ The layout is drawn from its GDS, with the layers in these colours: nwell pale g
 
 | | `spare_1` | `sky130_fd_sc_hd__inv_1` | `sky130_fd_sc_hd__nand2_1` | `sky130_fd_sc_hd__nor2_1` | Kit cells together |
 |---|---|---|---|---|---|
-| Width in sites of 0.46 um | 11 | 3 | 3 | 3 | 9 |
-| Width (um) | 5.06 | 1.38 | 1.38 | 1.38 | 4.14 |
+| Width in sites of 0.46 um | 12 | 3 | 3 | 3 | 9 |
+| Width (um) | 5.52 | 1.38 | 1.38 | 1.38 | 4.14 |
 | Height (um) | 4.08 | 2.72 | 2.72 | 2.72 | 2.72 |
-| Area (um2) | 20.645 | 3.754 | 3.754 | 3.754 | 11.261 |
+| Area (um2) | 22.522 | 3.754 | 3.754 | 3.754 | 11.261 |
 
 ## Timing and power
 
@@ -75,10 +75,10 @@ The gate computes Y2 = `(!(A2&B2))`.
 
 | Figure | `spare_1` at tt | `spare_1` at ss | `sky130_fd_sc_hd__nand2_1` at tt |
 |---|---|---|---|
-| Delay (ps) | 57.0 (B2 to Y2, when A2, rise) | 65.0 (B2 to Y2, when A2, rise) | 64.6 (B to Y, negative unate, rise) |
-| Transition (ps) | 43.2 (B2 to Y2, when A2, rise) | 48.6 (B2 to Y2, when A2, rise) | 44.4 (B to Y, negative unate, rise) |
-| Input capacitance (fF) | 2.70 (A2) | 2.64 (A2) | 2.32 (B) |
-| Switching energy (fJ) | 9.611 (B2 to Y2, when A2) | 9.917 (B2 to Y2, when A2) | 8.948 (B to Y) |
+| Delay (ps) | 57.1 (B2 to Y2, when A2, rise) | 65.1 (B2 to Y2, when A2, rise) | 64.6 (B to Y, negative unate, rise) |
+| Transition (ps) | 43.3 (B2 to Y2, when A2, rise) | 48.8 (B2 to Y2, when A2, rise) | 44.4 (B to Y, negative unate, rise) |
+| Input capacitance (fF) | 2.73 (A2) | 2.67 (A2) | 2.32 (B) |
+| Switching energy (fJ) | 9.673 (B2 to Y2, when A2) | 9.979 (B2 to Y2, when A2) | 8.948 (B to Y) |
 
 ### Y3 beside `sky130_fd_sc_hd__nor2_1`
 
@@ -86,49 +86,49 @@ The gate computes Y3 = `(!(A3|B3))`.
 
 | Figure | `spare_1` at tt | `spare_1` at ss | `sky130_fd_sc_hd__nor2_1` at tt |
 |---|---|---|---|
-| Delay (ps) | 60.6 (A3 to Y3, when !B3, rise) | 71.7 (A3 to Y3, when !B3, rise) | 99.3 (A to Y, negative unate, rise) |
-| Transition (ps) | 42.7 (B3 to Y3, when !A3, rise) | 49.0 (A3 to Y3, when !B3, rise) | 78.1 (A to Y, negative unate, rise) |
-| Input capacitance (fF) | 6.12 (A3) | 5.96 (A3) | 2.37 (A) |
-| Switching energy (fJ) | 22.565 (A3 to Y3, when !B3) | 22.760 (A3 to Y3, when !B3) | 10.341 (A to Y) |
+| Delay (ps) | 54.3 (A3 to Y3, when !B3, rise) | 65.5 (A3 to Y3, when !B3, rise) | 99.3 (A to Y, negative unate, rise) |
+| Transition (ps) | 42.0 (B3 to Y3, when !A3, rise) | 50.0 (B3 to Y3, when !A3, rise) | 78.1 (A to Y, negative unate, rise) |
+| Input capacitance (fF) | 5.87 (A3) | 5.74 (A3) | 2.37 (A) |
+| Switching energy (fJ) | 16.856 (A3 to Y3, when !B3) | 17.086 (A3 to Y3, when !B3) | 10.341 (A to Y) |
 
-The leakage belongs to the cell as a whole, every gate at once. `spare_1` leaks 1.01 nW on average over its input states at tt, and its kit cells together 0.009414 nW (`sky130_fd_sc_hd__inv_1` 0.005327 nW, `sky130_fd_sc_hd__nand2_1` 0.002118 nW and `sky130_fd_sc_hd__nor2_1` 0.00197 nW, each the average of its own states). Leakage per state below gives each state of the cell.
+The leakage belongs to the cell as a whole, every gate at once. `spare_1` leaks 0.9482 nW on average over its input states at tt, and its kit cells together 0.009414 nW (`sky130_fd_sc_hd__inv_1` 0.005327 nW, `sky130_fd_sc_hd__nand2_1` 0.002118 nW and `sky130_fd_sc_hd__nor2_1` 0.00197 nW, each the average of its own states). Leakage per state below gives each state of the cell.
 
 ## Leakage per state
 
 | State | `spare_1` at tt (nW) | `spare_1` at ss (nW) |
 |---|---|---|
-| `!A1&!A2&!B2&!A3&!B3` | 0.0172 | 0.01646 |
-| `!A1&!A2&!B2&!A3&B3` | 0.9146 | 0.1147 |
-| `!A1&!A2&!B2&A3&!B3` | 0.7711 | 0.1015 |
-| `!A1&!A2&!B2&A3&B3` | 0.04067 | 0.02633 |
-| `!A1&!A2&B2&!A3&!B3` | 0.01733 | 0.01649 |
-| `!A1&!A2&B2&!A3&B3` | 0.9147 | 0.1147 |
-| `!A1&!A2&B2&A3&!B3` | 0.7713 | 0.1015 |
-| `!A1&!A2&B2&A3&B3` | 0.0408 | 0.02636 |
-| `!A1&A2&!B2&!A3&!B3` | 0.02234 | 0.02138 |
-| `!A1&A2&!B2&!A3&B3` | 0.9197 | 0.1196 |
-| `!A1&A2&!B2&A3&!B3` | 0.7763 | 0.1064 |
-| `!A1&A2&!B2&A3&B3` | 0.04582 | 0.03125 |
-| `!A1&A2&B2&!A3&!B3` | 1.166 | 0.1203 |
-| `!A1&A2&B2&!A3&B3` | 2.063 | 0.2185 |
-| `!A1&A2&B2&A3&!B3` | 1.919 | 0.2053 |
-| `!A1&A2&B2&A3&B3` | 1.189 | 0.1301 |
-| `A1&!A2&!B2&!A3&!B3` | 0.5896 | 0.0667 |
-| `A1&!A2&!B2&!A3&B3` | 1.487 | 0.1649 |
-| `A1&!A2&!B2&A3&!B3` | 1.343 | 0.1517 |
-| `A1&!A2&!B2&A3&B3` | 0.613 | 0.07657 |
-| `A1&!A2&B2&!A3&!B3` | 0.5897 | 0.06673 |
-| `A1&!A2&B2&!A3&B3` | 1.487 | 0.1649 |
-| `A1&!A2&B2&A3&!B3` | 1.344 | 0.1517 |
-| `A1&!A2&B2&A3&B3` | 0.6132 | 0.07659 |
-| `A1&A2&!B2&!A3&!B3` | 0.5947 | 0.07162 |
-| `A1&A2&!B2&!A3&B3` | 1.492 | 0.1698 |
-| `A1&A2&!B2&A3&!B3` | 1.349 | 0.1566 |
-| `A1&A2&!B2&A3&B3` | 0.6182 | 0.08148 |
-| `A1&A2&B2&!A3&!B3` | 1.738 | 0.1705 |
-| `A1&A2&B2&!A3&B3` | 2.635 | 0.2687 |
-| `A1&A2&B2&A3&!B3` | 2.492 | 0.2555 |
-| `A1&A2&B2&A3&B3` | 1.761 | 0.1804 |
+| `!A1&!A2&!B2&!A3&!B3` | 0.02023 | 0.01961 |
+| `!A1&!A2&!B2&!A3&B3` | 0.71 | 0.1104 |
+| `!A1&!A2&!B2&A3&!B3` | 0.71 | 0.1104 |
+| `!A1&!A2&!B2&A3&B3` | 0.05416 | 0.03398 |
+| `!A1&!A2&B2&!A3&!B3` | 0.02036 | 0.01963 |
+| `!A1&!A2&B2&!A3&B3` | 0.7101 | 0.1104 |
+| `!A1&!A2&B2&A3&!B3` | 0.7101 | 0.1104 |
+| `!A1&!A2&B2&A3&B3` | 0.05429 | 0.03401 |
+| `!A1&A2&!B2&!A3&!B3` | 0.02538 | 0.02453 |
+| `!A1&A2&!B2&!A3&B3` | 0.7151 | 0.1153 |
+| `!A1&A2&!B2&A3&!B3` | 0.7151 | 0.1153 |
+| `!A1&A2&!B2&A3&B3` | 0.0593 | 0.0389 |
+| `!A1&A2&B2&!A3&!B3` | 1.169 | 0.1234 |
+| `!A1&A2&B2&!A3&B3` | 1.858 | 0.2142 |
+| `!A1&A2&B2&A3&!B3` | 1.858 | 0.2142 |
+| `!A1&A2&B2&A3&B3` | 1.202 | 0.1378 |
+| `A1&!A2&!B2&!A3&!B3` | 0.5926 | 0.06984 |
+| `A1&!A2&!B2&!A3&B3` | 1.282 | 0.1606 |
+| `A1&!A2&!B2&A3&!B3` | 1.282 | 0.1606 |
+| `A1&!A2&!B2&A3&B3` | 0.6265 | 0.08421 |
+| `A1&!A2&B2&!A3&!B3` | 0.5927 | 0.06987 |
+| `A1&!A2&B2&!A3&B3` | 1.282 | 0.1607 |
+| `A1&!A2&B2&A3&!B3` | 1.282 | 0.1607 |
+| `A1&!A2&B2&A3&B3` | 0.6266 | 0.08424 |
+| `A1&A2&!B2&!A3&!B3` | 0.5977 | 0.07476 |
+| `A1&A2&!B2&!A3&B3` | 1.287 | 0.1656 |
+| `A1&A2&!B2&A3&!B3` | 1.287 | 0.1656 |
+| `A1&A2&!B2&A3&B3` | 0.6317 | 0.08913 |
+| `A1&A2&B2&!A3&!B3` | 1.741 | 0.1737 |
+| `A1&A2&B2&!A3&B3` | 2.431 | 0.2645 |
+| `A1&A2&B2&A3&!B3` | 2.431 | 0.2645 |
+| `A1&A2&B2&A3&B3` | 1.775 | 0.188 |
 
 ## Conditions
 
@@ -144,16 +144,16 @@ The tt corner of ovrail is at 27 C and 1.8 V, and the kit's tt Liberty at 25 C a
 
 | Row | Unit | Limit | tt | ss | Margin |
 |---|---|---|---|---|---|
-| NOR2: rise delay from its first input, 10 fF, 50 ps edges | ps | at most 80 | 86.44 | - | -8.053 % at tt |
-| NOR2: rise delay from its second input, 10 fF, 50 ps edges | ps | at most 80 | 75.7 | - | +5.370 % at tt |
-| NOR2: fall delay from its first input, 10 fF, 50 ps edges | ps | at most 51 | 50.04 | - | +1.888 % at tt |
-| NOR2: fall delay from its second input, 10 fF, 50 ps edges | ps | at most 51 | 49.14 | - | +3.648 % at tt |
+| NOR2: rise delay from its first input, 10 fF, 50 ps edges | ps | at most 80 | 79.78 | - | +0.281 % at tt |
+| NOR2: rise delay from its second input, 10 fF, 50 ps edges | ps | at most 80 | 79.49 | - | +0.639 % at tt |
+| NOR2: fall delay from its first input, 10 fF, 50 ps edges | ps | at most 51 | 50.57 | - | +0.840 % at tt |
+| NOR2: fall delay from its second input, 10 fF, 50 ps edges | ps | at most 51 | 50.4 | - | +1.169 % at tt |
 | NOR2: sum of W times L | um2 | at most 1.06 | 1.059 | 1.059 | +0.094 % at tt |
 
 A margin is the distance from a value to its limit as a fraction of the limit, the least over the corners, and it is negative when the limit is missed.
 
 ## Source of the figures
 
-The figures come from the run of `make test` on commit 692fca0, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/spare_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/spare_1.gds`.
+The figures come from the run of `make test` on commit 93dc234, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/spare_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/spare_1.gds`.
 
-The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended OPEN at 2026-12-20 03:50 UTC (`build/signoff/ovrail/report.json`).
+The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended OPEN at 2026-12-20 09:31 UTC (`build/signoff/ovrail/report.json`).

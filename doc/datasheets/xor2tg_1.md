@@ -118,9 +118,9 @@ The largest is 244.0 pA in state `!a&b` at tt and 27.8 pA in state `a&!b` at ss.
 
 | Corner | Input edge | ngspice (ps) | OpenSTA (ps) | OpenSTA with the derate (ps) |
 |---|---|---|---|---|
-| tt | rise | 1260.0 | 845.4 | 1490.7 |
+| tt | rise | 1260.1 | 845.4 | 1490.7 |
 | tt | fall | 1169.1 | 876.4 | 1478.8 |
-| ss | rise | 1581.2 | 1062.2 | 1887.1 |
+| ss | rise | 1581.1 | 1062.2 | 1887.1 |
 | ss | fall | 1497.1 | 1111.2 | 1897.7 |
 
 ## Specification
@@ -139,7 +139,7 @@ The largest is 244.0 pA in state `!a&b` at tt and 27.8 pA in state `a&!b` at ss.
 
 ## Source of the figures
 
-The figures come from the run of `make test` on commit 692fca0, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/xor2tg_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/xor2tg_1.gds`.
+The figures come from the run of `make test` on commit 93dc234, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/xor2tg_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/xor2tg_1.gds`.
 
-The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended OPEN at 2026-12-20 03:50 UTC (`build/signoff/ovrail/report.json`).
-The figures of the pass inputs come from `benches/input_energy.py` on the same commit, on `build/extracted/xor2tg_1.spice`, in the run folders `build/datasheet/input_energy/tt`, `build/datasheet/input_energy/ss`.
+The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended OPEN at 2026-12-20 09:31 UTC (`build/signoff/ovrail/report.json`).
+The figures of the pass inputs come from `benches/input_energy.py` on the same commit, on `build/extracted/xor2tg_1.spice`, in the run folders `build/datasheet/input_energy/xor2tg_1/tt`, `build/datasheet/input_energy/xor2tg_1/ss`.
