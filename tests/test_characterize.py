@@ -927,7 +927,7 @@ def test_inverter_beside_a_nand2_matches_inv_1_alone(tmp_path, inverter, models)
     assert len(ch.leakages(cell, TT, values)) == 8
 
 
-SECOND_DECK = """* xor2pn_1 at tt, written by hand: one b edge each way with a low, and one a edge each way with b low
+SECOND_DECK = """* xor2pn_1 at tt, written for this test: one b edge each way with a low, and one a edge each way with b low
 .lib "{models}" tt
 .include "{netlist}"
 .temp 27
@@ -960,7 +960,7 @@ meas tran ya_high when v(ya)=0.81 rise=1
 
 @needs_kit
 def test_pn_delay_at_its_own_thresholds_matches_a_second_simulation(tmp_path, models):
-    # The characteriser's b and a arcs against a deck written by hand with PWL sources and crossing times.
+    # The characteriser's b and a arcs against a deck written with PWL sources and crossing times.
     # In the hand deck the a arc toggles the pair on the b sources, so a and b there are the same edges.
     path = ROOT / "tests" / "cases" / "derate_xor2pn_1.spice"
     entry = PN_ENTRY | {"functions": {"y": "(!a&an&b) | (a&!an&bn)"}}

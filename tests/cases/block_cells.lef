@@ -1,4 +1,4 @@
-# Sizes of the tree cells for the tests of the block's tree figures, written by hand
+# Sizes of the tree cells for the tests of the block's tree figures, written for the tests
 VERSION 5.7 ;
 MACRO xor2tg_1
   CLASS CORE ;

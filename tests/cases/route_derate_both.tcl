@@ -1,3 +1,3 @@
-# Derate for the tests of block/timing.tcl, written by hand with both pass cells. Load limit 20 fF on each pass output.
+# Derate for the tests of block/timing.tcl, written with both pass cells. Load limit 20 fF on each pass output.
 set_timing_derate -late -cell_delay 2.218 [get_lib_cells {*/xor2tg_1}]
 set_timing_derate -late -cell_delay 1.5 [get_lib_cells */xor2pn_1]
