@@ -8,7 +8,7 @@ SIGNED = echo "make: the sign-off's items are in build/signoff/ovrail/report.jso
 # ngspice sessions at once, one for each core that this process may use
 JOBS ?= $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 
-.PHONY: all setup template cells lef extract lib verilog views netlist block taps pin-access published model-sets study derate chain timing datasheets signoff unit test report pass-driver clean
+.PHONY: all setup template cells lef extract lib verilog views netlist block taps pin-access published model-sets study derate chain timing kit-tree tree-check datasheets signoff unit test report pass-driver clean
 
 all: signoff
 
@@ -104,7 +104,7 @@ test:
 	tools/stage.sh liberty $(MAKE) --no-print-directory -o lef verilog derate
 	tools/stage.sh block $(MAKE) --no-print-directory -o lef block taps pin-access
 	tools/stage.sh signoff signoff run signoff/ovrail.toml
-	tools/stage.sh study $(MAKE) --no-print-directory timing study published chain model-sets
+	tools/stage.sh study $(MAKE) --no-print-directory kit-tree timing tree-check study published chain model-sets
 	@echo "stage times:"; cat build/stages.txt
 	@$(SIGNED); echo "make: the stage times are in build/stages.txt"
 
@@ -118,15 +118,46 @@ chain: setup
 	$(PYTHON) benches/chain.py --out build/chain
 
 # The routed block's worst paths from OpenSTA with its own parasitics and the committed derate, then each tree's
-# cells, area and delays, and the rest current of the xor2pn_1 tree's receivers from the last sign-off's study
+# cells, area, delays and switching energy, the rest current of the xor2pn_1 tree's receivers from the last
+# sign-off's study, and one table of every tree with the kit tree of make kit-tree where it has run
 timing:
 	mkdir -p build/block/timing
 	OVRAIL_OUT=build/block/timing openroad -exit -no_init block/timing.tcl > build/block/timing.log 2>&1 \
 		|| { tail -20 build/block/timing.log; exit 1; }
 	@grep -E '^(tt|ss) worst input to output' build/block/timing/timing.rpt || { echo 'timing: build/block/timing/timing.rpt has no summary'; exit 1; }
-	$(PYTHON) block/trees.py --netlist build/block/parity_final.v --lef lef --values build/signoff/ovrail/spec/values.csv \
+	$(PYTHON) block/trees.py --netlist build/block/parity_final.v --lef lef --lib-dir lib \
+		--values build/signoff/ovrail/spec/values.csv --kit-report build/kit/timing/timing.rpt \
 		--report build/block/timing/timing.rpt
 	@echo "timing: the paths are in build/block/timing/timing.rpt"
+
+# The worst path of the xor2s_1 tree at tt in ngspice from the extracted cells with the routed wire of make timing,
+# against OpenSTA; make extract and make timing come first
+tree-check: setup
+	$(PYTHON) benches/tree_check.py --out build/tree_check
+
+# The users' tree of sky130_fd_sc_hd__xor2_1 on the sky130hd platform, placed, routed and timed as the block with
+# the kit cells measured at our own tt and ss, and checked at tt against the kit's own Liberty
+KIT_PLATFORM = $(FLOW_HOME)/platforms/sky130hd
+KIT_LEF = $(KIT_PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
+KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+kit-tree: setup
+	signoff extract signoff/kit.toml --to build/kit/extracted
+	$(PYTHON) -m ovrail.characterize --list block/kit_cells.toml --kit-lef $(KIT_LEF) --extracted build/kit/extracted \
+		--runs build/kit/characterize --out build/kit --jobs $(JOBS)
+	$(PYTHON) -m ovrail.kit_tree --out build/kit/parity.v
+	$(PYTHON) -m ovrail.route --netlist build/kit/parity.v --liberty build/kit/kit_tt.lib --site unithd \
+		--site-lef $(KIT_PLATFORM)/lef/sky130_fd_sc_hd.tlef --cell-lef $(KIT_LEF) \
+		--tap sky130_fd_sc_hd__tapvpwrvgnd_1 --diode sky130_fd_sc_hd__diode_2 \
+		--fill sky130_fd_sc_hd__decap_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1 \
+		--gds $(KIT_PLATFORM)/gds --tracks $(KIT_PLATFORM)/make_tracks.tcl --out build/kit
+	mkdir -p build/kit/timing
+	OVRAIL_ODB=build/kit/parity.odb OVRAIL_DERATE=none OVRAIL_TREE_CELLS=sky130_fd_sc_hd__xor2_1 \
+		OVRAIL_LIBERTY_TT=build/kit/kit_tt.lib OVRAIL_LIBERTY_SS=build/kit/kit_ss.lib OVRAIL_OUT=build/kit/timing \
+		openroad -exit -no_init block/timing.tcl > build/kit/timing.log 2>&1 || { tail -20 build/kit/timing.log; exit 1; }
+	$(PYTHON) block/trees.py --kit --netlist build/kit/parity_final.v --lef $(KIT_LEF) \
+		--liberty tt=build/kit/kit_tt.lib ss=build/kit/kit_ss.lib --cross-check $(KIT_LIBERTY) \
+		--report build/kit/timing/timing.rpt
+	@echo "kit-tree: the paths and figures are in build/kit/timing/timing.rpt"
 
 # Datasheets in doc/datasheets from the last make test; you run it before a commit, and CI never does
 datasheets: setup

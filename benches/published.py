@@ -23,7 +23,7 @@ FIXTURES = REPO / "tests" / "fixtures" / "published"
 MODELS = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 NETLISTS = ("xor_1", "xor_2", "xor_3")
 # cells that the study bench holds, each replaced by the published netlist
-RIVALS = ("xor2tg_1", "xor2pn_1")
+RIVALS = ("xor2tg_1", "xor2pn_1", "xor2s_1")
 CORNER = "tt"
 VDD = 1.8
 TEMP = 27
@@ -180,7 +180,7 @@ def write_deck(name, folder, models, study=STUDY, fixtures=FIXTURES):
     inverter = text_file.read_text(INVERTER, BenchError)
 
     # the study deck must leave models and cells to the sign-off
-    for pattern, what in ((r"^\.lib\b", "a .lib line"), (r"^\.subckt\s+(xor2tg_1|xor2pn_1|inv_1|xor)\b", "its own cell")):
+    for pattern, what in ((r"^\.lib\b", "a .lib line"), (r"^\.subckt\s+(xor2tg_1|xor2pn_1|xor2s_1|inv_1|xor)\b", "its own cell")):
         if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
             raise BenchError(f"{study} holds {what}, which the sign-off would drop")
 

@@ -66,6 +66,32 @@ Xpnd_dbn tg_b pnd_bn 0 0 pnd_pwr pnd_pwr inv_1
 Xpnd 0 hi pnd_b pnd_bn pnd_y 0 0 pnd_pwr pnd_pwr xor2pn_1
 Xpnd_rx pnd_y pnd_out pnd_pwr receiver
 
+* xor2s_1 at rest in each row
+Vs00 s00_pwr 0 {vdd}
+Xs00 0 hi 0 hi s00_y 0 0 s00_pwr s00_pwr xor2s_1
+Xs00_rx s00_y s00_out s00_pwr receiver
+Vs01 s01_pwr 0 {vdd}
+Xs01 0 hi hi 0 s01_y 0 0 s01_pwr s01_pwr xor2s_1
+Xs01_rx s01_y s01_out s01_pwr receiver
+Vs10 s10_pwr 0 {vdd}
+Xs10 hi 0 0 hi s10_y 0 0 s10_pwr s10_pwr xor2s_1
+Xs10_rx s10_y s10_out s10_pwr receiver
+Vs11 s11_pwr 0 {vdd}
+Xs11 hi 0 hi 0 s11_y 0 0 s11_pwr s11_pwr xor2s_1
+Xs11_rx s11_y s11_out s11_pwr receiver
+
+* xor2s_1 with a low, on the edges of xor2tg_1
+Vs_pwr s_pwr 0 {vdd}
+Xs 0 hi tg_b tg_bn s_y 0 0 s_pwr s_pwr xor2s_1
+Xs_rx s_y s_out s_pwr receiver
+
+* the same with inv_1 driving b and bn
+Vsd_pwr sd_pwr 0 {vdd}
+Xsd_db tg_bn sd_b 0 0 sd_pwr sd_pwr inv_1
+Xsd_dbn tg_b sd_bn 0 0 sd_pwr sd_pwr inv_1
+Xsd 0 hi sd_b sd_bn sd_y 0 0 sd_pwr sd_pwr xor2s_1
+Xsd_rx sd_y sd_out sd_pwr receiver
+
 .control
 * run from the operating point; the rows are read at rest 1 ns after the start
 tran 1p 5.4n
@@ -120,6 +146,28 @@ print pn_driven
 
 * y 1.8 ns after b starts to rise at 1.2 ns, well short of the level at rest
 meas tran pn_switch find v(pn_y) at=3n
+
+* xor2s_1: the same rows
+meas tran s_y00 find v(s00_y) at=1n
+meas tran s_y01 find v(s01_y) at=1n
+meas tran s_y10 find v(s10_y) at=1n
+meas tran s_y11 find v(s11_y) at=1n
+meas tran s_i00 find i(vs00) at=1n
+meas tran s_i01 find i(vs01) at=1n
+meas tran s_i10 find i(vs10) at=1n
+meas tran s_i11 find i(vs11) at=1n
+let s_first = (abs(s_i00) + abs(s_i01) + abs(abs(s_i00) - abs(s_i01))) / 2
+let s_second = (abs(s_i10) + abs(s_i11) + abs(abs(s_i10) - abs(s_i11))) / 2
+let s_rest = 1e9 * (s_first + s_second + abs(s_first - s_second)) / 2
+print s_rest
+meas tran s_rise trig v(tg_b) val=0.9 rise=1 targ v(s_y) val=0.9 rise=1
+meas tran s_fall trig v(tg_b) val=0.9 fall=1 targ v(s_y) val=0.9 fall=1
+let s_delay = 1e12 * (s_rise + s_fall + abs(s_rise - s_fall)) / 2
+print s_delay
+meas tran sd_rise trig v(sd_b) val=0.9 rise=1 targ v(sd_y) val=0.9 rise=1
+meas tran sd_fall trig v(sd_b) val=0.9 fall=1 targ v(sd_y) val=0.9 fall=1
+let s_driven = 1e12 * (sd_rise + sd_fall + abs(sd_rise - sd_fall)) / 2
+print s_driven
 .endc
 
 .end

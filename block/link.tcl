@@ -3,10 +3,17 @@
 
 set platform $::env(PLATFORM_DIR)
 read_lef $platform/lef/sky130_fd_sc_hd.tlef
-read_lef $::env(OVRAIL_LEF_DIR)/ovrail12t.lef
-foreach lef [lsort [glob $::env(OVRAIL_LEF_DIR)/*.lef]] {
-    if {[file tail $lef] ne "ovrail12t.lef"} {
+# Another library's LEF files, a Tcl list with the site's first, in place of the library's own
+if {[info exists ::env(OVRAIL_CELL_LEFS)] && $::env(OVRAIL_CELL_LEFS) ne ""} {
+    foreach lef $::env(OVRAIL_CELL_LEFS) {
         read_lef $lef
+    }
+} else {
+    read_lef $::env(OVRAIL_LEF_DIR)/ovrail12t.lef
+    foreach lef [lsort [glob $::env(OVRAIL_LEF_DIR)/*.lef]] {
+        if {[file tail $lef] ne "ovrail12t.lef"} {
+            read_lef $lef
+        }
     }
 }
 # Liberty of the full-swing cells and of xor2pn_1, a Tcl list

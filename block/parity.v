@@ -38,7 +38,9 @@ module parity (
     p,
     pn,
     q,
-    qn
+    qn,
+    s,
+    sn
 );
 
     input x0;
@@ -77,6 +79,8 @@ module parity (
     output pn;
     output q;
     output qn;
+    output s;
+    output sn;
 
     wire y_l1_0;
     wire y_l1_1;
@@ -161,6 +165,36 @@ module parity (
     wire pn_y_l4_0;
     wire pn_rn_l4_0;
     wire pn_r_l4_0;
+    wire s_y_l1_0;
+    wire s_yn_l1_0;
+    wire s_y_l1_1;
+    wire s_yn_l1_1;
+    wire s_y_l1_2;
+    wire s_yn_l1_2;
+    wire s_y_l1_3;
+    wire s_yn_l1_3;
+    wire s_y_l1_4;
+    wire s_yn_l1_4;
+    wire s_y_l1_5;
+    wire s_yn_l1_5;
+    wire s_y_l1_6;
+    wire s_yn_l1_6;
+    wire s_y_l1_7;
+    wire s_yn_l1_7;
+    wire s_y_l2_0;
+    wire s_yn_l2_0;
+    wire s_y_l2_1;
+    wire s_yn_l2_1;
+    wire s_y_l2_2;
+    wire s_yn_l2_2;
+    wire s_y_l2_3;
+    wire s_yn_l2_3;
+    wire s_y_l3_0;
+    wire s_yn_l3_0;
+    wire s_y_l3_1;
+    wire s_yn_l3_1;
+    wire s_y_l4_0;
+    wire s_yn_l4_0;
     wire spare_hi;
     wire spare_lo;
 
@@ -262,6 +296,40 @@ module parity (
     inv_1 pn_inv_r_l4_0 (.A(pn_rn_l4_0), .Y(pn_r_l4_0));
     buf_2 pn_buf_q_l4_0 (.A(pn_r_l4_0), .X(q));
     buf_2 pn_buf_qn_l4_0 (.A(pn_rn_l4_0), .X(qn));
+
+    // Tree of xor2s_1, each node's complement from a twin with a and an exchanged, with its output buffers
+    xor2s_1 s_xor_l1_0 (.a(x0), .an(xn0), .b(x1), .bn(xn1), .y(s_y_l1_0));
+    xor2s_1 s_xorn_l1_0 (.a(xn0), .an(x0), .b(x1), .bn(xn1), .y(s_yn_l1_0));
+    xor2s_1 s_xor_l1_1 (.a(x2), .an(xn2), .b(x3), .bn(xn3), .y(s_y_l1_1));
+    xor2s_1 s_xorn_l1_1 (.a(xn2), .an(x2), .b(x3), .bn(xn3), .y(s_yn_l1_1));
+    xor2s_1 s_xor_l1_2 (.a(x4), .an(xn4), .b(x5), .bn(xn5), .y(s_y_l1_2));
+    xor2s_1 s_xorn_l1_2 (.a(xn4), .an(x4), .b(x5), .bn(xn5), .y(s_yn_l1_2));
+    xor2s_1 s_xor_l1_3 (.a(x6), .an(xn6), .b(x7), .bn(xn7), .y(s_y_l1_3));
+    xor2s_1 s_xorn_l1_3 (.a(xn6), .an(x6), .b(x7), .bn(xn7), .y(s_yn_l1_3));
+    xor2s_1 s_xor_l1_4 (.a(x8), .an(xn8), .b(x9), .bn(xn9), .y(s_y_l1_4));
+    xor2s_1 s_xorn_l1_4 (.a(xn8), .an(x8), .b(x9), .bn(xn9), .y(s_yn_l1_4));
+    xor2s_1 s_xor_l1_5 (.a(x10), .an(xn10), .b(x11), .bn(xn11), .y(s_y_l1_5));
+    xor2s_1 s_xorn_l1_5 (.a(xn10), .an(x10), .b(x11), .bn(xn11), .y(s_yn_l1_5));
+    xor2s_1 s_xor_l1_6 (.a(x12), .an(xn12), .b(x13), .bn(xn13), .y(s_y_l1_6));
+    xor2s_1 s_xorn_l1_6 (.a(xn12), .an(x12), .b(x13), .bn(xn13), .y(s_yn_l1_6));
+    xor2s_1 s_xor_l1_7 (.a(x14), .an(xn14), .b(x15), .bn(xn15), .y(s_y_l1_7));
+    xor2s_1 s_xorn_l1_7 (.a(xn14), .an(x14), .b(x15), .bn(xn15), .y(s_yn_l1_7));
+    xor2s_1 s_xor_l2_0 (.a(s_y_l1_0), .an(s_yn_l1_0), .b(s_y_l1_1), .bn(s_yn_l1_1), .y(s_y_l2_0));
+    xor2s_1 s_xorn_l2_0 (.a(s_yn_l1_0), .an(s_y_l1_0), .b(s_y_l1_1), .bn(s_yn_l1_1), .y(s_yn_l2_0));
+    xor2s_1 s_xor_l2_1 (.a(s_y_l1_2), .an(s_yn_l1_2), .b(s_y_l1_3), .bn(s_yn_l1_3), .y(s_y_l2_1));
+    xor2s_1 s_xorn_l2_1 (.a(s_yn_l1_2), .an(s_y_l1_2), .b(s_y_l1_3), .bn(s_yn_l1_3), .y(s_yn_l2_1));
+    xor2s_1 s_xor_l2_2 (.a(s_y_l1_4), .an(s_yn_l1_4), .b(s_y_l1_5), .bn(s_yn_l1_5), .y(s_y_l2_2));
+    xor2s_1 s_xorn_l2_2 (.a(s_yn_l1_4), .an(s_y_l1_4), .b(s_y_l1_5), .bn(s_yn_l1_5), .y(s_yn_l2_2));
+    xor2s_1 s_xor_l2_3 (.a(s_y_l1_6), .an(s_yn_l1_6), .b(s_y_l1_7), .bn(s_yn_l1_7), .y(s_y_l2_3));
+    xor2s_1 s_xorn_l2_3 (.a(s_yn_l1_6), .an(s_y_l1_6), .b(s_y_l1_7), .bn(s_yn_l1_7), .y(s_yn_l2_3));
+    xor2s_1 s_xor_l3_0 (.a(s_y_l2_0), .an(s_yn_l2_0), .b(s_y_l2_1), .bn(s_yn_l2_1), .y(s_y_l3_0));
+    xor2s_1 s_xorn_l3_0 (.a(s_yn_l2_0), .an(s_y_l2_0), .b(s_y_l2_1), .bn(s_yn_l2_1), .y(s_yn_l3_0));
+    xor2s_1 s_xor_l3_1 (.a(s_y_l2_2), .an(s_yn_l2_2), .b(s_y_l2_3), .bn(s_yn_l2_3), .y(s_y_l3_1));
+    xor2s_1 s_xorn_l3_1 (.a(s_yn_l2_2), .an(s_y_l2_2), .b(s_y_l2_3), .bn(s_yn_l2_3), .y(s_yn_l3_1));
+    xor2s_1 s_xor_l4_0 (.a(s_y_l3_0), .an(s_yn_l3_0), .b(s_y_l3_1), .bn(s_yn_l3_1), .y(s_y_l4_0));
+    xor2s_1 s_xorn_l4_0 (.a(s_yn_l3_0), .an(s_y_l3_0), .b(s_y_l3_1), .bn(s_yn_l3_1), .y(s_yn_l4_0));
+    buf_2 s_buf_s_l4_0 (.A(s_y_l4_0), .X(s));
+    buf_2 s_buf_sn_l4_0 (.A(s_yn_l4_0), .X(sn));
 
     // Tied-off spare gates for later repairs
     conb_1 tie_spare_0 (.HI(spare_hi), .LO(spare_lo));

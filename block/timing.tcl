@@ -1,6 +1,8 @@
 # Parity block timing
 # Run from the project's root: openroad -exit -no_init block/timing.tcl
-# Environment, each optional: OVRAIL_ODB, OVRAIL_DERATE, OVRAIL_LIB_DIR, OVRAIL_OUT
+# Environment, each optional: OVRAIL_ODB, OVRAIL_DERATE (none for a block without pass cells), OVRAIL_LIB_DIR,
+# OVRAIL_OUT, OVRAIL_TREE_CELLS (the XOR of each tree), OVRAIL_LIBERTY_TT and OVRAIL_LIBERTY_SS (Tcl lists in place
+# of the library's own files)
 
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
@@ -18,19 +20,25 @@ if {![info exists ::env(FLOW_HOME)]} {
 }
 set rules $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 set corners {tt ss}
-# the pass XOR of each tree; xor2pn_1 has a Liberty library of its own
-set pass_cells {xor2tg_1 xor2pn_1}
+# the XOR of each tree, and the pass XORs, which need a derate; xor2pn_1 has a Liberty library of its own
+set tree_cells [setting OVRAIL_TREE_CELLS {xor2tg_1 xor2pn_1 xor2s_1}]
+set known_pass {xor2tg_1 xor2pn_1}
+set pass_cells [expr {$derate eq "none" ? {} : $known_pass}]
+foreach corner $corners {
+    set libs($corner) [setting OVRAIL_LIBERTY_[string toupper $corner] \
+                           [list $lib_dir/ovrail_$corner.lib $lib_dir/ovrail_pn_$corner.lib]]
+}
 # input slew in ns, the kit's third index point, as in the chain bench
 set slew 0.0531329
 
 # Inputs
-foreach path [list $odb $derate $rules] {
+foreach path [concat [list $odb $rules] [expr {$derate eq "none" ? {} : [list $derate]}]] {
     if {![file isfile $path]} {
         error "timing: $path does not exist"
     }
 }
 foreach corner $corners {
-    foreach lib [list $lib_dir/ovrail_$corner.lib $lib_dir/ovrail_pn_$corner.lib] {
+    foreach lib $libs($corner) {
         if {![file isfile $lib]} {
             error "timing: $lib does not exist"
         }
@@ -49,22 +57,24 @@ proc require_utf8 {path} {
 }
 
 # Take the load limit from the derate file, which states it on its first line
-require_utf8 $derate
-set stream [open $derate]
-set first [gets $stream]
-close $stream
-if {![regexp {Load limit ([0-9.]+) fF} $first -> limit_ff]} {
-    error "timing: $derate states no load limit on its first line"
-}
+if {$derate ne "none"} {
+    require_utf8 $derate
+    set stream [open $derate]
+    set first [gets $stream]
+    close $stream
+    if {![regexp {Load limit ([0-9.]+) fF} $first -> limit_ff]} {
+        error "timing: $derate states no load limit on its first line"
+    }
 
-# Require a late derate for every pass cell, since a cell without one would be timed short
-set stream [open $derate]
-set derate_text [read $stream]
-close $stream
-foreach cell $pass_cells {
-    set pattern [format {set_timing_derate -late -cell_delay [0-9.]+ \[get_lib_cells [^\]]*\*/%s[\s\}\]]} $cell]
-    if {![regexp -line $pattern $derate_text]} {
-        error "timing: $derate sets no late cell derate on $cell"
+    # Require a late derate for every pass cell, since a cell without one would be timed short
+    set stream [open $derate]
+    set derate_text [read $stream]
+    close $stream
+    foreach cell $pass_cells {
+        set pattern [format {set_timing_derate -late -cell_delay [0-9.]+ \[get_lib_cells [^\]]*\*/%s[\s\}\]]} $cell]
+        if {![regexp -line $pattern $derate_text]} {
+            error "timing: $derate sets no late cell derate on $cell"
+        }
     }
 }
 file mkdir $out
@@ -73,8 +83,18 @@ file mkdir $out
 read_db $odb
 define_corners {*}$corners
 foreach corner $corners {
-    read_liberty -corner $corner $lib_dir/ovrail_$corner.lib
-    read_liberty -corner $corner $lib_dir/ovrail_pn_$corner.lib
+    foreach lib $libs($corner) {
+        read_liberty -corner $corner $lib
+    }
+}
+
+# A block timed without a derate must hold no pass cell, which would then be timed short
+if {$derate eq "none"} {
+    foreach cell $known_pass {
+        if {[llength [get_cells -quiet -filter "ref_name == $cell"]] > 0} {
+            error "timing: the block holds $cell, whose late derate is needed, but OVRAIL_DERATE is none"
+        }
+    }
 }
 
 # Parasitics of the routed wires, the same for both corners
@@ -97,7 +117,12 @@ foreach cell $pass_cells {
 }
 set report $out/timing.rpt
 set stream [open $report w]
-puts $stream "Parity block timing from $odb with $derate, input slew $slew ns, no output load"
+if {$derate eq "none"} {
+    puts $stream "Parity block timing from $odb with no derate, since it holds no pass cell, so each figure with the\
+        derate equals the one without; input slew $slew ns, no output load"
+} else {
+    puts $stream "Parity block timing from $odb with $derate, input slew $slew ns, no output load"
+}
 close $stream
 
 # Write a line to the screen and the report
@@ -111,7 +136,7 @@ proc note {report line {gap 0}} {
     close $stream
 }
 
-foreach corner $corners {
+foreach corner [expr {[llength $passes] ? $corners : {}}] {
     set largest 0.0
     set where ""
     foreach pin [get_pins -of_objects $passes -filter "direction == output"] {
@@ -134,24 +159,24 @@ foreach corner $corners {
     }
 }
 
-# Outputs of each tree, found by the pass cell in their fan-in
-foreach cell $pass_cells {
+# Outputs of each tree, found by the tree's XOR in their fan-in
+foreach cell $tree_cells {
     set tree_outputs($cell) {}
 }
 foreach port [all_outputs] {
     set kinds {}
     foreach inst [get_fanin -to $port -only_cells -flat -trace_arcs all] {
         set ref [get_property $inst ref_name]
-        if {$ref in $pass_cells && $ref ni $kinds} {
+        if {$ref in $tree_cells && $ref ni $kinds} {
             lappend kinds $ref
         }
     }
     if {[llength $kinds] != 1} {
-        error "timing: output [get_full_name $port] comes from [llength $kinds] kinds of pass cell ($kinds), not one"
+        error "timing: output [get_full_name $port] comes from [llength $kinds] kinds of tree cell ($kinds), not one"
     }
     lappend tree_outputs([lindex $kinds 0]) $port
 }
-foreach cell $pass_cells {
+foreach cell $tree_cells {
     if {[llength $tree_outputs($cell)] == 0} {
         error "timing: no output of the block comes from a tree of $cell"
     }
@@ -172,26 +197,68 @@ proc worst {corner label report outputs} {
     return $delay
 }
 
+# Worst path of a tree at a corner with the input pin of each cell, from which its switching energy is summed
+proc energy_path {corner cell odb out outputs} {
+    set path $out/path_${cell}_$corner.rpt
+    set stream [open $path w]
+    puts $stream "Worst path of the $cell tree at $corner from $odb, with each cell's input pin, for its switching\
+        energy; time in ns and capacitance in pF"
+    close $stream
+    report_checks -unconstrained -path_delay max -from [all_inputs] -to $outputs \
+        -corner $corner -fields {slew cap input_pin} -digits 6 -format full >> $path
+}
+
+# Capacitance of every net and the slews at every cell input at a corner, for the energy of the cells and nets
+# that switch beside a worst path
+proc net_file {corner odb out} {
+    set scenes [list [sta::find_scene $corner]]
+    set stream [open $out/nets_$corner.txt w]
+    puts $stream "Nets and cell inputs of $odb at $corner, for the switching energy of each tree; capacitance in pF\
+        and slew in ns"
+    foreach net [get_nets *] {
+        puts $stream [format "net %s %.6e" [get_full_name $net] \
+                          [expr {[$net capacitance [lindex $scenes 0] max] * 1e12}]]
+    }
+    foreach pin [get_pins -filter "direction == input" */*] {
+        foreach vertex [$pin vertices] {
+            puts $stream "pin [get_full_name $pin] [$vertex slew_scenes_string rise $scenes max 0 6]\
+                [$vertex slew_scenes_string fall $scenes max 0 6]"
+        }
+    }
+    close $stream
+}
+
 # Without and with the derate, for the block and for each tree
-set_cmd_units -time ns
+set_cmd_units -time ns -capacitance pF
 foreach corner $corners {
     set plain($corner) [worst $corner plain $report [all_outputs]]
-    foreach cell $pass_cells {
+    foreach cell $tree_cells {
         set plain($cell,$corner) [worst $corner "$cell tree plain" $report $tree_outputs($cell)]
+        energy_path $corner $cell $odb $out $tree_outputs($cell)
     }
+    net_file $corner $odb $out
 }
-source $derate
-foreach corner $corners {
-    set derated($corner) [worst $corner derated $report [all_outputs]]
-    foreach cell $pass_cells {
-        set derated($cell,$corner) [worst $corner "$cell tree derated" $report $tree_outputs($cell)]
+if {$derate eq "none"} {
+    foreach corner $corners {
+        set derated($corner) $plain($corner)
+        foreach cell $tree_cells {
+            set derated($cell,$corner) $plain($cell,$corner)
+        }
+    }
+} else {
+    source $derate
+    foreach corner $corners {
+        set derated($corner) [worst $corner derated $report [all_outputs]]
+        foreach cell $tree_cells {
+            set derated($cell,$corner) [worst $corner "$cell tree derated" $report $tree_outputs($cell)]
+        }
     }
 }
 foreach corner $corners {
     note $report [format "%s worst input to output %.4f ns, %.4f ns with the derate" \
                       $corner $plain($corner) $derated($corner)] [expr {$corner eq [lindex $corners 0]}]
 }
-foreach cell $pass_cells {
+foreach cell $tree_cells {
     foreach corner $corners {
         note $report [format "tree %s %s worst input to output %.4f ns, %.4f ns with the derate" \
                           $cell $corner $plain($cell,$corner) $derated($cell,$corner)]

@@ -57,6 +57,17 @@ def test_deck_prints_every_figure_of_its_rows(bench):
     assert not missing, f"{deck} prints no {', '.join(missing)}"
 
 
+@pytest.mark.parametrize("rival, prefix", [("xor2tg_1", "tg_"), ("xor2pn_1", "pn_"), ("xor2s_1", "s_")])
+def test_study_prints_every_row_of_each_rival(rival, prefix):
+    _, limits = configuration()
+    wanted = [row["figure"].split(".", 1)[1] for row in limits["spec"]
+              if row["figure"].startswith(f"study.{prefix}") and row["about"].startswith(f"{rival}:")]
+    assert wanted, f"no row of the specification reads the study of {rival}"
+    missing = [name for name in wanted if name not in printed((ROOT / "benches" / "study.sp").read_text())]
+    print(f"study: {rival} prints {len(wanted) - len(missing)} of {len(wanted)} rows")
+    assert not missing, f"benches/study.sp prints no {', '.join(missing)}"
+
+
 def test_a_deck_without_its_figure_is_caught():
     assert "recover" not in printed("* tie\n.control\nop\nprint hi lo\n.endc\n")
     assert {"hi", "lo"} <= printed("* tie\n.control\nop\nprint hi lo\n.endc\n")
@@ -92,6 +103,13 @@ def test_gate_area_matches_the_hand_sum():
 def test_gate_area_of_the_committed_schematic(root):
     assert gates.gate_area((root / "cells" / "xor2tg_1.cdl").read_text(), "xor2tg_1", "cdl") == \
         pytest.approx(0.378, abs=1e-9)
+
+
+def test_gate_area_of_the_static_rival():
+    # eight devices of 0.42 um by 0.15 um, the published 0.504 um2
+    text = (ROOT / "cells" / "xor2s_1.cdl").read_text()
+    assert gates.gate_area(text, "xor2s_1", "cdl") == pytest.approx(8 * 0.42 * 0.15, abs=1e-9)
+    assert gates.gate_area(text, "xor2s_1", "cdl", ["a", "an"]) == pytest.approx(4 * 0.42 * 0.15, abs=1e-9)
 
 
 def test_parallel_copies_count():
@@ -132,21 +150,28 @@ def evaluate(tmp_path, inputs, names):
     return {name: float(re.search(rf"^{name} = (\S+)", run.stdout, re.MULTILINE)[1]) for name in names}
 
 
+# Each delay figure and the two edges that it takes the slower of
+EDGES = [("tg_delay", "tg_rise", "tg_fall"), ("tg_driven", "tgd_rise", "tgd_fall"),
+         ("s_delay", "s_rise", "s_fall"), ("s_driven", "sd_rise", "sd_fall")]
+
+
 @pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not here")
+@pytest.mark.parametrize("figure, rise_name, fall_name", EDGES, ids=[row[0] for row in EDGES])
 @pytest.mark.parametrize("rise, fall", [(2e-11, 3e-11), (3e-11, 2e-11)])
-def test_study_takes_the_slower_edge(tmp_path, rise, fall):
-    values = evaluate(tmp_path, {"tg_rise": rise, "tg_fall": fall}, ["tg_delay"])
-    assert values["tg_delay"] == pytest.approx(30.0)
+def test_study_takes_the_slower_edge(tmp_path, figure, rise_name, fall_name, rise, fall):
+    values = evaluate(tmp_path, {rise_name: rise, fall_name: fall}, [figure])
+    assert values[figure] == pytest.approx(30.0)
 
 
 @pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not here")
-@pytest.mark.parametrize("largest", ["tg_i00", "tg_i01", "tg_i10", "tg_i11"])
-def test_study_takes_the_largest_rest_current_of_any_row(tmp_path, largest):
+@pytest.mark.parametrize("prefix", ["tg", "s"])
+@pytest.mark.parametrize("row", ["00", "01", "10", "11"])
+def test_study_takes_the_largest_rest_current_of_any_row(tmp_path, prefix, row):
     # supply currents are negative when the supply delivers them
-    inputs = {name: -1e-11 for name in ("tg_i00", "tg_i01", "tg_i10", "tg_i11")}
-    inputs[largest] = -4e-9
-    values = evaluate(tmp_path, inputs, ["tg_first", "tg_second", "tg_rest"])
-    assert values["tg_rest"] == pytest.approx(4.0)
+    inputs = {f"{prefix}_i{name}": -1e-11 for name in ("00", "01", "10", "11")}
+    inputs[f"{prefix}_i{row}"] = -4e-9
+    values = evaluate(tmp_path, inputs, [f"{prefix}_first", f"{prefix}_second", f"{prefix}_rest"])
+    assert values[f"{prefix}_rest"] == pytest.approx(4.0)
 
 
 # Files that are not UTF-8

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from ovrail import block
+from ovrail import block, energy
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "block" / "parity.v"
@@ -40,13 +40,13 @@ def wrapper(width):
     lines = ["// Parity proof wrapper, written by wrapper() in tests/test_block.py", "", "`default_nettype none", "",
              "module parity_check (",
              f"    input wire [{width - 1}:0] x,", "    output wire ok", ");", "",
-             f"    wire [{width - 1}:0] xn = ~x;", "    wire p;", "    wire pn;", "    wire q;", "    wire qn;", "",
-             "    parity block ("]
+             f"    wire [{width - 1}:0] xn = ~x;"] + [f"    wire {port};" for port in ("p", "pn", "q", "qn", "s", "sn")]
+    lines += ["", "    parity block ("]
     lines += [f"        .x{bit}(x[{bit}])," for bit in range(width)]
     lines += [f"        .xn{bit}(xn[{bit}])," for bit in range(width)]
-    lines += ["        .p(p),", "        .pn(pn),", "        .q(q),", "        .qn(qn)", "    );", "",
-              "    // Compare the outputs of both trees with the reduction XOR",
-              "    assign ok = (p == ^x) & (pn == ~^x) & (q == ^x) & (qn == ~^x);", "",
+    lines += [f"        .{port}({port})," for port in ("p", "pn", "q", "qn", "s")] + ["        .sn(sn)", "    );", ""]
+    lines += ["    // Compare the outputs of the three trees with the reduction XOR",
+              "    assign ok = (p == ^x) & (pn == ~^x) & (q == ^x) & (qn == ~^x) & (s == ^x) & (sn == ~^x);", "",
               "endmodule", "", "`default_nettype wire", ""]
     return "\n".join(lines)
 
@@ -105,6 +105,13 @@ PASS_FROM_PASS = [(".b(b_l1_1), .bn(bn_l1_1)", ".b(y_l1_1), .bn(bn_l1_1)")]
 PASS_FROM_PORT = [(".b(b_l1_1), .bn(bn_l1_1)", ".b(x1), .bn(xn1)")]
 # an xor2pn_1 of level 2 gated by the unrestored output of the level below, as in the plan's C1
 UNRESTORED = [(".a(pn_r_l1_0), .an(pn_rn_l1_0)", ".a(pn_y_l1_0), .an(pn_rn_l1_0)")]
+# the twin of an xor2s_1 leaf with a and an left as in the gate, so both give the node and none its complement
+TWIN_UNEXCHANGED = [("s_xorn_l1_2 (.a(xn4), .an(x4)", "s_xorn_l1_2 (.a(x4), .an(xn4)")]
+# an xor2s_1 of level 2 with the node and its complement swapped on a and an
+COMPLEMENT_SWAPPED = [("s_xor_l2_0 (.a(s_y_l1_0), .an(s_yn_l1_0)", "s_xor_l2_0 (.a(s_yn_l1_0), .an(s_y_l1_0)")]
+# the complement of an xor2s_1 leaf from an inverter in place of its twin, which computes the same
+INVERTED_TWIN = [("xor2s_1 s_xorn_l1_0 (.a(xn0), .an(x0), .b(x1), .bn(xn1), .y(s_yn_l1_0));",
+                  "inv_1 s_inv_l1_0 (.A(s_y_l1_0), .Y(s_yn_l1_0));")]
 # widths of the generated trees: the smallest, odd ones with an input carried up, one with a gate carried up
 WIDTHS = [2, 3, 5, 6, 7, 16, 24]
 
@@ -152,6 +159,32 @@ def test_proof_fails_on_a_swapped_leaf_of_the_reduced_tree(tmp_path):
     # the xor2tg_1 tree is whole, so only q and qn can show it
     assert prove(corrupt(tmp_path, (".a(x4), .an(xn4), .b(x5), .bn(xn5), .y(pn_y_l1_2)",
                                      ".a(x4), .an(xn4), .b(xn5), .bn(x5), .y(pn_y_l1_2)"))) is False
+
+
+@pytest.mark.parametrize("changes", [TWIN_UNEXCHANGED, COMPLEMENT_SWAPPED], ids=["twin unexchanged",
+                                                                          "complement swapped"])
+def test_proof_fails_on_a_swapped_complement_of_the_twinned_tree(tmp_path, changes):
+    # the other two trees are whole, so only s and sn can show it
+    assert prove(corrupt(tmp_path, *changes)) is False
+
+
+def test_proof_fails_on_a_wide_twinned_tree_with_a_swapped_complement(tmp_path):
+    netlist = generated(tmp_path, 24)
+    text = netlist.read_text()
+    old = "s_xorn_l1_11 (.a(xn22), .an(x22)"
+    assert text.count(old) == 1
+    netlist.write_text(text.replace(old, "s_xorn_l1_11 (.a(x22), .an(xn22)"))
+    assert prove(netlist, width=24) is False
+
+
+def test_proof_passes_a_twinned_tree_with_an_inverter_that_the_structure_check_refuses(tmp_path):
+    # An inverter gives the same complement as the twin, so only the structure check can keep the tree free of them
+    netlist = corrupt(tmp_path, *INVERTED_TWIN)
+    assert prove(netlist) is True
+    found = problems(*read(netlist))
+    print(found)
+    assert "s_xor_l1_0 has no twin with a and an exchanged" in found
+    assert "s_xor_l2_0.an is driven by inv_1 s_inv_l1_0" in found
 
 
 def test_proof_passes_an_unrestored_tree_that_the_structure_check_refuses(tmp_path):
@@ -257,8 +290,18 @@ def trace(net, driven, cells):
     return chain
 
 
+def twin(name, cells):
+    """The other xor2s_1 on the same b and bn with a and an exchanged, or None."""
+    pins = cells[name][1]
+    found = [other for other, (cell, others) in cells.items() if cell == "xor2s_1" and other != name
+             and [others[pin][1] for pin in ("a", "an", "b", "bn")]
+             == [pins[pin][1] for pin in ("an", "a", "b", "bn")]]
+    return found[0] if len(found) == 1 else None
+
+
 def value(net, driven, cells):
-    """Source of a net and whether it arrives inverted."""
+    """Source of a net and whether it arrives inverted; a twin whose a arrives inverted gives the complement of
+    the other."""
     chain = trace(net, driven, cells)
     source = chain[-1]
     inverted = sum(cells[name][0] == "inv_1" for name in chain[:-1]) % 2 == 1
@@ -268,6 +311,9 @@ def value(net, driven, cells):
     match = re.fullmatch(r"x(n?)(\d+)", source)
     if match:
         return f"x{match.group(2)}", inverted != bool(match.group(1))
+    other = twin(source, cells) if source in cells and cells[source][0] == "xor2s_1" else None
+    if other and value(cells[source][1]["a"][1], driven, cells)[1]:
+        return other, not inverted
     return source, inverted
 
 
@@ -280,21 +326,32 @@ def problems(ports, cells):
             if net in ("0", "1", "x", "z"):
                 found.append(f"{name}.{pin} is tied to the constant {net}")
 
-    # Pass inputs from restoring gates, and both pairs in opposite polarities
+    # Pass inputs from restoring gates, and both pairs in opposite polarities; a twin's a may carry the complement
     for name, (cell, pins) in cells.items():
-        if cell not in block.GATES:
+        if cell not in block.XORS:
             continue
         leaf = all(driven.get(pins[pin][1], ("nothing",))[0] == "port" for pin in ("a", "an"))
-        for pin in ("b", "bn"):
+        for pin in ("b", "bn") if cell in block.PASS else ():
             kind, driver = driven.get(pins[pin][1], ("nothing", None))
             if kind not in ("inv_1", "port", "conb_1"):
                 found.append(f"{name}.{pin} is driven by {kind} {driver}")
             elif kind == "port" and not leaf:
                 found.append(f"{name}.{pin} is driven by the port {driver} above the leaves")
+        if cell == "xor2s_1" and pins["y"][1] is not None and twin(name, cells) is None:
+            found.append(f"{name} has no twin with a and an exchanged")
         for true, complement in (("a", "an"), ("b", "bn")):
             source, inverted = value(pins[true][1], driven, cells)
-            if inverted or value(pins[complement][1], driven, cells) != (source, True):
+            allowed = cell == "xor2s_1" and true == "a" and twin(name, cells) is not None
+            if (inverted and not allowed) or value(pins[complement][1], driven, cells) != (source, not inverted):
                 found.append(f"{name}.{true} and {complement} are not a signal and its complement")
+
+    # The xor2s_1 tree takes every input straight from a port or an xor2s_1
+    for name, (cell, pins) in cells.items():
+        if cell == "xor2s_1" and pins["y"][1] is not None:
+            for pin in ("a", "an", "b", "bn"):
+                kind, driver = driven.get(pins[pin][1], ("nothing", None))
+                if kind not in ("port", "xor2s_1"):
+                    found.append(f"{name}.{pin} is driven by {kind} {driver}")
 
     # Ties feed only spare gates, whose outputs float
     for net, (kind, name) in driven.items():
@@ -347,10 +404,11 @@ def test_structure_of_the_committed_netlist():
     ports, cells = read(NETLIST)
     print("cells:", totals(cells))
     assert problems(ports, cells) == []
-    assert totals(cells) == {"xor2tg_1": 16, "xor2pn_1": 15, "inv_1": 54, "buf_2": 4, "spare_1": 2, "conb_1": 1,
-                             "diode_2": 32}
-    assert set(ports) == {f"x{bit}" for bit in range(16)} | {f"xn{bit}" for bit in range(16)} | {"p", "pn", "q", "qn"}
-    assert ports["p"] == ports["pn"] == ports["q"] == ports["qn"] == "output"
+    assert totals(cells) == {"xor2tg_1": 16, "xor2pn_1": 15, "xor2s_1": 30, "inv_1": 54, "buf_2": 6, "spare_1": 2,
+                             "conb_1": 1, "diode_2": 32}
+    assert set(ports) == {f"x{bit}" for bit in range(16)} | {f"xn{bit}" for bit in range(16)} | {"p", "pn", "q", "qn",
+                                                                                                "s", "sn"}
+    assert ports["p"] == ports["pn"] == ports["q"] == ports["qn"] == ports["s"] == ports["sn"] == "output"
     assert diodes(cells) == {f"diode_{port}": port for port in block.inputs(16)}
 
     # Leaves in input order, left child on a directly and right child on b through two inverters
@@ -392,6 +450,22 @@ def test_structure_of_the_committed_netlist():
     assert trace("q", driven, cells) == ["pn_buf_q_l4_0", "pn_inv_r_l4_0", "pn_inv_rn_l4_0", "pn_xor_l4_0"]
     assert reduced_loads(cells) == {f"pn_xor_l{level}_{position}": [f"pn_inv_rn_l{level}_{position}.A"]
                                     for level, width in ((1, 8), (2, 4), (3, 2), (4, 1)) for position in range(width)}
+    # The xor2s_1 tree: each node a gate and its twin on the same inputs with a and an exchanged, and no inverter
+    assert len(twinned_cone(ports, cells)) == 32
+    for level, width in ((1, 8), (2, 4), (3, 2), (4, 1)):
+        for position in range(width):
+            tag = f"l{level}_{position}"
+            true, complement = (cells[f"s_{kind}_{tag}"][1] for kind in ("xor", "xorn"))
+            assert [complement[pin][1] for pin in ("a", "an", "b", "bn")] == [true[pin][1] for pin in
+                                                                              ("an", "a", "b", "bn")]
+            assert (true["y"][1], complement["y"][1]) == (f"s_y_{tag}", f"s_yn_{tag}")
+            if level > 1:
+                left, right = f"l{level - 1}_{2 * position}", f"l{level - 1}_{2 * position + 1}"
+                assert [true[pin][1] for pin in ("a", "an", "b", "bn")] == [f"s_y_{left}", f"s_yn_{left}",
+                                                                           f"s_y_{right}", f"s_yn_{right}"]
+    assert trace("s", driven, cells) == ["s_buf_s_l4_0", "s_xor_l4_0"]
+    assert trace("sn", driven, cells) == ["s_buf_sn_l4_0", "s_xorn_l4_0"]
+    assert value("sn", driven, cells) == ("s_xor_l4_0", True)
     assert sorted(name for name in cells if "spare" in name) == ["gates_spare_0", "gates_spare_1", "inv_spare_0",
                                                                  "tie_spare_0", "xor_spare_0"]
     for name in ("gates_spare_0", "gates_spare_1"):
@@ -403,6 +477,24 @@ def test_structure_of_the_committed_netlist():
     text = NETLIST.read_text()
     assert not SUPPLIES & set(re.findall(r"\w+", text))
     assert "'b" not in text
+
+
+def twinned_cone(ports, cells):
+    """The cells of the xor2s_1 tree, from s and sn back to the ports, checked to hold no inverter and to pair each
+    gate with its twin."""
+    driven = drivers(ports, cells)
+    cone, stack = set(), ["s", "sn"]
+    while stack:
+        kind, name = driven[stack.pop()]
+        if kind == "port" or name in cone:
+            continue
+        cone.add(name)
+        stack += [net for direction, net in cells[name][1].values() if direction == "input"]
+    assert {cells[name][0] for name in cone} == {"xor2s_1", "buf_2"}, "the xor2s_1 tree holds another cell"
+    gates = [name for name in cone if cells[name][0] == "xor2s_1"]
+    assert all(twin(name, cells) in cone for name in gates)
+    assert len({frozenset((name, twin(name, cells))) for name in gates}) * 2 == len(gates)
+    return cone
 
 
 def reduced_loads(cells):
@@ -417,12 +509,14 @@ def reduced_loads(cells):
 
 
 def expected_totals(width):
-    """Cells of both trees. The xor2tg_1 tree: a gate for each input but one and a spare; three inverters for each
-    inner gate, one fewer where a carried input drives a and an, two at the root and a spare. The xor2pn_1 tree: a
-    gate for each input but one, each with two inverters. A buffer for each output and two spare gate cells."""
+    """Cells of the three trees. The xor2tg_1 tree: a gate for each input but one and a spare; three inverters for
+    each inner gate, one fewer where a carried input drives a and an, two at the root and a spare. The xor2pn_1 tree:
+    a gate for each input but one, each with two inverters. The xor2s_1 tree: two gates for each input but one and
+    no inverter. A buffer for each output and two spare gate cells."""
     inner = width - 1 - width // 2
-    return {"xor2tg_1": width, "xor2pn_1": width - 1, "inv_1": 3 * inner - width % 2 + 3 + 2 * (width - 1),
-            "buf_2": 4, "spare_1": 2, "conb_1": 1, "diode_2": 2 * width}
+    return {"xor2tg_1": width, "xor2pn_1": width - 1, "xor2s_1": 2 * (width - 1),
+            "inv_1": 3 * inner - width % 2 + 3 + 2 * (width - 1), "buf_2": 6, "spare_1": 2, "conb_1": 1,
+            "diode_2": 2 * width}
 
 
 @pytest.mark.parametrize("width", WIDTHS)
@@ -431,9 +525,12 @@ def test_structure_of_each_width(tmp_path, width):
     print(f"{width} inputs:", totals(cells))
     assert problems(ports, cells) == []
     assert totals(cells) == expected_totals(width)
-    assert set(ports) == {f"x{bit}" for bit in range(width)} | {f"xn{bit}" for bit in range(width)} | {"p", "pn", "q",
-                                                                                                      "qn"}
+    assert set(ports) == {f"x{bit}" for bit in range(width)} | {f"xn{bit}" for bit in range(width)} | {
+        "p", "pn", "q", "qn", "s", "sn"}
     assert diodes(cells) == {f"diode_{port}": port for port in block.inputs(width)}
+
+    # The xor2s_1 tree holds its gates and their twins and two buffers alone
+    assert len(twinned_cone(ports, cells)) == 2 * (width - 1) + 2
 
     # Each xor2pn_1 output drives one inv_1 alone, whose output and the inverter after it feed the next level
     loads = reduced_loads(cells)
@@ -443,7 +540,7 @@ def test_structure_of_each_width(tmp_path, width):
 
     # Above the leaves every pass input comes from an inverter, and a carried input drives a and an
     driven = drivers(ports, cells)
-    for gate in block.GATES:
+    for gate in block.PASS:
         inner = [name for name, (cell, _) in cells.items()
                  if cell == gate and "_l1_" not in name and "spare" not in name]
         for name in inner:
@@ -472,9 +569,12 @@ def test_structure_of_each_width(tmp_path, width):
     ([(".b(pn_r_l1_1), .bn(pn_rn_l1_1)", ".b(pn_y_l1_1), .bn(pn_rn_l1_1)")],
      "pn_xor_l2_0.b is driven by xor2pn_1 pn_xor_l1_1"),
     ([("pn_buf_q_l4_0 (.A(pn_r_l4_0)", "pn_buf_q_l4_0 (.A(pn_y_l4_0)")], "pn_xor_l4_0.y drives buf_2 pn_buf_q_l4_0.A"),
+    (TWIN_UNEXCHANGED, "s_xor_l1_2 has no twin with a and an exchanged"),
+    (COMPLEMENT_SWAPPED, "s_xor_l2_0 has no twin with a and an exchanged"),
+    (INVERTED_TWIN, "s_xorn_l2_0.a is driven by inv_1 s_inv_l1_0"),
 ], ids=["within leaf", "between leaves", "pass from pass", "pass from port", "constant", "used spare",
         "spare on a port", "used spare gate", "no output buffer", "unrestored gate", "b from reduced pass",
-        "unrestored buffer"])
+        "unrestored buffer", "twin unexchanged", "complement swapped", "inverted twin"])
 def test_structure_check_finds_each_fault(tmp_path, changes, message):
     ports, cells = read(corrupt(tmp_path, *changes))
     found = problems(ports, cells)
@@ -550,7 +650,9 @@ def carried_on_b(width):
     (rewired("diode_x3", DIODE="y_l1_0"), "diode_x3 stands on y_l1_0, which is not an input"),
     (rewired("diode_x3", DIODE=None), "diode_x3.DIODE is not connected"),
     (rewired("diode_x3", DIODE="floating"), "diode_x3 stands on floating, which is not an input"),
-    (rewired("pn_xor_l1_1", rewired("xor_l1_1", a="x0", an="xn0"), a="x0", an="xn0"), "x2 drives nothing"),
+    (rewired("s_xorn_l1_1", rewired("s_xor_l1_1", rewired("pn_xor_l1_1", rewired("xor_l1_1", a="x0", an="xn0"),
+                                                          a="x0", an="xn0"), a="x0", an="xn0"), a="xn0", an="x0"),
+     "x2 drives nothing"),
     (rewired("gates_spare_1", B3="y_l1_0"), "gates_spare_1.B3 of a spare is on y_l1_0, not on a conb_1 output"),
     (rewired("gates_spare_0", Y2="spare_y") + [("inv_load", "inv_1", {"A": "spare_y", "Y": None})],
      "gates_spare_0 is tied by conb_1 but drives spare_y"),
@@ -569,11 +671,25 @@ def carried_on_b(width):
      "xor_l2_0.b comes from pn_xor_l1_1, which is neither a port nor an xor2tg_1"),
     (rewired("pn_buf_qn_l4_0", A="pn_r_l4_0"), "q and qn are not an xor2pn_1 output and its complement"),
     (rewired("pn_buf_q_l4_0", A="p_l4_0"), "q and qn are not an xor2pn_1 output and its complement"),
+    (rewired("s_xorn_l1_2", a="x4", an="xn4"), "s_xor_l1_2 has 0 twins with a and an exchanged, not one"),
+    (rewired("s_xor_l2_0", a="s_yn_l1_0", an="s_y_l1_0"), "s_xor_l2_0 has 0 twins with a and an exchanged, not one"),
+    (rewired("s_xorn_l1_1", b="xn3", bn="x3"), "s_xor_l1_1 has 0 twins with a and an exchanged, not one"),
+    ([entry for entry in block.tree() if entry[0] != "s_xorn_l1_0"]
+     + [("s_inv_l1_0", "inv_1", {"A": "s_y_l1_0", "Y": "s_yn_l1_0"})],
+     "s_xor_l2_0.an is driven by s_inv_l1_0.Y; an xor2s_1 takes only ports and xor2s_1 outputs"),
+    (block.tree() + [("s_xor_l1_0_again", "xor2s_1", {"a": "x0", "an": "xn0", "b": "x1", "bn": "xn1",
+                                                      "y": "s_extra"})],
+     "s_xorn_l1_0 has 2 twins with a and an exchanged, not one"),
+    (rewired("s_buf_sn_l4_0", A="s_y_l4_0"), "s and sn are not an xor2s_1 output and its complement"),
+    (rewired("s_xorn_l2_0", rewired("s_xor_l2_0", a="y_l1_0", an="an_l1_0"), a="an_l1_0", an="y_l1_0"),
+     "s_xor_l2_0.a is driven by xor_l1_0.y; an xor2s_1 takes only ports and xor2s_1 outputs"),
 ], ids=["b from pass", "bn from pass", "b polarity", "a polarity", "unused net", "two drivers", "no driver",
         "open pin", "same name", "b from port", "no diode", "two diodes", "diode inside", "open diode",
         "diode on no net", "diode alone", "spare on a node", "spare gate used", "inverter spare on a port",
         "no buffer", "buffer on the wrong node", "unrestored gate", "unrestored buffer", "b from reduced pass",
-        "gate from the other tree", "pass from the other tree", "q and qn alike", "q from the other tree"])
+        "gate from the other tree", "pass from the other tree", "q and qn alike", "q from the other tree",
+        "twin unexchanged", "complement swapped", "twin's b swapped", "inverted twin", "two twins", "s and sn alike",
+        "s from the other tree"])
 def test_generator_check_finds_each_fault(instances, message):
     with pytest.raises(block.BlockError) as error:
         block.check(instances)
@@ -633,7 +749,7 @@ def test_width_below_two_or_not_whole_fails(tmp_path, text, message):
 
 
 def test_tree_needs_two_inputs():
-    assert len(block.tree(2)) == 19
+    assert len(block.tree(2)) == 23
     with pytest.raises(block.BlockError, match="at least 2 inputs, not 1"):
         block.tree(1)
 
@@ -664,29 +780,34 @@ def figures_of(text, tmp_path):
 
 
 def test_tree_figures_of_a_routed_netlist_by_hand(tmp_path):
-    # each tree of 3 inputs holds 2 gates, 4 inverters and 2 buffers; the sizes are those of block_cells.lef:
-    # xor2tg_1 and buf_2 1.84 x 4.08 = 7.5072 um2, xor2pn_1 3.22 x 4.08 = 13.1376 um2, inv_1 1.38 x 4.08 = 5.6304 um2
+    # the pass trees of 3 inputs hold 2 gates, 4 inverters and 2 buffers each, the xor2s_1 tree 4 gates and 2
+    # buffers; the sizes are those of block_cells.lef: xor2tg_1 and buf_2 1.84 x 4.08 = 7.5072 um2, xor2pn_1
+    # 3.22 x 4.08 = 13.1376 um2, xor2s_1 2.30 x 4.08 = 9.384 um2, inv_1 1.38 x 4.08 = 5.6304 um2
     figures = figures_of(ROUTED_3.read_text(), tmp_path)
     print(figures)
-    full, reduced = figures["xor2tg_1"], figures["xor2pn_1"]
-    assert full["outputs"] == ("p", "pn") and reduced["outputs"] == ("q", "qn")
+    full, reduced, twinned = figures["xor2tg_1"], figures["xor2pn_1"], figures["xor2s_1"]
+    assert full["outputs"] == ("p", "pn") and reduced["outputs"] == ("q", "qn") and twinned["outputs"] == ("s", "sn")
     assert dict(full["counts"]) == {"xor2tg_1": 2, "inv_1": 4, "buf_2": 2} and full["cells"] == 8
     assert dict(reduced["counts"]) == {"xor2pn_1": 2, "inv_1": 4, "buf_2": 2} and reduced["cells"] == 8
+    assert dict(twinned["counts"]) == {"xor2s_1": 4, "buf_2": 2} and twinned["cells"] == 6
     assert full["area_um2"] == Fraction("52.5504") and full["logic_um2"] == Fraction("37.536")
     assert reduced["area_um2"] == Fraction("63.8112") and reduced["logic_um2"] == Fraction("48.7968")
-    # pn_y_l1_0 and pn_y_l2_0 each drive one inv_1
-    assert reduced["receivers"] == 2
+    assert twinned["area_um2"] == Fraction("52.5504") and twinned["logic_um2"] == Fraction("37.536")
+    # pn_y_l1_0 and pn_y_l2_0 each drive one inv_1, and no xor2s_1 output drives one
+    assert reduced["receivers"] == 2 and twinned["receivers"] == 0
 
 
 def test_tree_figures_of_the_committed_netlist():
     # 16 inputs: 15 xor2tg_1, 23 inv_1 and 2 buf_2 (112.608 + 129.4992 + 15.0144 um2); 15 xor2pn_1, 30 inv_1 and
-    # 2 buf_2 (197.064 + 168.912 + 15.0144 um2)
+    # 2 buf_2 (197.064 + 168.912 + 15.0144 um2); 30 xor2s_1 and 2 buf_2 (281.52 + 15.0144 um2)
     figures = block.tree_figures(*block.read_netlist(NETLIST), block.cell_areas([CELL_SIZES]))
-    full, reduced = figures["xor2tg_1"], figures["xor2pn_1"]
+    full, reduced, twinned = figures["xor2tg_1"], figures["xor2pn_1"], figures["xor2s_1"]
     assert dict(full["counts"]) == {"xor2tg_1": 15, "inv_1": 23, "buf_2": 2}
     assert dict(reduced["counts"]) == {"xor2pn_1": 15, "inv_1": 30, "buf_2": 2}
-    assert (full["cells"], reduced["cells"]) == (40, 47)
+    assert dict(twinned["counts"]) == {"xor2s_1": 30, "buf_2": 2}
+    assert (full["cells"], reduced["cells"], twinned["cells"]) == (40, 47, 32)
     assert full["area_um2"] == Fraction("257.1216") and reduced["area_um2"] == Fraction("380.9904")
+    assert twinned["area_um2"] == Fraction("296.5344")
     assert reduced["receivers"] == 15
 
 
@@ -775,14 +896,40 @@ def test_missing_or_garbled_rest_figure_fails(case, message):
     assert message in str(error.value)
 
 
+# Swing of the xor2pn_1 outputs for their switching energy
+
+def test_swing_figure_is_read():
+    assert block.swing_figure(CASES / "block_values.csv") == {"tt": Decimal("1.09824"), "ss": Decimal("1.051611")}
+
+
+@pytest.mark.parametrize("rows, message", [
+    ("pn_switch,tt,1.09824,V,layout\n",
+     "has no pn_switch at ss, so the xor2pn_1 tree's switching energy has no figure"),
+    ("pn_switch,tt,1098.24,mV,layout\npn_switch,ss,1.051611,V,layout\n", "pn_switch is given in mV, not in V"),
+    ("pn_switch,tt,n/a,V,layout\npn_switch,ss,1.051611,V,layout\n",
+     "cannot read the value 'n/a' of pn_switch as a level after an edge"),
+], ids=["no ss", "unit", "garbled"])
+def test_missing_or_garbled_swing_fails(tmp_path, rows, message):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n" + rows)
+    with pytest.raises(block.BlockError) as error:
+        block.swing_figure(values)
+    print(error.value)
+    assert message in str(error.value)
+    with pytest.raises(block.BlockError, match="does not exist, so the xor2pn_1 tree's switching energy has no figure"):
+        block.swing_figure(tmp_path / "none.csv")
+
+
 # Delays of each tree from block/timing.tcl
 
 def test_tree_delays_are_read():
-    assert block.tree_delays(TIMING.read_text(), TIMING) == {
+    assert block.tree_delays(TIMING.read_text(), TIMING, cells=block.XORS) == {
         ("xor2tg_1", "tt"): (Decimal("0.6000"), Decimal("0.9000")), ("xor2tg_1", "ss"): (Decimal("0.7500"),
                                                                                          Decimal("1.1000")),
         ("xor2pn_1", "tt"): (Decimal("0.7000"), Decimal("0.8000")), ("xor2pn_1", "ss"): (Decimal("0.8500"),
-                                                                                         Decimal("0.9500"))}
+                                                                                         Decimal("0.9500")),
+        ("xor2s_1", "tt"): (Decimal("0.6500"), Decimal("0.6500")), ("xor2s_1", "ss"): (Decimal("0.8000"),
+                                                                                       Decimal("0.8000"))}
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -795,48 +942,128 @@ def test_tree_delays_are_read():
      "the block's worst delay at tt without the derate, 0.6000 ns, is not the slower tree's 0.7000 ns"),
     ("tt worst input to output 0.7000 ns, 0.9000", "tt worst input to output 0.7000 ns, 0.8000",
      "the block's worst delay at tt with the derate, 0.8000 ns, is not the slower tree's 0.9000 ns"),
-], ids=["no tree line", "twice", "no block line", "faster tree plain", "faster tree derated"])
+    ("tree xor2s_1 tt worst input to output 0.6500 ns", "tree xor2s_1 tt worst input to output 0.9500 ns",
+     "the block's worst delay at tt without the derate, 0.7000 ns, is not the slower tree's 0.9500 ns"),
+], ids=["no tree line", "twice", "no block line", "faster tree plain", "faster tree derated", "xor2s_1 slower"])
 def test_tree_delays_fail_unless_whole(old, new, message):
     text = TIMING.read_text()
     assert text.count(old) == 1, old
     with pytest.raises(block.BlockError) as error:
-        block.tree_delays(text.replace(old, new), TIMING)
+        block.tree_delays(text.replace(old, new), TIMING, cells=block.XORS)
     print(error.value)
     assert message in str(error.value)
 
 
 # The command that adds the trees to the report
 
-def run_trees(tmp_path, values):
+KIT_REPORT = CASES / "block_kit_timing.rpt"
+
+
+def run_trees(tmp_path, values, kit=KIT_REPORT):
+    """block/trees.py on the routed 3-input block, with its worst paths and nets from block/timing.tcl beside the
+    report, the committed Liberty and a kit report."""
     lefs = tmp_path / "lef"
     lefs.mkdir(exist_ok=True)
     shutil.copy(CELL_SIZES, lefs / "cells.lef")
     report = tmp_path / "timing.rpt"
     if not report.exists():
         shutil.copy(TIMING, report)
+    for case in CASES.glob("block_path_*.rpt"):
+        shutil.copy(case, tmp_path / case.name[len("block_"):])
+    for case in CASES.glob("block_nets_*.txt"):
+        shutil.copy(case, tmp_path / case.name[len("block_"):])
     environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
     run = subprocess.run([sys.executable, str(TREES_SCRIPT), "--netlist", str(ROUTED_3), "--lef", str(lefs),
-                          "--values", str(values), "--report", str(report)], capture_output=True, text=True,
-                         cwd=ROOT, env=environment)
+                          "--values", str(values), "--report", str(report), "--kit-report", str(kit)],
+                         capture_output=True, text=True, cwd=ROOT, env=environment)
     print(run.stdout + run.stderr)
     return run, report.read_text()
 
 
-def test_trees_command_writes_both_trees(tmp_path):
+def table(text):
+    """The rows of the table of every tree, by figure, each a list of its cells."""
+    lines = text[text.index("Figure  "):].splitlines()
+    rows = {}
+    for line in lines[1:]:
+        cells = re.split(r"\s{2,}", line.strip())
+        if len(cells) != 5:
+            break
+        rows[cells[0]] = cells[1:]
+    return rows
+
+
+def energies(text):
+    """Each tree's energy of one input edge at each corner, from its line of the report."""
+    return {(match[1], match[2]): float(match[3]) for match in re.finditer(
+        r"^tree (\S+) (tt|ss) switching energy of one input edge ([0-9.]+) fJ:", text, re.MULTILINE)}
+
+
+def test_trees_command_writes_every_tree(tmp_path):
     run, text = run_trees(tmp_path, CASES / "block_values.csv")
     assert run.returncode == 0
     assert ("tree xor2tg_1: outputs p and pn, 8 cells (2 xor2tg_1, 2 buf_2, 4 inv_1), 52.5504 um2 of cells, "
             "37.536 um2 without the output buffers") in text
+    assert ("tree xor2s_1: outputs s and sn, 6 cells (4 xor2s_1, 2 buf_2), 52.5504 um2 of cells, "
+            "37.536 um2 without the output buffers") in text
     assert ("tree xor2pn_1: its xor2pn_1 outputs drive 2 inv_1, and at rest they draw 2 x 115.9212 nA = 231.8424 nA at "
             "tt and 2 x 51.7902 nA = 103.5804 nA at ss") in text
-    table = text[text.index("Tree "):].splitlines()
-    assert table[2].split() == ["xor2pn_1", "8", "63.81", "0.7000", "0.8500", "0.8000", "0.9500", "231.8424",
-                                "103.5804"]
+
+    # The table: one column a tree and the kit's last, with the figures of the cases worked out by hand
+    rows = table(text)
+    print(rows)
+    assert rows["Cells"] == ["8", "8", "6", "16"]
+    assert rows["Cell area (um2)"] == ["52.55", "63.81", "52.55", "136.38"]
+    assert rows["Worst delay at tt (ns)"] == ["0.6000", "0.7000", "0.6500", "0.9000"]
+    assert rows["Worst delay at ss with the derate (ns)"] == ["1.1000", "0.9500", "0.8000", "1.2000"]
+    assert rows["Rest current of the receivers at tt (nA)"] == ["-", "231.8424", "-", "-"]
+    # 52.5504 / 136.3808 and 63.8112 / 136.3808; 0.6 / 0.9, 0.7 / 0.9 and 0.65 / 0.9; 1.1 / 1.2 and 0.95 / 1.2
+    assert rows["Area over the kit tree's"] == ["0.385", "0.468", "0.385", "1.000"]
+    assert rows["Delay at tt over the kit tree's"] == ["0.667", "0.778", "0.722", "1.000"]
+    assert rows["Delay at ss with the derate over the kit tree's"] == ["0.917", "0.792", "0.667", "1.000"]
+
+    # Each energy is its tree's line, over the kit's 120 fJ at tt and 110 fJ at ss
+    found = energies(text)
+    assert sorted(found) == sorted((cell, corner) for cell in block.XORS for corner in block.CORNERS)
+    for corner, kit in (("tt", 120.0), ("ss", 110.0)):
+        row = table(text)[f"Energy of one input edge at {corner} (fJ)"]
+        assert row == [f"{found[(cell, corner)]:.1f}" for cell in block.XORS] + [f"{kit:.1f}"]
+        assert table(text)[f"Energy at {corner} over the kit tree's"] == [
+            f"{found[(cell, corner)] / kit:.3f}" for cell in block.XORS] + ["1.000"]
 
     # A second run would give the trees twice
     run, again = run_trees(tmp_path, CASES / "block_values.csv")
     assert run.returncode == 1 and again == text
     assert run.stderr.strip().endswith("holds the trees already; run block/timing.tcl again")
+
+
+def test_trees_command_says_plainly_that_the_kit_tree_has_not_run(tmp_path):
+    run, text = run_trees(tmp_path, CASES / "block_values.csv", kit=tmp_path / "none.rpt")
+    assert run.returncode == 0
+    assert f"the kit tree's column empty, since {tmp_path / 'none.rpt'} does not exist: make kit-tree has not run" \
+        in text
+    rows = table(text)
+    assert all(row[3] == "make kit-tree has not run" for row in rows.values())
+    assert rows["Area over the kit tree's"][:3] == ["no kit tree"] * 3
+    assert rows["Cells"][:3] == ["8", "8", "6"]
+    assert not re.search(r"\b0\.0+\b", "\n".join(" ".join(row) for row in rows.values()))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tree sky130_fd_sc_hd__xor2_1 ss switching energy", "tree sky130_fd_sc_hd__xor2_1 ss switching power",
+     "has no switching energy of the kit tree at ss"),
+    ("tree sky130_fd_sc_hd__xor2_1: outputs p, 16 cells", "tree sky130_fd_sc_hd__xor2_1: outputs p, sixteen cells",
+     "gives the cells and area of the kit tree 0 times, not once"),
+    ("tree sky130_fd_sc_hd__xor2_1 tt worst input to output 0.9000 ns", "tree sky130_fd_sc_hd__xor2_1 tt worst 0.9 ns",
+     "has no worst delay of the tree of sky130_fd_sc_hd__xor2_1 at tt"),
+], ids=["no energy", "garbled cells", "no delay"])
+def test_trees_command_fails_on_a_garbled_kit_report(tmp_path, old, new, message):
+    kit = tmp_path / "kit.rpt"
+    text = KIT_REPORT.read_text()
+    assert text.count(old) == 1
+    kit.write_text(text.replace(old, new))
+    run, _ = run_trees(tmp_path, CASES / "block_values.csv", kit=kit)
+    assert run.returncode == 1
+    assert run.stderr.startswith("trees: ") and message in run.stderr and len(run.stderr.splitlines()) == 1
 
 
 def test_trees_command_fails_without_the_rest_figure(tmp_path):
@@ -845,6 +1072,105 @@ def test_trees_command_fails_without_the_rest_figure(tmp_path):
     assert run.returncode == 1
     assert run.stderr == (f"trees: {values} does not exist, so the xor2pn_1 tree's rest current has no figure; "
                           "run signoff run signoff/ovrail.toml first\n")
-    # the report keeps the other figures and says plainly that this one is missing, never zero
+    # the report keeps the other figures and says plainly that these are missing, never zero
     assert "tree xor2pn_1: its xor2pn_1 outputs drive 2 inv_1, and their current at rest has no figure" in text
-    assert text[text.index("Tree "):].splitlines()[2].split()[-2:] == ["none", "none"]
+    assert "tree xor2pn_1 tt switching energy of one input edge has no figure" in text
+    rows = table(text)
+    assert rows["Rest current of the receivers at tt (nA)"][1] == "none"
+    assert rows["Energy of one input edge at tt (fJ)"][1] == "none"
+    assert rows["Energy at tt over the kit tree's"][1] == "none"
+
+
+# Switching energy of one input edge
+
+ENERGY_NETLIST = CASES / "tree_energy_s.v"
+ENERGY_PATH = CASES / "tree_energy_path.rpt"
+ENERGY_NETS = CASES / "tree_energy_nets.txt"
+ENERGY_LIBERTY = CASES / "tree_energy.lib"
+
+
+def twinned_energy(path=ENERGY_PATH, nets=ENERGY_NETS, netlist=ENERGY_NETLIST):
+    ports, instances = block.read_netlist(netlist)
+    drivers_of, _ = block.net_drivers(instances, block.OUTPUTS)
+    members = block.cone(ports, instances, drivers_of, ("s", "sn"), block.OUTPUTS, "the xor2s_1 tree")
+    return energy.edge_energy(ports, instances, members, path, nets, [ENERGY_LIBERTY], None)
+
+
+def test_energy_of_a_twinned_tree_by_hand():
+    found, reduced = twinned_energy()
+    print(found)
+    # x0 rising: s_xor_l1_0 a rising into y rising with b low, 10 fJ; its twin a (xn0) falling into y falling, 4 fJ;
+    # the buffers rising and falling, 5 and 3 fJ. Nets: s_y 6, s_yn 5, s 2 and sn 2 fF, and x0 and xn0 with the
+    # two 2 fF pins of the tree on each, not the xor2tg_1 pins or the wire, 23 fF in all: 23 x 1.8 x 1.8 / 2 fJ
+    assert sorted(step.instance for step in found.steps) == ["s_buf_s_l1_0", "s_buf_sn_l1_0", "s_xor_l1_0",
+                                                             "s_xorn_l1_0"]
+    assert found.internal_fJ == pytest.approx(22.0)
+    assert found.nets_fJ == pytest.approx(37.26)
+    assert found.total_fJ == pytest.approx(59.26)
+    assert reduced == 0 and (found.start, found.end) == ("x0", "s")
+
+
+def test_energy_of_reduced_outputs_takes_their_swing():
+    # Each xor2pn_1 output that switches draws C V times its swing, so 1.1 V in place of 1.8 V takes
+    # C x 1.8 x 0.7 / 2 off each
+    ports, instances = block.read_netlist(ROUTED_3)
+    members = block.tree_figures(ports, instances, block.cell_areas([CELL_SIZES]))["xor2pn_1"]["instances"]
+    libraries = [ROOT / "lib" / "ovrail_tt.lib", ROOT / "lib" / "ovrail_pn_tt.lib"]
+    found = {swing: energy.edge_energy(ports, instances, members, CASES / "block_path_xor2pn_1_tt.rpt",
+                                      CASES / "block_nets_tt.txt", libraries, swing) for swing in ("1.8", "1.1")}
+    outputs = [step.load for step in found["1.8"][0].steps if step.cell == "xor2pn_1"]
+    print(found["1.8"][0].total_fJ, found["1.1"][0].total_fJ, outputs)
+    assert found["1.8"][1] == found["1.1"][1] == len(outputs) == 2
+    assert found["1.8"][0].total_fJ - found["1.1"][0].total_fJ == pytest.approx(sum(outputs) * 1.8 * 0.7 / 2 * 1e3)
+    with pytest.raises(energy.EnergyError, match="is an xor2pn_1 output, whose swing has no figure"):
+        energy.edge_energy(ports, instances, members, CASES / "block_path_xor2pn_1_tt.rpt", CASES / "block_nets_tt.txt",
+                          libraries, None)
+
+
+@pytest.mark.parametrize("case, change, message", [
+    ("nets", lambda text: text.replace("net s_yn_l1_0 0.005000\n", ""), "no capacitance of s_yn_l1_0"),
+    ("nets", lambda text: text.replace("pin s_buf_sn_l1_0/A 0.280000 0.090000", "pin s_buf_sn_l1_0/A 0.28"),
+     "cannot read the line 'pin s_buf_sn_l1_0/A 0.28'"),
+    ("nets", lambda text: text.replace("; capacitance in pF and slew in ns", ""),
+     "does not state capacitance in pF and slew in ns"),
+    ("nets", lambda text: text.replace("pin s_xorn_l1_0/a 0.055000 0.056000\n", ""), "gives no slew at s_xorn_l1_0/a"),
+    ("path", lambda text: text.replace("s_xor_l1_0/a (xor2s_1)", "s_xor_l1_0/q (xor2s_1)"), "is on no net"),
+    ("path", lambda text: text.replace("^ s_buf_s_l1_0/X", "v s_buf_s_l1_0/X"), "both edges"),
+], ids=["no net", "garbled pin", "no units", "no slew", "unknown pin", "two edges"])
+def test_energy_fails_on_a_garbled_input(tmp_path, case, change, message):
+    source = ENERGY_NETS if case == "nets" else ENERGY_PATH
+    damaged = tmp_path / source.name
+    damaged.write_text(change(source.read_text()))
+    with pytest.raises((block.BlockError, energy.EnergyError), match=message):
+        twinned_energy(**{case: damaged})
+    with pytest.raises(energy.EnergyError, match="does not exist"):
+        twinned_energy(nets=tmp_path / "none.txt")
+
+
+# Table of every tree
+
+def column(label, area, delay, energy_fJ, missing=None):
+    delays = {corner: (Decimal(delay), Decimal(delay)) for corner in block.CORNERS}
+    return block.Column(label, 10, Decimal(area), delays, {corner: energy_fJ for corner in block.CORNERS}, "-", missing)
+
+
+@pytest.mark.parametrize("order", ["larger first", "smaller first"])
+def test_table_ratios_by_hand_in_both_orders(order):
+    # 200 / 100 and 50 / 100 of area, 0.9 / 0.6 and 0.3 / 0.6 of delay, 150 / 120 and 60 / 120 of energy
+    larger, smaller = column("big", "200", "0.9", 150.0), column("small", "50", "0.3", 60.0)
+    trees = [larger, smaller] if order == "larger first" else [smaller, larger]
+    lines = block.table_lines(trees + [column("kit", "100", "0.6", 120.0)])
+    print("\n".join(lines))
+    rows = {re.split(r"\s{2,}", line)[0]: re.split(r"\s{2,}", line)[1:] for line in lines}
+    expected = {"big": ("2.000", "1.500", "1.250"), "small": ("0.500", "0.500", "0.500")}
+    for index, tree in enumerate(trees):
+        area, delay, energy_ratio = expected[tree.label]
+        assert rows["Area over the kit tree's"][index] == area
+        assert rows["Delay at ss with the derate over the kit tree's"][index] == delay
+        assert rows["Energy at tt over the kit tree's"][index] == energy_ratio
+    assert rows["Area over the kit tree's"][2] == "1.000"
+
+
+def test_table_refuses_a_kit_figure_of_zero():
+    with pytest.raises(block.BlockError, match="is not above zero"):
+        block.table_lines([column("tree", "50", "0.3", 60.0), column("kit", "0", "0.6", 120.0)])

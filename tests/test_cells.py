@@ -15,8 +15,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def test_committed_list_loads(root):
     listed = cells.load_list(root / "cells" / "cells.toml")
-    assert set(listed) == {"tap_1", "fill_1", "fill_2", "decap_4", "conb_1", "inv_1", "xor2tg_1", "xor2pn_1", "diode_2",
-                           "buf_2", "spare_1"}
+    assert set(listed) == {"tap_1", "fill_1", "fill_2", "decap_4", "conb_1", "inv_1", "xor2tg_1", "xor2pn_1", "xor2s_1",
+                           "diode_2", "buf_2", "spare_1"}
     for name, entry in listed.items():
         assert (root / "cells" / f"{name}.cdl").is_file()
         if entry["generator"] == "gdstk":

@@ -378,8 +378,8 @@ def test_points_of_an_unmeasured_cell_fail():
 def test_cell_is_found_in_the_one_file_that_holds_it():
     assert derate.holder(LIBERTY, "xor2pn_1") == LIBERTY[1] and derate.holder(LIBERTY, "inv_1") == LIBERTY[0]
     assert derate.cell_pin(LIBERTY, "xor2pn_1", "y", "max_capacitance") == pytest.approx(LIMIT)
-    with pytest.raises(derate.DerateError, match="none holds a cell xor2s_1"):
-        derate.holder(LIBERTY, "xor2s_1")
+    with pytest.raises(derate.DerateError, match="none holds a cell missing_1"):
+        derate.holder(LIBERTY, "missing_1")
     with pytest.raises(derate.DerateError, match="2 files hold a cell inv_1"):
         derate.holder([LIBERTY[0], LIBERTY[1], LIBERTY[0]], "inv_1")
 

@@ -11,7 +11,7 @@ import pytest
 
 from ovrail import cells, draw, rules
 
-COMMITTED = ["buf_2", "conb_1", "diode_2", "inv_1", "spare_1", "xor2pn_1", "xor2tg_1"]
+COMMITTED = ["buf_2", "conb_1", "diode_2", "inv_1", "spare_1", "xor2pn_1", "xor2s_1", "xor2tg_1"]
 
 
 @pytest.fixture

@@ -212,16 +212,18 @@ def test_deck_is_the_study_with_the_adapter(tmp_path):
     assert ".lib /kit/sky130.lib.spice tt" in lines and ".temp 27" in lines
     assert ".subckt xor2tg_1 a an b bn y VGND VNB VPB VPWR" in lines
     assert ".subckt xor2pn_1 a an b bn y VGND VNB VPB VPWR" in lines
-    assert lines.count("Xpublished a an b bn y VPWR xor") == 2
+    assert ".subckt xor2s_1 a an b bn y VGND VNB VPB VPWR" in lines
+    assert lines.count("Xpublished a an b bn y VPWR xor") == 3
     assert (ROOT / "cells" / "inv_1.cdl").read_text().strip() in deck
     assert (ROOT / "benches" / "study.sp").read_text().replace("{vdd}", "1.8") in deck
     assert "{vdd}" not in deck and lines[-1] == ".end"
     assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"
 
 
-def test_study_with_its_own_rival_fails(tmp_path):
+@pytest.mark.parametrize("rival", ["xor2pn_1", "xor2s_1"])
+def test_study_with_its_own_rival_fails(tmp_path, rival):
     study = tmp_path / "study.sp"
-    study.write_text((ROOT / "benches" / "study.sp").read_text() + ".subckt xor2pn_1 a an b bn y VGND VNB VPB VPWR\n.ends\n")
+    study.write_text((ROOT / "benches" / "study.sp").read_text() + f".subckt {rival} a an b bn y VGND VNB VPB VPWR\n.ends\n")
     with pytest.raises(bench.BenchError, match="its own cell"):
         bench.write_deck("xor_1", tmp_path / "run", "/kit/sky130.lib.spice", study=study)
 
@@ -231,6 +233,15 @@ def test_study_with_another_placeholder_fails(tmp_path):
     study.write_text((ROOT / "benches" / "study.sp").read_text().replace("PULSE(0 {vdd}", "PULSE({vss} {vdd}"))
     with pytest.raises(bench.BenchError, match="uses vss"):
         bench.write_deck("xor_1", tmp_path / "run", "/kit/sky130.lib.spice", study=study)
+
+
+def test_every_rival_of_the_study_is_replaced():
+    # Each cell that the study deck instantiates, but for its inverters, must be a rival that the adapter defines
+    study = (ROOT / "benches" / "study.sp").read_text()
+    used = {line.split()[-1] for line in study.splitlines() if line.startswith("X") and "=" not in line}
+    cells = used - {"receiver", "inv_1"}
+    print(f"published: the study deck holds {', '.join(sorted(cells))}")
+    assert cells == set(bench.RIVALS)
 
 
 def test_table_has_its_columns(tmp_path):

@@ -347,17 +347,22 @@ def test_flow_repairs_antennas_between_the_routers_and_fills_with_decaps_first(r
         assert commands.count(command) == 1, f"{command!r} is not in block/flow.tcl exactly once"
         return commands.index(command)
 
-    steps = ["tapcell -distance 14 -tapcell_master tap_1", "global_route -allow_congestion -verbose",
-             "repair_antennas diode_2 -iterations 5",
+    steps = ["tapcell -distance 14 -tapcell_master $tap", "global_route -allow_congestion -verbose",
+             "repair_antennas $diode -iterations 5",
              "detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 1",
-             "check_antennas -report_file $out/antenna.rpt", "filler_placement {decap_4 fill_2 fill_1}",
+             "check_antennas -report_file $out/antenna.rpt", "filler_placement $fill",
              "write_db $out/parity.odb"]
     print("\n".join(steps))
     assert [at(step) for step in steps] == sorted(at(step) for step in steps)
 
     # the supplies are connected again after the fill
     last = max(index for index, command in enumerate(commands) if command == "global_connect")
-    assert at("filler_placement {decap_4 fill_2 fill_1}") < last < at("write_db $out/parity.odb")
+    assert at("filler_placement $fill") < last < at("write_db $out/parity.odb")
+
+    # the library's own tap, diode and fill unless another library's are set, decaps first
+    for default in ("set tap [setting OVRAIL_TAP tap_1]", "set diode [setting OVRAIL_DIODE diode_2]",
+                    "set fill [setting OVRAIL_FILL {decap_4 fill_2 fill_1}]"):
+        assert at(default) < at("tapcell -distance 14 -tapcell_master $tap")
 
 
 # Pin access in both row orientations
@@ -430,9 +435,9 @@ def test_failed_openroad_is_one_line_naming_its_log(tmp_path, monkeypatch):
     assert "tail" in log.read_text()
 
 
-# The smallest block, routed and timed with both trees
+# The smallest block, routed and timed with every tree
 
-def test_two_inputs_route_and_time_with_both_trees(tmp_path, root, flow_home, monkeypatch):
+def test_two_inputs_route_and_time_with_every_tree(tmp_path, root, flow_home, monkeypatch):
     # The steps of ovrail.route without the stream-out, which needs every cell's GDS
     monkeypatch.chdir(root)
     out = tmp_path / "block"
@@ -460,17 +465,23 @@ def test_two_inputs_route_and_time_with_both_trees(tmp_path, root, flow_home, mo
     print("\n".join(line for line in run.stdout.splitlines() if line.startswith("timing: ")))
     assert run.returncode == 0, (run.stdout + run.stderr)[-2000:]
     run = subprocess.run([sys.executable, "block/trees.py", "--netlist", str(out / "parity_final.v"),
-                          "--values", str(CASES / "block_values.csv"), "--report", str(out / "timing" / "timing.rpt")],
+                          "--values", str(CASES / "block_values.csv"), "--report", str(out / "timing" / "timing.rpt"),
+                          "--kit-report", str(CASES / "block_kit_timing.rpt")],
                          cwd=root, env=env, capture_output=True, text=True)
     print(run.stdout + run.stderr)
     assert run.returncode == 0
     text = (out / "timing" / "timing.rpt").read_text()
 
-    # One gate, two inverters and two buffers a tree; the xor2pn_1 output drives one inverter
+    # One gate, two inverters and two buffers a pass tree, a gate and its twin and two buffers the xor2s_1 tree; the
+    # xor2pn_1 output drives one inverter
     assert re.search(r"^tree xor2tg_1: outputs p and pn, 5 cells \(1 xor2tg_1, 2 buf_2, 2 inv_1\)", text, re.MULTILINE)
     assert re.search(r"^tree xor2pn_1: outputs q and qn, 5 cells \(1 xor2pn_1, 2 buf_2, 2 inv_1\)", text, re.MULTILINE)
+    assert re.search(r"^tree xor2s_1: outputs s and sn, 4 cells \(2 xor2s_1, 2 buf_2\)", text, re.MULTILINE)
     assert ("tree xor2pn_1: its xor2pn_1 outputs drive 1 inv_1, and at rest they draw 1 x 115.9212 nA = 115.9212 nA "
             "at tt") in text
-    for cell in ("xor2tg_1", "xor2pn_1"):
+    for cell in ("xor2tg_1", "xor2pn_1", "xor2s_1"):
         for corner in ("tt", "ss"):
             assert re.search(rf"^tree {cell} {corner} worst input to output [0-9.]+ ns", text, re.MULTILINE)
+            assert re.search(rf"^tree {cell} {corner} switching energy of one input edge [0-9.]+ fJ", text,
+                             re.MULTILINE)
+    assert re.search(r"^Figure +xor2tg_1 +xor2pn_1 +xor2s_1 +sky130_fd_sc_hd__xor2_1$", text, re.MULTILINE)

@@ -18,20 +18,23 @@ VALUES = "build/signoff/ovrail/spec/values.csv"
 # the study's row of the rest current of xor2pn_1 with one receiving inverter, and the corners of the sign-off
 REST_ROW = "pn_rest"
 REST_UNIT = "nA"
+# the study's level of an xor2pn_1 output 1.8 ns after a rising b, the swing of the tree's y nets after an edge
+SWING_ROW = "pn_switch"
 CORNERS = ("tt", "ss")
 
 # Signal pins in the order of cells/CELL.cdl
 PINS = {
     "xor2tg_1": ("a", "an", "b", "bn", "y"),
     "xor2pn_1": ("a", "an", "b", "bn", "y"),
+    "xor2s_1": ("a", "an", "b", "bn", "y"),
     "inv_1": ("A", "Y"),
     "buf_2": ("A", "X"),
     "spare_1": ("A1", "A2", "B2", "A3", "B3", "Y1", "Y2", "Y3"),
     "conb_1": ("HI", "LO"),
     "diode_2": ("DIODE",),
 }
-OUTPUTS = {"xor2tg_1": ("y",), "xor2pn_1": ("y",), "inv_1": ("Y",), "buf_2": ("X",), "spare_1": ("Y1", "Y2", "Y3"),
-           "conb_1": ("HI", "LO"), "diode_2": ()}
+OUTPUTS = {"xor2tg_1": ("y",), "xor2pn_1": ("y",), "xor2s_1": ("y",), "inv_1": ("Y",), "buf_2": ("X",),
+           "spare_1": ("Y1", "Y2", "Y3"), "conb_1": ("HI", "LO"), "diode_2": ()}
 DIODE = "diode_2"
 TIE = "conb_1"
 BUFFER = "buf_2"
@@ -42,10 +45,16 @@ SPARE_GATES = 2
 
 # A parity tree: its XOR cell, the prefix of its names, and its outputs, the parity and its complement
 Tree = namedtuple("Tree", "cell prefix true complement")
-TREES = (Tree("xor2tg_1", "", "p", "pn"), Tree("xor2pn_1", "pn_", "q", "qn"))
-GATES = tuple(tree.cell for tree in TREES)
+TREES = (Tree("xor2tg_1", "", "p", "pn"), Tree("xor2pn_1", "pn_", "q", "qn"), Tree("xor2s_1", "s_", "s", "sn"))
+XORS = tuple(tree.cell for tree in TREES)
+# XORs whose b and bn pass through to y, so that only a restoring gate may drive them
+PASS = ("xor2tg_1", "xor2pn_1")
+# the pass trees, the only ones that ovrail.report reads and the default of tree_delays for it
+GATES = PASS
 # the XOR whose high output stops near 1.1 V after an edge, so that only an inverter may take it
 REDUCED = "xor2pn_1"
+# the XOR whose complement comes from a twin on the same inputs with a and an exchanged
+TWINNED = "xor2s_1"
 
 # Pairs of XOR pins that must carry a signal and its complement
 PAIRS = (("a", "an"), ("b", "bn"))
@@ -71,8 +80,28 @@ def outputs():
     return [port for tree in TREES for port in (tree.true, tree.complement)]
 
 
+def pair_up(nodes, join):
+    """Join nodes in pairs, level by level from 1, until one is left, and return it. join(level, pairs) gives the
+    nodes of a level from its pairs, the left child first; an odd last node is carried up a level."""
+    level = 0
+    while len(nodes) > 1:
+        level += 1
+        pairs = [(nodes[index], nodes[index + 1]) for index in range(0, len(nodes) - 1, 2)]
+        above = join(level, pairs)
+        if len(nodes) % 2:
+            above.append(nodes[-1])
+        nodes = above
+    return nodes[0]
+
+
+def input_nodes(width):
+    """The inputs as nodes, each with its complement and no tag."""
+    return [Node(f"x{bit}", None, f"xn{bit}") for bit in range(width)]
+
+
 def tree(width=WIDTH):
-    """Instances of both parity trees, the spares and the diodes as (name, cell, {pin: net}), in netlist order."""
+    """Instances of the three parity trees, the spares and the diodes as (name, cell, {pin: net}), in netlist
+    order."""
     if width < 2:
         raise BlockError(f"a parity tree needs at least 2 inputs, not {width}")
     instances = []
@@ -82,6 +111,7 @@ def tree(width=WIDTH):
 
     full_swing(width, add, TREES[0])
     restored(width, add, TREES[1])
+    twinned(width, add, TREES[2])
 
     # Spare gates for later repairs, tied off by one conb_1 so that no input floats and none sits on a rail
     add("tie_spare_0", TIE, HI="spare_hi", LO="spare_lo")
@@ -99,48 +129,31 @@ def tree(width=WIDTH):
 
 def full_swing(width, add, tree):
     """The xor2tg_1 tree: a node feeds a directly and an through one inv_1, or bn through one inv_1 and b through
-    a second."""
-    # Leaves take the primary inputs in both polarities; an odd last input is carried up as a port pair
-    level = 1
-    nodes = []
-    for position in range(width // 2):
-        y = f"y_l{level}_{position}"
-        add(f"xor_l{level}_{position}", tree.cell, a=f"x{2 * position}", an=f"xn{2 * position}",
-            b=f"x{2 * position + 1}", bn=f"xn{2 * position + 1}", y=y)
-        nodes.append(Node(y, f"l{level}_{position}", None))
-    if width % 2:
-        nodes.append(Node(f"x{width - 1}", None, f"xn{width - 1}"))
-
-    # Each inner level pairs the nodes below, the left child on a and the right on b; an odd last node goes up
-    while len(nodes) > 1:
-        level += 1
-        pairs = []
-        for position in range(len(nodes) // 2):
-            left, right = nodes[2 * position], nodes[2 * position + 1]
-            # Put a carried input on a, so that above the leaves every pass input comes from an inverter
-            if right.complement is not None and left.complement is None:
-                left, right = right, left
-            pairs.append((left, right))
+    a second. Leaves take the inputs in both polarities."""
+    def join(level, pairs):
+        # Put a carried input on a, so that above the leaves every pass input comes from an inverter
+        pairs = [(right, left) if right.complement is not None and left.complement is None else (left, right)
+                 for left, right in pairs]
 
         # Invert the left child for an, and the right child twice so b and bn both come from an inverter
         for left, right in pairs:
             if left.complement is None:
                 add(f"inv_an_{left.tag}", INVERTER, A=left.net, Y=f"an_{left.tag}")
-            add(f"inv_bn_{right.tag}", INVERTER, A=right.net, Y=f"bn_{right.tag}")
-            add(f"inv_b_{right.tag}", INVERTER, A=f"bn_{right.tag}", Y=f"b_{right.tag}")
+            if right.complement is None:
+                add(f"inv_bn_{right.tag}", INVERTER, A=right.net, Y=f"bn_{right.tag}")
+                add(f"inv_b_{right.tag}", INVERTER, A=f"bn_{right.tag}", Y=f"b_{right.tag}")
 
         above = []
         for position, (left, right) in enumerate(pairs):
             y = f"y_l{level}_{position}"
             add(f"xor_l{level}_{position}", tree.cell, a=left.net, an=left.complement or f"an_{left.tag}",
-                b=f"b_{right.tag}", bn=f"bn_{right.tag}", y=y)
+                b=right.net if right.complement else f"b_{right.tag}", bn=right.complement or f"bn_{right.tag}",
+                y=y)
             above.append(Node(y, f"l{level}_{position}", None))
-        if len(nodes) % 2:
-            above.append(nodes[-1])
-        nodes = above
+        return above
 
     # Restore the root through an inverter pair, and let each output leave through a buf_2
-    root = nodes[0]
+    root = pair_up(input_nodes(width), join)
     add(f"inv_pn_{root.tag}", INVERTER, A=root.net, Y=f"pn_{root.tag}")
     add(f"inv_p_{root.tag}", INVERTER, A=f"pn_{root.tag}", Y=f"p_{root.tag}")
     add(f"buf_p_{root.tag}", BUFFER, A=f"p_{root.tag}", X=tree.true)
@@ -160,43 +173,53 @@ def restored(width, add, tree):
         add(f"{prefix}inv_r_{tag}", INVERTER, A=f"{prefix}rn_{tag}", Y=f"{prefix}r_{tag}")
         return Node(f"{prefix}r_{tag}", tag, f"{prefix}rn_{tag}")
 
-    # Leaves take the primary inputs in both polarities; an odd last input is carried up as a port pair
-    nodes = []
-    for position in range(width // 2):
-        tag = f"l1_{position}"
-        add(f"{prefix}xor_{tag}", tree.cell, a=f"x{2 * position}", an=f"xn{2 * position}",
-            b=f"x{2 * position + 1}", bn=f"xn{2 * position + 1}", y=f"{prefix}y_{tag}")
-        nodes.append(restore(f"{prefix}y_{tag}", tag))
-    if width % 2:
-        nodes.append(Node(f"x{width - 1}", None, f"xn{width - 1}"))
-
     # Pair the restored nodes level by level, with a carried input on a so that above the leaves b is an inverter's
-    level = 1
-    while len(nodes) > 1:
-        level += 1
+    def join(level, pairs):
         above = []
-        for position in range(len(nodes) // 2):
-            left, right = nodes[2 * position], nodes[2 * position + 1]
-            if right.tag is None:
+        for position, (left, right) in enumerate(pairs):
+            if right.tag is None and left.tag is not None:
                 left, right = right, left
             tag = f"l{level}_{position}"
             add(f"{prefix}xor_{tag}", tree.cell, a=left.net, an=left.complement, b=right.net, bn=right.complement,
                 y=f"{prefix}y_{tag}")
             above.append(restore(f"{prefix}y_{tag}", tag))
-        if len(nodes) % 2:
-            above.append(nodes[-1])
-        nodes = above
+        return above
 
     # Let the restored root and its complement leave through a buf_2 each
-    root = nodes[0]
+    root = pair_up(input_nodes(width), join)
+    add(f"{prefix}buf_{tree.true}_{root.tag}", BUFFER, A=root.net, X=tree.true)
+    add(f"{prefix}buf_{tree.complement}_{root.tag}", BUFFER, A=root.complement, X=tree.complement)
+
+
+def twinned(width, add, tree):
+    """The xor2s_1 tree. Each node is two xor2s_1 on the same inputs: one gives the node y, and its twin, with a and
+    an exchanged, computes an ^ b, the complement yn. Every level is then one restoring gate with no inverter, and
+    each node drives two gate pins, one in each gate of the node above."""
+    prefix = tree.prefix
+
+    def join(level, pairs):
+        above = []
+        for position, (left, right) in enumerate(pairs):
+            tag = f"l{level}_{position}"
+            node = Node(f"{prefix}y_{tag}", tag, f"{prefix}yn_{tag}")
+            add(f"{prefix}xor_{tag}", tree.cell, a=left.net, an=left.complement, b=right.net, bn=right.complement,
+                y=node.net)
+            add(f"{prefix}xorn_{tag}", tree.cell, a=left.complement, an=left.net, b=right.net, bn=right.complement,
+                y=node.complement)
+            above.append(node)
+        return above
+
+    # Let the root and its complement leave through a buf_2 each
+    root = pair_up(input_nodes(width), join)
     add(f"{prefix}buf_{tree.true}_{root.tag}", BUFFER, A=root.net, X=tree.true)
     add(f"{prefix}buf_{tree.complement}_{root.tag}", BUFFER, A=root.complement, X=tree.complement)
 
 
 def check(instances, width=WIDTH):
     """Raise BlockError unless every pin is driven once, each pass pin by a restoring gate of its polarity, each
-    xor2pn_1 output by nothing but inverters, each tree by its own cell, every spare is tied through conb_1 and each
-    output leaves through a buf_2."""
+    xor2pn_1 output by nothing but inverters, each xor2s_1 by ports or xor2s_1 alone with a twin that has a and an
+    exchanged, each tree by its own cell, every spare is tied through conb_1 and each output leaves through a
+    buf_2."""
     drivers = {net: ("input", None) for net in inputs(width)}
     loads = {net: 0 for net in inputs(width)}
     takers = {}
@@ -267,43 +290,73 @@ def check(instances, width=WIDTH):
         if cell in LINKS and pins[LINKS[cell][1]] is not None:
             into, out, inverts = LINKS[cell]
             links[pins[out]] = (pins[into], inverts)
-        elif cell in GATES and pins["y"] is not None:
+        elif cell in XORS and cell != TWINNED and pins["y"] is not None:
             sources[pins["y"]] = (name, False)
         elif cell == TIE:
             sources[pins["LO"]] = ("tie", False)
             sources[pins["HI"]] = ("tie", True)
 
+    # Check that the xor2s_1 tree takes every input straight from a port or an xor2s_1, with no inverter
+    for name, cell, pins in instances:
+        if cell != TWINNED or pins["y"] is None:
+            continue
+        for pin in ("a", "an", "b", "bn"):
+            kind, driver = drivers[pins[pin]]
+            if kind not in ("input", TWINNED):
+                raise BlockError(f"{name}.{pin} is driven by {driver}; an {TWINNED} takes only ports and "
+                                 f"{TWINNED} outputs")
+
+    # Pair each xor2s_1 with its twin, which has the same b and bn and a and an exchanged
+    twins = {}
+    for name, cell, pins in instances:
+        if cell != TWINNED or pins["y"] is None:
+            continue
+        found = [other for other, kind, others in instances if kind == TWINNED and other != name
+                 and others["y"] is not None and (others["a"], others["an"], others["b"], others["bn"])
+                 == (pins["an"], pins["a"], pins["b"], pins["bn"])]
+        if len(found) != 1:
+            raise BlockError(f"{name} has {len(found)} twins with a and an exchanged, not one")
+        twins[pins["y"]] = (name, found[0])
+    gate_pins = {name: pins for name, _, pins in instances}
+
+    # The gate of a twin pair whose a is not inverted gives the node, and the other its complement
     def polarity(net, depth=0):
         if net in sources:
             return sources[net]
-        if depth > len(links):
-            raise BlockError(f"{net} lies on a loop of inverters and buffers")
+        if depth > len(links) + len(twins):
+            raise BlockError(f"{net} lies on a loop of gates, inverters and buffers")
+        if net in twins:
+            name, twin = twins[net]
+            inverted = polarity(gate_pins[name]["a"], depth + 1)[1]
+            return (twin if inverted else name), inverted
         into, inverts = links[net]
         source, inverted = polarity(into, depth + 1)
         return source, inverted != inverts
 
     # Check each XOR's pairs and its pass drivers; only a leaf, whose a and an are ports, takes b from ports
     for name, cell, pins in instances:
-        if cell not in GATES:
+        if cell not in XORS:
             continue
         leaf = all(drivers[pins[pin]][0] == "input" for pin in ("a", "an"))
-        for pin in PASS_PINS:
+        for pin in PASS_PINS if cell in PASS else ():
             kind, driver = drivers[pins[pin]]
-            if kind in GATES:
+            if kind in PASS:
                 raise BlockError(f"{name}.{pin} is driven by the pass output {driver}")
             if kind == "input" and not leaf:
                 raise BlockError(f"{name}.{pin} is driven by the port {pins[pin]} above the leaves")
         for true, complement in PAIRS:
             source, inverted = polarity(pins[true])
-            if inverted or polarity(pins[complement]) != (source, True):
+            # the twin that gives a complement takes the node on an
+            twin = true == "a" and pins["y"] in twins
+            if (inverted and not twin) or polarity(pins[complement]) != (source, not inverted):
                 raise BlockError(f"{name}: {true} ({pins[true]}) and {complement} ({pins[complement]}) "
                                  f"are not a signal and its complement")
 
     # Check that a tree's gates take their inputs from its own cell or from the ports; a spare takes ties
-    kinds = {name: cell for name, cell, _ in instances if cell in GATES}
+    kinds = {name: cell for name, cell, _ in instances if cell in XORS}
     ports = {f"x{bit}" for bit in range(width)}
     for name, cell, pins in instances:
-        if cell not in GATES or pins["y"] is None:
+        if cell not in XORS or pins["y"] is None:
             continue
         for pin in ("a", "b"):
             source = polarity(pins[pin])[0]
@@ -345,11 +398,12 @@ def render(instances, width=WIDTH):
                 nets.append(net)
     lines += [f"    wire {net};" for net in nets]
 
-    # Write one line per instance, grouped by cell, and the restored tree as one group
-    restored_tree = TREES[1]
+    # Write one line per instance, grouped by cell, and the restored and twinned trees as one group each
+    restored_tree, twinned_tree = TREES[1], TREES[2]
     previous = None
     for name, cell, pins in instances:
-        group = "spare" if "spare" in name else "restored" if name.startswith(restored_tree.prefix) else cell
+        group = "spare" if "spare" in name else "restored" if name.startswith(restored_tree.prefix) \
+            else "twinned" if name.startswith(twinned_tree.prefix) else cell
         if group != previous:
             lines.append("")
             if group == "spare":
@@ -357,6 +411,9 @@ def render(instances, width=WIDTH):
             elif group == "restored":
                 lines.append(f"    // Tree of {restored_tree.cell}, each node restored by an inverter pair, with its "
                              "output buffers")
+            elif group == "twinned":
+                lines.append(f"    // Tree of {twinned_tree.cell}, each node's complement from a twin with a and an "
+                             "exchanged, with its output buffers")
             elif group == BUFFER:
                 lines.append("    // Output buffers")
             elif group == DIODE:
@@ -386,13 +443,13 @@ DELAY = re.compile(r"^tree (\S+) (\S+) worst input to output ([0-9.]+) ns, ([0-9
                    re.MULTILINE)
 
 
-def read_netlist(path):
+def parse_netlist(path, error=BlockError, make="make block"):
     """Ports by direction and instances as (name, cell, {pin: net}) of a flat structural netlist, such as the one
     that ovrail.block or OpenROAD's write_verilog writes; a pin left open is left out."""
     path = Path(path)
     if not path.is_file():
-        raise BlockError(f"netlist {path} does not exist; run make block")
-    text = text_file.read_text(path, BlockError)
+        raise error(f"netlist {path} does not exist; run {make}")
+    text = text_file.read_text(path, error)
     text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.DOTALL)
     text = re.sub(r"^\s*`[^\n]*", " ", text, flags=re.MULTILINE)
     ports, instances = {}, []
@@ -409,19 +466,56 @@ def read_netlist(path):
         match = INSTANCE.fullmatch(statement)
         rest = CONNECTION.sub("", match[3]).replace(",", "").strip() if match else None
         if rest != "":
-            raise BlockError(f"{path}: cannot read the statement {' '.join(words)[:80]!r}")
-        pins = dict(CONNECTION.findall(match[3]))
-        pins = {pin: net for pin, net in pins.items() if net}
-        if match[1] not in PINS and pins:
-            raise BlockError(f"{path}: {match[2]} of {match[1]} has pins {', '.join(sorted(pins))}, "
-                             "which the block does not know")
-        if match[1] in PINS and not set(pins) <= set(PINS[match[1]]):
-            raise BlockError(f"{path}: {match[2]} of {match[1]} has pins {', '.join(sorted(pins))}, "
-                             f"not among {', '.join(PINS[match[1]])}")
+            raise error(f"{path}: cannot read the statement {' '.join(words)[:80]!r}")
+        pins = {pin: net for pin, net in CONNECTION.findall(match[3]) if net}
         instances.append((match[2], match[1], pins))
     if not instances:
-        raise BlockError(f"{path} holds no instance")
+        raise error(f"{path} holds no instance")
     return ports, instances
+
+
+def read_netlist(path):
+    """The routed block's ports and instances; a cell with connected pins must be one that the block knows."""
+    ports, instances = parse_netlist(path)
+    for name, cell, pins in instances:
+        if cell not in PINS and pins:
+            raise BlockError(f"{path}: {name} of {cell} has pins {', '.join(sorted(pins))}, "
+                             "which the block does not know")
+        if cell in PINS and not set(pins) <= set(PINS[cell]):
+            raise BlockError(f"{path}: {name} of {cell} has pins {', '.join(sorted(pins))}, "
+                             f"not among {', '.join(PINS[cell])}")
+    return ports, instances
+
+
+def net_drivers(instances, outputs_of, error=BlockError):
+    """The instance and cell that drive each net, and the (instance, cell, pin) that each net reaches."""
+    drivers, takers = {}, {}
+    for name, cell, pins in instances:
+        for pin, net in pins.items():
+            if pin in outputs_of[cell]:
+                if net in drivers:
+                    raise error(f"{net} is driven by {name}.{pin} and by {drivers[net][0]}")
+                drivers[net] = (name, cell)
+            else:
+                takers.setdefault(net, []).append((name, cell, pin))
+    return drivers, takers
+
+
+def cone(ports, instances, drivers, ends, outputs_of, label, error=BlockError):
+    """Instances from some nets back to the inputs."""
+    nets = {name: pins for name, _, pins in instances}
+    found, stack = set(), list(ends)
+    while stack:
+        net = stack.pop()
+        if ports.get(net) == "input":
+            continue
+        if net not in drivers:
+            raise error(f"{net} in {label} has no driver")
+        name, cell = drivers[net]
+        if name not in found:
+            found.add(name)
+            stack += [other for pin, other in nets[name].items() if pin not in outputs_of[cell]]
+    return found
 
 
 def cell_areas(lef_paths):
@@ -436,15 +530,7 @@ def cell_areas(lef_paths):
 def tree_figures(ports, instances, areas):
     """Each tree's cells, cell area and the inverters that its XOR outputs drive, found from its two outputs back
     to the inputs, by XOR cell."""
-    drivers, takers = {}, {}
-    for name, cell, pins in instances:
-        for pin, net in pins.items():
-            if pin in OUTPUTS[cell]:
-                if net in drivers:
-                    raise BlockError(f"{net} is driven by {name}.{pin} and by {drivers[net][0]}")
-                drivers[net] = (name, cell)
-            else:
-                takers.setdefault(net, []).append((name, cell, pin))
+    drivers, takers = net_drivers(instances, OUTPUTS)
     kinds = {name: cell for name, cell, _ in instances}
     nets = {name: pins for name, _, pins in instances}
 
@@ -454,26 +540,15 @@ def tree_figures(ports, instances, areas):
         for port in (tree.true, tree.complement):
             if ports.get(port) != "output":
                 raise BlockError(f"the netlist has no output {port} of the {tree.cell} tree")
-        cone, stack = set(), [tree.true, tree.complement]
-        while stack:
-            net = stack.pop()
-            if ports.get(net) == "input":
-                continue
-            if net not in drivers:
-                raise BlockError(f"{net} in the {tree.cell} tree has no driver")
-            name, cell = drivers[net]
-            if name in cone:
-                continue
-            cone.add(name)
-            stack += [other for pin, other in nets[name].items() if pin not in OUTPUTS[cell]]
+        found = cone(ports, instances, drivers, (tree.true, tree.complement), OUTPUTS, f"the {tree.cell} tree")
 
         # Check that the cone is the tree of one XOR cell and no other tree's
-        counts = Counter(kinds[name] for name in cone)
-        gates = sorted(cell for cell in GATES if counts[cell])
+        counts = Counter(kinds[name] for name in found)
+        gates = sorted(cell for cell in XORS if counts[cell])
         if gates != [tree.cell]:
             raise BlockError(f"the cone of {tree.true} and {tree.complement} holds {' and '.join(gates) or 'no XOR'}, "
                              f"not {tree.cell} alone")
-        for name in sorted(cone):
+        for name in sorted(found):
             if name in seen:
                 raise BlockError(f"{name} lies in the {seen[name]} tree and in the {tree.cell} tree")
             seen[name] = tree.cell
@@ -483,7 +558,7 @@ def tree_figures(ports, instances, areas):
 
         # Count the inverters on the XOR outputs; only an inverter may take an xor2pn_1 output, a diode aside
         receivers = 0
-        for name in cone:
+        for name in found:
             if kinds[name] != tree.cell:
                 continue
             for load, cell, pin in takers.get(nets[name]["y"], []):
@@ -494,17 +569,17 @@ def tree_figures(ports, instances, areas):
         area = sum(count * areas[cell] for cell, count in counts.items())
         figures[tree.cell] = {"outputs": (tree.true, tree.complement), "counts": counts, "cells": sum(counts.values()),
                               "area_um2": area, "logic_um2": area - counts[BUFFER] * areas.get(BUFFER, 0),
-                              "receivers": receivers}
+                              "receivers": receivers, "instances": found}
     return figures
 
 
-def rest_figure(path, row=REST_ROW, unit=REST_UNIT, corners=CORNERS):
-    """The study's rest current of one xor2pn_1 and its receiving inverter at each corner, in nA, from the
-    sign-off's values; a missing file, row or corner fails, and is never read as zero."""
+def study_figure(path, row, unit, what, reading, corners=CORNERS):
+    """A row of the study at each corner, as a Decimal in its unit, from the sign-off's values; a missing file,
+    row or corner fails, and is never read as zero. what names the figure that needs it, and reading what the
+    value is read as."""
     path = Path(path)
     if not path.is_file():
-        raise BlockError(f"{path} does not exist, so the {REDUCED} tree's rest current has no figure; "
-                         "run signoff run signoff/ovrail.toml first")
+        raise BlockError(f"{path} does not exist, so {what} has no figure; run signoff run signoff/ovrail.toml first")
     text = text_file.read_text(path, BlockError)
     try:
         lines = list(csv.reader(text.splitlines()))
@@ -520,21 +595,30 @@ def rest_figure(path, row=REST_ROW, unit=REST_UNIT, corners=CORNERS):
             raise BlockError(f"{path}:{number}: {row} has {len(fields)} fields, not 5")
         where, value, given = fields[1], fields[2], fields[3]
         try:
-            current = Decimal(value)
+            figure = Decimal(value)
         except InvalidOperation:
-            current = None
-        if current is None or not current.is_finite() or current < 0:
-            raise BlockError(f"{path}:{number}: cannot read the value {value!r} of {row} as a current at rest")
+            figure = None
+        if figure is None or not figure.is_finite() or figure < 0:
+            raise BlockError(f"{path}:{number}: cannot read the value {value!r} of {row} as {reading}")
         if given != unit:
             raise BlockError(f"{path}:{number}: {row} is given in {given or 'no unit'}, not in {unit}")
         if where in found:
             raise BlockError(f"{path}:{number}: {row} is given twice at {where}")
-        found[where] = current
+        found[where] = figure
     missing = [corner for corner in corners if corner not in found]
     if missing:
-        raise BlockError(f"{path} has no {row} at {' and '.join(missing)}, so the {REDUCED} tree's rest current "
-                         "has no figure")
+        raise BlockError(f"{path} has no {row} at {' and '.join(missing)}, so {what} has no figure")
     return {corner: found[corner] for corner in corners}
+
+
+def rest_figure(path, row=REST_ROW, unit=REST_UNIT, corners=CORNERS):
+    """The study's rest current of one xor2pn_1 and its receiving inverter at each corner, in nA."""
+    return study_figure(path, row, unit, f"the {REDUCED} tree's rest current", "a current at rest", corners)
+
+
+def swing_figure(path, row=SWING_ROW, corners=CORNERS):
+    """The study's level of an xor2pn_1 output after a rising edge at each corner, in V."""
+    return study_figure(path, row, "V", f"the {REDUCED} tree's switching energy", "a level after an edge", corners)
 
 
 def rest_current(receivers, figure):
@@ -568,22 +652,62 @@ def tree_delays(text, where, cells=GATES, corners=CORNERS):
     return found
 
 
+# Parity of each net of the trees
+
+PORT = re.compile(r"x(n?)(\d+)")
+
+
+def parities(ports, instances):
+    """A function that gives a net of the trees as (bits, inverted): the inputs whose parity it carries and whether
+    it carries the complement, found from x<k> and xn<k> through the XORs, inverters and buffers."""
+    drivers, _ = net_drivers(instances, OUTPUTS)
+    nets = {name: pins for name, _, pins in instances}
+    found = {}
+
+    def parity(net, depth=0):
+        if net in found:
+            return found[net]
+        if ports.get(net) == "input":
+            match = PORT.fullmatch(net)
+            if not match:
+                raise BlockError(f"the input {net} is neither x<k> nor xn<k>")
+            found[net] = (frozenset({int(match[2])}), bool(match[1]))
+            return found[net]
+        if net not in drivers:
+            raise BlockError(f"{net} has no driver")
+        if depth > len(instances):
+            raise BlockError(f"{net} lies on a loop")
+        name, cell = drivers[net]
+        pins = nets[name]
+        if cell in LINKS:
+            into, _, inverts = LINKS[cell]
+            bits, inverted = parity(pins[into], depth + 1)
+            value = (bits, inverted != inverts)
+        elif cell in XORS:
+            (left, left_inverted), (right, right_inverted) = parity(pins["a"], depth + 1), parity(pins["b"], depth + 1)
+            value = (left ^ right, left_inverted != right_inverted)
+        else:
+            raise BlockError(f"{net} is driven by {name}, a {cell}, which no tree holds")
+        found[net] = value
+        return value
+    return parity
+
+
 def plain(value):
     """A decimal without an exponent or trailing zeros."""
     text = format(value, "f")
     return text.rstrip("0").rstrip(".") if "." in text else text
 
 
-def tree_lines(figures, delays, rest, figure, netlist, lefs, values):
-    """Lines of the block report that give both trees."""
+def tree_lines(figures, rest, figure, netlist, lefs, values):
+    """Lines of the block report that give each tree's cells and the rest current of the xor2pn_1 tree."""
     lines = [f"{TREES_TITLE} {netlist}, found from each tree's outputs back to the inputs, with the cell sizes "
              f"of {lefs}"]
     for cell, tree in figures.items():
         kinds = ", ".join(f"{count} {name}" for name, count in sorted(tree["counts"].items(),
                                                                      key=lambda item: (item[0] != cell, item[0])))
         lines.append(f"tree {cell}: outputs {' and '.join(tree['outputs'])}, {tree['cells']} cells ({kinds}), "
-                     f"{plain(Decimal(tree['area_um2'].numerator) / tree['area_um2'].denominator)} um2 of cells, "
-                     f"{plain(Decimal(tree['logic_um2'].numerator) / tree['logic_um2'].denominator)} um2 "
+                     f"{plain(fraction(tree['area_um2']))} um2 of cells, {plain(fraction(tree['logic_um2']))} um2 "
                      "without the output buffers")
     receivers = figures[REDUCED]["receivers"]
     if rest is None:
@@ -594,22 +718,68 @@ def tree_lines(figures, delays, rest, figure, netlist, lefs, values):
                      + " and ".join(f"{receivers} x {plain(figure[corner])} nA = {plain(rest[corner])} nA at {corner}"
                                     for corner in rest)
                      + f", from {REST_ROW} in {values}")
-
-    # Table of both trees
-    header = ["Tree", "Cells", "Area (um2)"] + [f"{corner} (ns)" for corner in CORNERS] \
-        + [f"{corner} derated (ns)" for corner in CORNERS] + [f"Rest {corner} (nA)" for corner in CORNERS]
-    rows = []
-    for cell, tree in figures.items():
-        area = Decimal(tree["area_um2"].numerator) / tree["area_um2"].denominator
-        rows.append([cell, str(tree["cells"]), f"{area:.2f}"]
-                    + [f"{delays[(cell, corner)][0]:.4f}" for corner in CORNERS]
-                    + [f"{delays[(cell, corner)][1]:.4f}" for corner in CORNERS]
-                    + [("none" if rest is None else plain(rest[corner])) if cell == REDUCED else "-"
-                       for corner in CORNERS])
-    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
-    lines += ["", "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip()]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
     return lines
+
+
+# Table of every tree
+
+Column = namedtuple("Column", "label cells area delays energies rest missing")
+
+
+def fraction(value):
+    """An exact fraction as a Decimal."""
+    return Decimal(value.numerator) / value.denominator
+
+
+def ratio(ours, kit):
+    """One tree's figure over the kit tree's."""
+    if kit <= 0:
+        raise BlockError(f"the kit tree's figure {kit} is not above zero, so no ratio can be taken")
+    return Decimal(str(ours)) / Decimal(str(kit))
+
+
+def table_lines(columns, corners=CORNERS):
+    """One table with a column for each tree and the kit's last: cells, cell area, worst delays without and with
+    the derate, switching energy and rest current, then each figure of a tree over the kit tree's. A column whose
+    figures are missing says why in every row, and a figure without a value says none, never zero."""
+    kit = columns[-1]
+    rows = [("Cells", lambda column: str(column.cells)),
+            ("Cell area (um2)", lambda column: f"{column.area:.2f}")]
+    for index, kind in enumerate(("", " with the derate")):
+        rows += [(f"Worst delay at {corner}{kind} (ns)",
+                  lambda column, corner=corner, index=index: f"{column.delays[corner][index]:.4f}")
+                 for corner in corners]
+    rows += [(f"Energy of one input edge at {corner} (fJ)",
+              lambda column, corner=corner: "none" if column.energies[corner] is None
+              else f"{column.energies[corner]:.1f}") for corner in corners]
+    rows += [(f"Rest current of the receivers at {corner} (nA)",
+              lambda column, corner=corner: "-" if column.rest == "-" else "none" if column.rest is None
+              else plain(column.rest[corner])) for corner in corners]
+
+    # Ratios to the kit tree, which need a figure on both sides
+    def over(ours, theirs):
+        if kit.missing:
+            return "no kit tree"
+        if ours is None or theirs is None:
+            return "none"
+        return f"{ratio(ours, theirs):.3f}"
+
+    rows += [("Area over the kit tree's", lambda column: over(column.area, kit.area))]
+    for index, kind in enumerate(("", " with the derate")):
+        rows += [(f"Delay at {corner}{kind} over the kit tree's",
+                  lambda column, corner=corner, index=index: over(column.delays[corner][index],
+                                                                  None if kit.missing else kit.delays[corner][index]))
+                 for corner in corners]
+    rows += [(f"Energy at {corner} over the kit tree's",
+              lambda column, corner=corner: over(column.energies[corner],
+                                                 None if kit.missing else kit.energies[corner]))
+             for corner in corners]
+
+    table = [["Figure"] + [column.label for column in columns]]
+    for label, value in rows:
+        table.append([label] + [column.missing if column.missing else value(column) for column in columns])
+    widths = [max(len(row[index]) for row in table) for index in range(len(table[0]))]
+    return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in table]
 
 
 def parse_width(text):

@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import catalog as cell_list
+from . import kitlib
 from . import libfile
 from . import logic
 from . import text as text_file
@@ -688,14 +689,19 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/characterize", help="one run folder per cell and corner")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--kit-lef", help="the kit's cell LEF: --list then names kit cells, whose areas come from "
+                                          "this LEF and whose Liberty is written as kit_CORNER.lib")
     args = parser.parse_args(argv)
 
     models = kit_models()
     corners = named_corners(args.corner_file, args.corners)
-    try:
-        entries = cell_list.load_list(args.list)
-    except cell_list.BuildError as error:
-        raise CharacterizeError(str(error)) from None
+    if args.kit_lef:
+        entries = kitlib.load_list(args.list)
+    else:
+        try:
+            entries = cell_list.load_list(args.list)
+        except cell_list.BuildError as error:
+            raise CharacterizeError(str(error)) from None
     names = args.cells or list(entries)
     cells = {}
     for name in names:
@@ -704,6 +710,7 @@ def main(argv=None):
         cells[name] = make_cell(name, entries[name], Path(args.extracted) / f"{name}.spice")
 
     libraries(cells)
+    areas = kitlib.areas(args.kit_lef, names) if args.kit_lef else None
 
     # one ngspice session for each cell and corner
     start = time.monotonic()
@@ -714,6 +721,14 @@ def main(argv=None):
                                     Path(args.runs) / job[1] / job[0]) for job in jobs}
         results = {job: future.result() for job, future in futures.items()}
     print(f"characterize: {len(jobs)} sessions in {time.monotonic() - start:.0f} s on {args.jobs} workers")
+
+    # one Liberty file of the kit cells for each corner
+    if args.kit_lef:
+        for corner in args.corners:
+            path = kitlib.write(kitlib.library_path(args.out, corner), corners[corner], cells,
+                                {name: results[(name, corner)] for name in names}, areas, args.kit_lef)
+            print(f"characterize: wrote {path}")
+        return
 
     # one Liberty file for each library and corner
     for library, members in libraries(cells).items():

@@ -35,6 +35,10 @@ MARGIN_SITES = 8
 MARGIN_ROWS = 1
 # Liberty at tt of the full-swing cells and of xor2pn_1, whose thresholds lie below its high level
 LIBERTY = ("lib/ovrail_tt.lib", "lib/ovrail_pn_tt.lib")
+# The library's tap, antenna diode and fill; filler_placement takes the widest first
+TAP = "tap_1"
+DIODE = "diode_2"
+FILL = ("decap_4", "fill_2", "fill_1")
 
 
 class RouteError(RuntimeError):
@@ -73,18 +77,19 @@ def cell_area(log, where):
     return int(found[0][0]), Fraction(found[0][1])
 
 
-def site_size(path):
-    """Width and height of the ovrail12t site in nm, from its LEF."""
+def site_size(path, site=SITE):
+    """Width and height of a site in nm, from the LEF that defines it, ovrail12t's own unless named."""
     if not Path(path).is_file():
         raise RouteError(f"{path} does not exist")
     text = text_file.read_text(path, RouteError)
-    match = re.search(rf"^SITE {SITE}\s*$(.*?)^END {SITE}\s*$", text, re.MULTILINE | re.DOTALL)
+    name = re.escape(site)
+    match = re.search(rf"^SITE {name}\s*$(.*?)^END {name}\s*$", text, re.MULTILINE | re.DOTALL)
     size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.MULTILINE) if match else None
     if not size:
-        raise RouteError(f"{path}: no SIZE of the site {SITE}")
+        raise RouteError(f"{path}: no SIZE of the site {site}")
     width, height = (round(Fraction(value) * 1000) for value in size.groups())
     if width <= 0 or height <= 0:
-        raise RouteError(f"{path}: the site {SITE} is {size[1]} by {size[2]} um")
+        raise RouteError(f"{path}: the site {site} is {size[1]} by {size[2]} um")
     return width, height
 
 
@@ -143,11 +148,11 @@ def cell_counts(log, where):
     return counts
 
 
-def liberty_list(paths):
-    """The Liberty paths as one Tcl list for block/link.tcl, refusing a path that Tcl would split or read apart."""
+def liberty_list(paths, kind="Liberty path"):
+    """The paths as one Tcl list for block/link.tcl, refusing a path that Tcl would split or read apart."""
     for path in paths:
         if not path or re.search(r'[\s{}"\\$\[\];]', str(path)):
-            raise RouteError(f"the Liberty path {str(path)!r} is empty or holds a space or a Tcl special character")
+            raise RouteError(f"the {kind} {str(path)!r} is empty or holds a space or a Tcl special character")
     return " ".join(str(path) for path in paths)
 
 
@@ -180,26 +185,36 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--liberty", nargs="+", default=list(LIBERTY),
                         help="the Liberty files that the link reads, the full-swing cells' and the xor2pn_1 one's")
-    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--gds", default="build/gds", help="the folder of the cells' GDS")
     parser.add_argument("--tracks", default="build/tech/tracks.tcl")
     parser.add_argument("--out", default="build/block")
+    # Another library's rows, such as the kit's tree on the platform's own site and cells
+    parser.add_argument("--site", default=SITE, help=f"the rows' site (default {SITE})")
+    parser.add_argument("--site-lef", help=f"the LEF that defines the site (default LEF/{SITE}.lef)")
+    parser.add_argument("--cell-lef", nargs="+", help="LEF files read after the technology LEF in place of those "
+                                                      "of --lef")
+    parser.add_argument("--tap", default=TAP)
+    parser.add_argument("--diode", default=DIODE, help="the cell with which antennas are repaired")
+    parser.add_argument("--fill", nargs="+", default=list(FILL), help="decaps and fillers, any order")
     args = parser.parse_args(argv)
 
     liberty = liberty_list(args.liberty)
+    cell_lefs = liberty_list(args.cell_lef, "LEF path") if args.cell_lef else ""
     if not os.environ.get("FLOW_HOME"):
         raise RouteError("FLOW_HOME is not set, so the sky130hd platform cannot be found")
     platform = Path(os.environ["FLOW_HOME"]) / PLATFORM
     for path in (platform / "lef" / "sky130_fd_sc_hd.tlef", platform / "sky130hd.lyt", Path(args.netlist),
-                 Path(args.tracks), *map(Path, args.liberty)):
+                 Path(args.tracks), *map(Path, args.liberty), *map(Path, args.cell_lef or [])):
         if not path.is_file():
             raise RouteError(f"{path} does not exist")
     text_file.read_text(args.netlist, RouteError)
-    site = site_size(Path(args.lef) / f"{SITE}.lef")
+    site = site_size(Path(args.site_lef) if args.site_lef else Path(args.lef) / f"{SITE}.lef", args.site)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, PLATFORM_DIR=str(platform), OVRAIL_LEF_DIR=args.lef,
                OVRAIL_LIBERTY=liberty, OVRAIL_NETLIST=args.netlist, OVRAIL_OUT=str(out),
-               OVRAIL_TRACKS=args.tracks)
+               OVRAIL_TRACKS=args.tracks, OVRAIL_SITE=args.site, OVRAIL_TAP=args.tap, OVRAIL_DIODE=args.diode,
+               OVRAIL_FILL=liberty_list(args.fill, "fill cell name"), OVRAIL_CELL_LEFS=cell_lefs)
 
     # link alone first, since OpenROAD only warns of a pin it cannot find
     start = time.monotonic()
@@ -225,8 +240,12 @@ def main(argv=None):
           flush=True)
 
     print("route: streaming the GDS", flush=True)
-    lefs = [platform / "lef" / "sky130_fd_sc_hd.tlef", Path(args.lef) / f"{SITE}.lef"]
-    lefs += sorted(path for path in Path(args.lef).glob("*.lef") if path.name != f"{SITE}.lef")
+    lefs = [platform / "lef" / "sky130_fd_sc_hd.tlef"]
+    if args.cell_lef:
+        lefs += map(Path, args.cell_lef)
+    else:
+        lefs += [Path(args.lef) / f"{SITE}.lef"]
+        lefs += sorted(path for path in Path(args.lef).glob("*.lef") if path.name != f"{SITE}.lef")
     gds = sorted(Path(args.gds).glob("*.gds"))
     python = os.environ.get("PYTHON_EXE", "python3")
     streamed = stream_out([python, "block/stream.py", "--tech", str(platform / "sky130hd.lyt"),

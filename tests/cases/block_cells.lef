@@ -8,6 +8,10 @@ MACRO xor2pn_1
   CLASS CORE ;
   SIZE 3.220 BY 4.080 ;
 END xor2pn_1
+MACRO xor2s_1
+  CLASS CORE ;
+  SIZE 2.300 BY 4.080 ;
+END xor2s_1
 MACRO inv_1
   CLASS CORE ;
   SIZE 1.380 BY 4.080 ;

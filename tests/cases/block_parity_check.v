@@ -12,6 +12,8 @@ module parity_check (
     wire pn;
     wire q;
     wire qn;
+    wire s;
+    wire sn;
 
     parity block (
         .x0(x[0]),
@@ -49,11 +51,13 @@ module parity_check (
         .p(p),
         .pn(pn),
         .q(q),
-        .qn(qn)
+        .qn(qn),
+        .s(s),
+        .sn(sn)
     );
 
-    // Compare the outputs of both trees with the reduction XOR
-    assign ok = (p == ^x) & (pn == ~^x) & (q == ^x) & (qn == ~^x);
+    // Compare the outputs of the three trees with the reduction XOR
+    assign ok = (p == ^x) & (pn == ~^x) & (q == ^x) & (qn == ~^x) & (s == ^x) & (sn == ~^x);
 
 endmodule
 

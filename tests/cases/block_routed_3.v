@@ -3,6 +3,8 @@ module parity (p,
     pn,
     q,
     qn,
+    s,
+    sn,
     x0,
     x1,
     x2,
@@ -15,6 +17,8 @@ module parity (p,
  output pn;
  output q;
  output qn;
+ output s;
+ output sn;
  input x0;
  input x1;
  input x2;
@@ -34,6 +38,10 @@ module parity (p,
  wire pn_rn_l2_0;
  wire pn_y_l1_0;
  wire pn_y_l2_0;
+ wire s_y_l1_0;
+ wire s_y_l2_0;
+ wire s_yn_l1_0;
+ wire s_yn_l2_0;
  wire spare_hi;
  wire spare_lo;
  wire y_l1_0;
@@ -46,73 +54,79 @@ module parity (p,
  decap_4 FILLER_0_115 ();
  fill_1 FILLER_0_119 ();
  decap_4 FILLER_0_12 ();
+ decap_4 FILLER_0_121 ();
+ decap_4 FILLER_0_125 ();
  decap_4 FILLER_0_16 ();
  decap_4 FILLER_0_20 ();
  decap_4 FILLER_0_24 ();
  fill_2 FILLER_0_28 ();
  decap_4 FILLER_0_31 ();
- fill_2 FILLER_0_35 ();
+ fill_1 FILLER_0_35 ();
+ fill_1 FILLER_0_39 ();
  decap_4 FILLER_0_4 ();
- decap_4 FILLER_0_45 ();
- fill_2 FILLER_0_49 ();
- fill_1 FILLER_0_51 ();
- fill_2 FILLER_0_72 ();
- fill_1 FILLER_0_74 ();
+ decap_4 FILLER_0_42 ();
+ decap_4 FILLER_0_46 ();
+ decap_4 FILLER_0_50 ();
+ fill_2 FILLER_0_54 ();
+ fill_1 FILLER_0_61 ();
+ decap_4 FILLER_0_69 ();
+ decap_4 FILLER_0_73 ();
+ decap_4 FILLER_0_77 ();
  decap_4 FILLER_0_8 ();
- decap_4 FILLER_0_86 ();
- decap_4 FILLER_0_91 ();
+ decap_4 FILLER_0_81 ();
+ fill_1 FILLER_0_85 ();
+ fill_1 FILLER_0_89 ();
+ fill_1 FILLER_0_91 ();
  decap_4 FILLER_0_95 ();
  decap_4 FILLER_0_99 ();
  decap_4 FILLER_1_0 ();
- decap_4 FILLER_1_102 ();
- decap_4 FILLER_1_106 ();
- decap_4 FILLER_1_110 ();
- decap_4 FILLER_1_114 ();
- fill_2 FILLER_1_118 ();
+ decap_4 FILLER_1_101 ();
+ decap_4 FILLER_1_105 ();
+ decap_4 FILLER_1_109 ();
+ decap_4 FILLER_1_113 ();
+ fill_2 FILLER_1_117 ();
+ fill_1 FILLER_1_119 ();
  decap_4 FILLER_1_12 ();
+ decap_4 FILLER_1_121 ();
+ decap_4 FILLER_1_125 ();
  decap_4 FILLER_1_16 ();
  decap_4 FILLER_1_20 ();
- decap_4 FILLER_1_24 ();
- decap_4 FILLER_1_28 ();
- fill_1 FILLER_1_32 ();
+ fill_2 FILLER_1_24 ();
+ fill_1 FILLER_1_26 ();
  decap_4 FILLER_1_4 ();
- decap_4 FILLER_1_53 ();
- fill_2 FILLER_1_57 ();
- fill_1 FILLER_1_59 ();
- decap_4 FILLER_1_61 ();
- fill_1 FILLER_1_65 ();
+ fill_1 FILLER_1_48 ();
+ fill_2 FILLER_1_77 ();
+ fill_1 FILLER_1_79 ();
  decap_4 FILLER_1_8 ();
- decap_4 FILLER_1_82 ();
- decap_4 FILLER_1_86 ();
- decap_4 FILLER_1_90 ();
- decap_4 FILLER_1_94 ();
- decap_4 FILLER_1_98 ();
  decap_4 FILLER_2_0 ();
  decap_4 FILLER_2_103 ();
  decap_4 FILLER_2_107 ();
  decap_4 FILLER_2_111 ();
  decap_4 FILLER_2_115 ();
- fill_2 FILLER_2_119 ();
+ decap_4 FILLER_2_119 ();
  decap_4 FILLER_2_12 ();
+ decap_4 FILLER_2_123 ();
+ fill_2 FILLER_2_127 ();
  decap_4 FILLER_2_16 ();
  decap_4 FILLER_2_20 ();
  decap_4 FILLER_2_24 ();
  fill_2 FILLER_2_28 ();
  decap_4 FILLER_2_31 ();
  decap_4 FILLER_2_35 ();
- decap_4 FILLER_2_39 ();
  decap_4 FILLER_2_4 ();
- decap_4 FILLER_2_43 ();
- decap_4 FILLER_2_47 ();
- decap_4 FILLER_2_51 ();
- decap_4 FILLER_2_55 ();
- decap_4 FILLER_2_66 ();
- decap_4 FILLER_2_70 ();
- decap_4 FILLER_2_74 ();
- decap_4 FILLER_2_78 ();
+ decap_4 FILLER_2_41 ();
+ decap_4 FILLER_2_45 ();
+ decap_4 FILLER_2_49 ();
+ decap_4 FILLER_2_53 ();
+ fill_2 FILLER_2_57 ();
+ fill_1 FILLER_2_64 ();
+ decap_4 FILLER_2_69 ();
+ decap_4 FILLER_2_73 ();
+ decap_4 FILLER_2_77 ();
  decap_4 FILLER_2_8 ();
- decap_4 FILLER_2_82 ();
- decap_4 FILLER_2_86 ();
+ decap_4 FILLER_2_81 ();
+ decap_4 FILLER_2_85 ();
+ fill_1 FILLER_2_89 ();
  decap_4 FILLER_2_91 ();
  decap_4 FILLER_2_95 ();
  decap_4 FILLER_2_99 ();
@@ -123,6 +137,8 @@ module parity (p,
  decap_4 FILLER_3_112 ();
  decap_4 FILLER_3_116 ();
  decap_4 FILLER_3_12 ();
+ decap_4 FILLER_3_121 ();
+ decap_4 FILLER_3_125 ();
  decap_4 FILLER_3_16 ();
  decap_4 FILLER_3_20 ();
  decap_4 FILLER_3_24 ();
@@ -132,7 +148,11 @@ module parity (p,
  decap_4 FILLER_3_4 ();
  decap_4 FILLER_3_40 ();
  decap_4 FILLER_3_44 ();
- fill_1 FILLER_3_48 ();
+ decap_4 FILLER_3_48 ();
+ decap_4 FILLER_3_52 ();
+ decap_4 FILLER_3_56 ();
+ decap_4 FILLER_3_64 ();
+ decap_4 FILLER_3_68 ();
  decap_4 FILLER_3_72 ();
  decap_4 FILLER_3_76 ();
  decap_4 FILLER_3_8 ();
@@ -146,8 +166,10 @@ module parity (p,
  decap_4 FILLER_4_107 ();
  decap_4 FILLER_4_111 ();
  decap_4 FILLER_4_115 ();
- fill_1 FILLER_4_119 ();
+ decap_4 FILLER_4_119 ();
  decap_4 FILLER_4_12 ();
+ decap_4 FILLER_4_123 ();
+ fill_2 FILLER_4_127 ();
  decap_4 FILLER_4_16 ();
  decap_4 FILLER_4_20 ();
  decap_4 FILLER_4_24 ();
@@ -156,23 +178,49 @@ module parity (p,
  decap_4 FILLER_4_35 ();
  decap_4 FILLER_4_39 ();
  decap_4 FILLER_4_4 ();
- decap_4 FILLER_4_43 ();
- decap_4 FILLER_4_47 ();
- decap_4 FILLER_4_51 ();
- decap_4 FILLER_4_55 ();
- fill_1 FILLER_4_59 ();
- fill_1 FILLER_4_61 ();
- decap_4 FILLER_4_65 ();
- decap_4 FILLER_4_69 ();
- decap_4 FILLER_4_73 ();
- decap_4 FILLER_4_77 ();
+ fill_1 FILLER_4_43 ();
+ decap_4 FILLER_4_72 ();
+ decap_4 FILLER_4_76 ();
  decap_4 FILLER_4_8 ();
- decap_4 FILLER_4_81 ();
- decap_4 FILLER_4_85 ();
- fill_1 FILLER_4_89 ();
+ decap_4 FILLER_4_80 ();
+ decap_4 FILLER_4_84 ();
+ fill_2 FILLER_4_88 ();
  decap_4 FILLER_4_91 ();
  decap_4 FILLER_4_95 ();
  decap_4 FILLER_4_99 ();
+ decap_4 FILLER_5_0 ();
+ decap_4 FILLER_5_103 ();
+ decap_4 FILLER_5_107 ();
+ decap_4 FILLER_5_111 ();
+ decap_4 FILLER_5_115 ();
+ fill_1 FILLER_5_119 ();
+ decap_4 FILLER_5_12 ();
+ decap_4 FILLER_5_121 ();
+ decap_4 FILLER_5_125 ();
+ decap_4 FILLER_5_16 ();
+ decap_4 FILLER_5_20 ();
+ decap_4 FILLER_5_24 ();
+ fill_2 FILLER_5_28 ();
+ decap_4 FILLER_5_31 ();
+ decap_4 FILLER_5_35 ();
+ decap_4 FILLER_5_39 ();
+ decap_4 FILLER_5_4 ();
+ decap_4 FILLER_5_43 ();
+ decap_4 FILLER_5_47 ();
+ decap_4 FILLER_5_51 ();
+ decap_4 FILLER_5_55 ();
+ fill_1 FILLER_5_59 ();
+ decap_4 FILLER_5_64 ();
+ decap_4 FILLER_5_68 ();
+ decap_4 FILLER_5_72 ();
+ decap_4 FILLER_5_76 ();
+ decap_4 FILLER_5_8 ();
+ decap_4 FILLER_5_80 ();
+ decap_4 FILLER_5_84 ();
+ fill_2 FILLER_5_88 ();
+ decap_4 FILLER_5_91 ();
+ decap_4 FILLER_5_95 ();
+ decap_4 FILLER_5_99 ();
  tap_1 TAP_TAPCELL_ROW_0_0 ();
  tap_1 TAP_TAPCELL_ROW_0_1 ();
  tap_1 TAP_TAPCELL_ROW_0_2 ();
@@ -185,8 +233,10 @@ module parity (p,
  tap_1 TAP_TAPCELL_ROW_3_9 ();
  tap_1 TAP_TAPCELL_ROW_4_10 ();
  tap_1 TAP_TAPCELL_ROW_4_11 ();
- tap_1 TAP_TAPCELL_ROW_4_12 ();
- tap_1 TAP_TAPCELL_ROW_4_13 ();
+ tap_1 TAP_TAPCELL_ROW_5_12 ();
+ tap_1 TAP_TAPCELL_ROW_5_13 ();
+ tap_1 TAP_TAPCELL_ROW_5_14 ();
+ tap_1 TAP_TAPCELL_ROW_5_15 ();
  buf_2 buf_p_l2_0 (.A(p_l2_0),
     .X(p));
  buf_2 buf_pn_l2_0 (.A(pn_l2_0),
@@ -238,6 +288,30 @@ module parity (p,
     .b(pn_r_l1_0),
     .bn(pn_rn_l1_0),
     .y(pn_y_l2_0));
+ buf_2 s_buf_s_l2_0 (.A(s_y_l2_0),
+    .X(s));
+ buf_2 s_buf_sn_l2_0 (.A(s_yn_l2_0),
+    .X(sn));
+ xor2s_1 s_xor_l1_0 (.a(x0),
+    .an(xn0),
+    .b(x1),
+    .bn(xn1),
+    .y(s_y_l1_0));
+ xor2s_1 s_xor_l2_0 (.a(s_y_l1_0),
+    .an(s_yn_l1_0),
+    .b(x2),
+    .bn(xn2),
+    .y(s_y_l2_0));
+ xor2s_1 s_xorn_l1_0 (.a(xn0),
+    .an(x0),
+    .b(x1),
+    .bn(xn1),
+    .y(s_yn_l1_0));
+ xor2s_1 s_xorn_l2_0 (.a(s_yn_l1_0),
+    .an(s_y_l1_0),
+    .b(x2),
+    .bn(xn2),
+    .y(s_yn_l2_0));
  conb_1 tie_spare_0 (.HI(spare_hi),
     .LO(spare_lo));
  xor2tg_1 xor_l1_0 (.a(x0),
