@@ -22,7 +22,7 @@ PN = {"input": 30.0, "output": 30.0, "low": 10.0, "high": 45.0}
 HEADER_MAIN = {"path": "lib/ovrail_tt.lib", "cells": ["inv_1"], "percent": FULL, "main": True}
 HEADER_PN = {"path": "lib/ovrail_pn_tt.lib", "cells": ["xor2pn_1"], "percent": PN, "main": False}
 HEADER_KIT = {"path": "kit.lib", "cells": None, "percent": FULL, "main": False}
-# the xor2pn_1 tree's own figures, beside those that report_trees.rpt gives
+# the xor2pn_1 tree's own figures, beside those that report_trees3.rpt gives
 REDUCED = {"derate": (20.0, "-late -cell_delay"), "energy": None,
            "libraries": ["lib/ovrail_pn_tt.lib", "lib/ovrail_pn_ss.lib"], "percent": PN, "main_percent": FULL}
 
@@ -395,6 +395,15 @@ def test_missing_netlist_of_the_block_fails(tmp_path, listed):
 # Tree figures against sums worked out from the report_tree cases
 
 KIT = "sky130_fd_sc_hd__xor2_1"
+KIT_TIMING = CASES / "report_kit_timing.rpt"
+
+
+def read_trees(path, listed, kit=KIT_TIMING):
+    # read the block's trees and the kit's, then set each against the kit's as the report does
+    timing = report.block_trees(path, listed)
+    timing["kit"] = report.kit_trees(kit, KIT)
+    timing["ratios"] = report.tree_ratios(timing, timing["kit"], path)
+    return timing
 
 
 @pytest.fixture
@@ -424,7 +433,7 @@ def test_tree_figures_by_hand(tree):
 
 def test_tree_section_by_hand(tree, listed):
     figures, _ = tree
-    timing = report.block_trees(CASES / "report_trees.rpt", listed)
+    timing = read_trees(CASES / "report_trees3.rpt", listed)
     text = "\n".join(report.tree_section(figures, KIT, (2.5, "-late -cell_delay"), timing, None, REDUCED))
     print(text)
     assert "| Delay with ideal edges (ps) | 40.0 | 150.0 |" in text
@@ -434,31 +443,33 @@ def test_tree_section_by_hand(tree, listed):
     assert ("| drives b and bn of the next level | `xor2tg_1`, `inv_1` (bn), `inv_1` (b) | 20.000 | 140.0 | 200.0 "
             "| 13.000 |") in text
     assert f"| a node of the kit's tree | `{KIT}` | 9.000 | 150.0 | - | 16.000 |" in text
-    assert f"| the kit's tree, stated in the plan | - | 15 `{KIT}` | 131.4 | 0.60 | - | - | - |" in text
+    assert f"| the kit's `{KIT}` tree | p | 3 `{KIT}` | 40.0 | 46.0 | 0.600 | 0.600 | 0.800 | 0.800 | 25.0 | 24.0 |" in text
+    # 69 / 46, 0.9 / 0.6 and 19.5 / 24, worked out by hand
+    assert "| the `xor2s_1` tree | 1.500 | 1.500 | 1.500 | 1.500 | 1.500 | 1.200 | 1.208 |" in text
+    assert "| the `xor2pn_1` tree | 1.957 | 1.333 | 4.000 | 1.250 | 3.750 | 0.800 | 0.812 |" in text
     assert "timed with an input slew of 50.0 ps and no output load" in text
-    # 0.5 / 0.6, 0.7 / 0.6 and 54 / 131.4, from the xor2tg_1 tree's lines and not the block's
-    assert ("the `xor2tg_1` tree takes 0.83 times the delay at tt (1.17 times with the derate) and 0.41 times the "
-            "logic area") in text
-    assert "not a run of this project" in text and "builds the kit's tree with `xor2s_1`" in text
+    assert "the users' tree of `sky130_fd_sc_hd__xor2_1` that `make kit-tree` builds" in text
+    assert "at our tt and ss" in text and "stated in the plan" not in text
     assert "The energy drawn through b and bn of `xor2tg_1` is not in this run" in text
     assert "The energy drawn through b and bn of `xor2pn_1` is not in this run" in text
 
 
 @pytest.mark.parametrize("case, ours, reduced", [
-    ("report_trees.rpt", "0.500 | 0.700 | 0.600 | 0.900", "0.800 | 2.400 | 1.000 | 3.000"),
-    ("report_trees_tg_slower.rpt", "0.900 | 1.200 | 1.100 | 1.500", "0.400 | 1.000 | 0.500 | 1.300"),
-], ids=["xor2pn_1 tree slower", "xor2tg_1 tree slower"])
+    ("report_trees3.rpt", "0.500 | 0.700 | 0.600 | 0.900", "0.800 | 2.400 | 1.000 | 3.000"),
+    ("report_trees3_tg_slowest.rpt", "1.300 | 3.500 | 1.600 | 4.000", "0.400 | 1.000 | 0.500 | 1.300"),
+], ids=["xor2s_1 tree slowest", "xor2tg_1 tree slowest"])
 def test_each_tree_takes_its_own_delays_in_either_order(tree, listed, case, ours, reduced):
     figures, _ = tree
-    timing = report.block_trees(CASES / case, listed)
+    timing = read_trees(CASES / case, listed)
     text = "\n".join(report.tree_section(figures, KIT, (2.5, "-late -cell_delay"), timing, None, REDUCED))
-    assert f"| the `xor2tg_1` tree, this run | p, pn | 3 `xor2tg_1`, 5 `inv_1` | 54.0 | {ours} |" in text
-    assert f"| the `xor2pn_1` tree, this run | q, qn | 3 `xor2pn_1`, 6 `inv_1` | 75.0 | {reduced} |" in text
+    assert f"| the `xor2tg_1` tree | p, pn | 3 `xor2tg_1`, 5 `inv_1` | 54.0 | 69.0 | {ours} | 40.0 | 39.0 |" in text
+    assert f"| the `xor2pn_1` tree | q, qn | 3 `xor2pn_1`, 6 `inv_1` | 75.0 | 90.0 | {reduced} | 20.0 | 19.5 |" in text
+    assert "| the `xor2s_1` tree | s, sn | 6 `xor2s_1` | 54.0 | 69.0 | 0.900 | 0.900 | 1.200 | 1.200 | 30.0 | 29.0 |" in text
 
 
 def test_tree_section_gives_the_input_energy(tree, listed):
     figures, _ = tree
-    timing = report.block_trees(CASES / "report_trees.rpt", listed)
+    timing = read_trees(CASES / "report_trees3.rpt", listed)
     energy = {"load_fF": 10.0, "corners": {"tt": {"supply_bare_fJ": 15.25, "supply_load_fJ": 47.5},
                                            "ss": {"supply_bare_fJ": 15.5, "supply_load_fJ": 48.0}}}
     reduced = {"load_fF": 10.0, "corners": {
@@ -690,11 +701,12 @@ def test_buffer_without_a_readable_function_fails(functions, message):
 
 def test_tree_section_names_the_output_buffers(tree, listed):
     figures, _ = tree
-    timing = report.block_trees(CASES / "report_trees.rpt", listed)
+    timing = read_trees(CASES / "report_trees3.rpt", listed)
     text = "\n".join(report.tree_section(figures, KIT, (2.5, "-late -cell_delay"), timing, None, REDUCED))
-    assert ("The taps, fillers, decaps, antenna diodes, tie cell and the spares tied to it belong to neither tree. "
+    assert ("The taps, fillers, decaps, antenna diodes, tie cell and the spares tied to it belong to no tree. "
             "The cells and logic area below leave out the output buffers (2 `buf_2` in each tree).") in text
-    assert "through its output buffers, which the kit's tree does not have, timed with an input slew" in text
+    assert "its worst input-to-output delay through its output buffers, timed with an input slew" in text
+    assert "It gives p alone through 1 `sky130_fd_sc_hd__buf_2`" in text
 
 
 # Cells of their own library
@@ -837,17 +849,17 @@ def test_derate_without_the_pn_line_fails(tmp_path):
         report.derate_factor(path, "xor2pn_1")
 
 
-# Both trees of the block
+# Every tree of the block
 
-TREES = CASES / "report_trees.rpt"
+TREES = CASES / "report_trees3.rpt"
 
 
 def test_both_trees_are_read(listed):
-    timing = report.block_trees(TREES, listed)
+    timing = read_trees(TREES, listed)
     ours, pn = timing["trees"]["xor2tg_1"], timing["trees"]["xor2pn_1"]
     assert ours["corners"] == {"tt": (0.5, 0.7), "ss": (0.6, 0.9)}
     assert pn["corners"] == {"tt": (0.8, 2.4), "ss": (1.0, 3.0)}
-    assert timing["corners"] == {"tt": (0.8, 2.4), "ss": (1.0, 3.0)}
+    assert timing["corners"] == {"tt": (0.9, 2.4), "ss": (1.2, 3.0)}
     assert ours["logic"] == {"xor2tg_1": 3, "inv_1": 5} and ours["buffers"] == {"buf_2": 2}
     assert pn["logic"] == {"xor2pn_1": 3, "inv_1": 6} and (pn["area_um2"], pn["logic_um2"]) == (90.0, 75.0)
     assert pn["outputs"] == ("q", "qn") and ours["outputs"] == ("p", "pn")
@@ -855,7 +867,7 @@ def test_both_trees_are_read(listed):
 
 def test_rest_current_by_hand(tree, listed):
     # 3 x 115.5 = 346.5 nA at tt and 3 x 51.25 = 153.75 nA at ss
-    timing = report.block_trees(TREES, listed)
+    timing = read_trees(TREES, listed)
     rest = timing["rest"]
     assert (rest["receivers"], rest["cell"]) == (3, "inv_1")
     assert rest["total"] == {"tt": report.Decimal("346.5"), "ss": report.Decimal("153.75")}
@@ -872,10 +884,14 @@ def test_rest_current_by_hand(tree, listed):
 def test_rest_current_without_a_figure_is_said(tmp_path, tree, listed):
     path = tmp_path / "timing.rpt"
     lines = TREES.read_text().splitlines()
-    lines[-1] = ("tree xor2pn_1: its xor2pn_1 outputs drive 3 inv_1, and their current at rest has no figure: "
+    lines[[number for number, line in enumerate(lines) if line.startswith("tree xor2pn_1: its")][0]] = (
+                 "tree xor2pn_1: its xor2pn_1 outputs drive 3 inv_1, and their current at rest has no figure: "
                  "build/signoff/ovrail/spec/values.csv does not exist")
-    path.write_text("\n".join(lines) + "\n")
-    timing = report.block_trees(path, listed)
+    # the table says none where the line gives no figure
+    text = "\n".join(lines) + "\n"
+    text = text.replace("-         346.5     -", "-         none      -").replace("-         153.75    -", "-         none      -")
+    path.write_text(text)
+    timing = read_trees(path, listed)
     text = "\n".join(report.tree_section(tree[0], KIT, (2.5, "-late -cell_delay"), timing, None, REDUCED))
     assert ("The `xor2pn_1` outputs drive 3 `inv_1`, and their current at rest has no figure in this run: "
             "build/signoff/ovrail/spec/values.csv does not exist") in text
@@ -931,8 +947,8 @@ def test_doubled_tree_line_fails(tmp_path, listed, start, message):
     ((" and 3 x 51.25 nA = 153.75 nA at ss", ""), "the rest current has no figure at ss"),
     (("from pn_rest in build/signoff/ovrail/spec", "from pn_rest in build/signoff/wip-other/spec"),
      "comes from build/signoff/wip-other/spec/values.csv, not from the sign-off of the run"),
-    (("\nss worst input to output 1.0000 ns, 3.0000 ns", "\nss worst input to output 0.6000 ns, 3.0000 ns"),
-     "the block's worst delay at ss without the derate, 0.6000 ns, is not the slower tree's 1.0000 ns"),
+    (("\nss worst input to output 1.2000 ns, 3.0000 ns", "\nss worst input to output 1.0000 ns, 3.0000 ns"),
+     "the block's worst delay at ss without the derate, 1.0000 ns, is not the slower tree's 1.2000 ns"),
 ])
 def test_garbled_tree_line_fails(tmp_path, listed, change, message):
     path = tmp_path / "timing.rpt"
@@ -944,11 +960,12 @@ def test_garbled_tree_line_fails(tmp_path, listed, change, message):
 
 
 def test_trees_must_hold_the_netlist_logic(listed):
-    timing = report.block_trees(TREES, listed)
-    counts, buffers = {"xor2tg_1": 3, "xor2pn_1": 3, "inv_1": 11}, {"buf_2": 4}
+    timing = read_trees(TREES, listed)
+    counts, buffers = {"xor2tg_1": 3, "xor2pn_1": 3, "xor2s_1": 6, "inv_1": 11}, {"buf_2": 6}
     report.check_tree_cells(timing["trees"], counts, buffers, "timing.rpt", "parity_final.v")
-    with pytest.raises(report.ReportError, match="the trees of timing.rpt hold 4 buf_2, 11 inv_1, 3 xor2pn_1, "
-                                                 "3 xor2tg_1, but the logic of parity_final.v is 4 buf_2, 10 inv_1"):
+    with pytest.raises(report.ReportError, match="the trees of timing.rpt hold 6 buf_2, 11 inv_1, 3 xor2pn_1, "
+                                                 "6 xor2s_1, 3 xor2tg_1, but the logic of parity_final.v is 6 buf_2, "
+                                                 "10 inv_1"):
         report.check_tree_cells(timing["trees"], counts | {"inv_1": 10}, buffers, "timing.rpt", "parity_final.v")
 
 
@@ -1001,3 +1018,128 @@ def test_reduced_input_energy_without_its_c_v_dv_fails(tmp_path, changes, messag
     path, netlist = pn_energy(tmp_path, **changes)
     with pytest.raises(report.ReportError, match=re.escape(message)):
         report.input_energy(path, netlist, "1a2b3c4", "xor2pn_1", reduced=True)
+
+
+# The kit's tree and the ratios against it
+
+def test_missing_kit_report_says_that_make_kit_tree_has_not_run(tree, listed, tmp_path):
+    timing = read_trees(CASES / "report_trees3_no_kit.rpt", listed, tmp_path / "timing.rpt")
+    assert timing["kit"]["missing"] == "make kit-tree has not run"
+    text = "\n".join(report.tree_section(tree[0], KIT, (2.5, "-late -cell_delay"), timing, None, REDUCED))
+    assert f"| the kit's `{KIT}` tree |" + " make kit-tree has not run |" * 10 in text
+    assert "No tree is set against the kit's, since make kit-tree has not run." in text
+    assert "| 0.000 |" not in text
+
+
+def test_kit_report_beside_a_table_without_it_fails(listed):
+    with pytest.raises(report.ReportError, match="run make timing after make kit-tree"):
+        read_trees(CASES / "report_trees3_no_kit.rpt", listed)
+
+
+def test_missing_kit_report_beside_a_table_with_it_fails(listed, tmp_path):
+    with pytest.raises(report.ReportError, match="which does not exist"):
+        read_trees(CASES / "report_trees3.rpt", listed, tmp_path / "timing.rpt")
+
+
+def test_ratio_by_hand(listed):
+    # 0.7 / 0.6 with the derate at tt, and 90 / 46 of area
+    ratios = read_trees(CASES / "report_trees3.rpt", listed)["ratios"]
+    assert float(ratios["xor2tg_1"][("tt", 1)]) == pytest.approx(0.7 / 0.6)
+    assert float(ratios["xor2pn_1"]["area"]) == pytest.approx(90 / 46)
+
+
+def test_ratio_that_disagrees_with_the_table_fails(listed, tmp_path):
+    path = tmp_path / "timing.rpt"
+    text = (CASES / "report_trees3.rpt").read_text()
+    assert text.count("1.167     4.000") == 1
+    path.write_text(text.replace("1.167     4.000", "1.170     4.000"))
+    with pytest.raises(report.ReportError, match="with the derate over the kit tree's of xor2tg_1 as 1.170"):
+        read_trees(path, listed)
+
+
+@pytest.mark.parametrize("start, message", [
+    ("tree sky130_fd_sc_hd__xor2_1: outputs", "gives no cells of the sky130_fd_sc_hd__xor2_1 tree"),
+    ("tree sky130_fd_sc_hd__xor2_1 ss switching", "no switching energy of the sky130_fd_sc_hd__xor2_1 tree at ss"),
+    ("tree sky130_fd_sc_hd__xor2_1 tt worst", "has no worst delay of the tree of sky130_fd_sc_hd__xor2_1 at tt"),
+])
+def test_missing_kit_tree_line_fails(tmp_path, start, message):
+    path = tmp_path / "timing.rpt"
+    lines = KIT_TIMING.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if not line.startswith(start)))
+    with pytest.raises(report.ReportError, match=message):
+        report.kit_trees(path, KIT)
+
+
+@pytest.mark.parametrize("start, message", [
+    ("tree sky130_fd_sc_hd__xor2_1: outputs", "gives the cells of the sky130_fd_sc_hd__xor2_1 tree twice"),
+    ("tree sky130_fd_sc_hd__xor2_1 tt switching", "energy of the sky130_fd_sc_hd__xor2_1 tree at tt twice"),
+    ("tree sky130_fd_sc_hd__xor2_1 ss worst", "gives the sky130_fd_sc_hd__xor2_1 tree at ss twice"),
+    ("tree xor2s_1 tt switching", "gives the switching energy of the xor2s_1 tree at tt twice"),
+])
+def test_doubled_kit_or_energy_line_fails(tmp_path, listed, start, message):
+    path = tmp_path / "timing.rpt"
+    source = KIT_TIMING if "sky130" in start else CASES / "report_trees3.rpt"
+    lines = source.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines) + next(line for line in lines if line.startswith(start)))
+    with pytest.raises(report.ReportError, match=message):
+        report.kit_trees(path, KIT) if source == KIT_TIMING else report.block_trees(path, listed)
+
+
+def test_missing_energy_line_of_a_tree_fails(tmp_path, listed):
+    path = tmp_path / "timing.rpt"
+    lines = (CASES / "report_trees3.rpt").read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if not line.startswith("tree xor2s_1 ss switching")))
+    with pytest.raises(report.ReportError, match="no switching energy of the tree of xor2s_1 at ss"):
+        report.block_trees(path, listed)
+
+
+def test_rest_current_in_the_table_must_match_its_line(tmp_path, listed):
+    path = tmp_path / "timing.rpt"
+    path.write_text((CASES / "report_trees3.rpt").read_text().replace("-         346.5     -", "-         346.0     -"))
+    with pytest.raises(report.ReportError, match="gives '346.0' in 'Rest current of the receivers at tt"):
+        read_trees(path, listed)
+
+
+def test_energy_without_a_figure_is_said(tmp_path, tree, listed):
+    path = tmp_path / "timing.rpt"
+    text = (CASES / "report_trees3.rpt").read_text()
+    line = "tree xor2pn_1 tt switching energy of one input edge 20.0000 fJ: made up for the tests"
+    assert text.count(line) == 1
+    text = text.replace(line, "tree xor2pn_1 tt switching energy of one input edge has no figure: no pn_switch row")
+    text = text.replace("40.0      20.0      30.0", "40.0      none      30.0")
+    text = text.replace("1.600     0.800     1.200", "1.600     none      1.200")
+    path.write_text(text)
+    timing = read_trees(path, listed)
+    page = "\n".join(report.tree_section(tree[0], KIT, (2.5, "-late -cell_delay"), timing, None, REDUCED))
+    assert "| 0.800 | 2.400 | 1.000 | 3.000 | none | 19.5 |" in page
+    assert "The `xor2pn_1` tree's energy at tt has no figure: no pn_switch row." in page
+    assert "| the `xor2pn_1` tree | 1.957 | 1.333 | 4.000 | 1.250 | 3.750 | none | 0.812 |" in page
+
+
+def test_trees_report_without_the_table_fails(tmp_path, listed):
+    path = tmp_path / "timing.rpt"
+    text = (CASES / "report_trees3.rpt").read_text()
+    path.write_text(text[:text.index("Every tree of the block")])
+    with pytest.raises(report.ReportError, match="gives the table of every tree 0 times, not once"):
+        report.block_trees(path, listed)
+
+
+def test_garbled_kit_tree_line_fails(tmp_path):
+    path = tmp_path / "timing.rpt"
+    text = KIT_TIMING.read_text()
+    assert text.count("4 cells (3 sky130") == 1
+    path.write_text(text.replace("4 cells (3 sky130", "5 cells (3 sky130"))
+    with pytest.raises(report.ReportError, match="tree gives 5 cells"):
+        report.kit_trees(path, KIT)
+
+
+def test_kit_tree_words_match_the_kit_tree_module():
+    from ovrail import kit_tree
+    assert (report.KIT_BUFFER, report.KIT_NOT_RUN) == (kit_tree.BUFFER, kit_tree.NOT_RUN)
+
+
+def test_kit_tree_of_another_kit_fails(tmp_path):
+    path = tmp_path / "timing.rpt"
+    path.write_text(KIT_TIMING.read_text().replace("tree sky130_fd_sc_hd__xor2_1: outputs", "tree nokit_xor2_1: outputs"))
+    with pytest.raises(report.ReportError, match="cannot read the tree line 'tree nokit_xor2_1: outputs"):
+        report.kit_trees(path, KIT)

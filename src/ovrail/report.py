@@ -59,8 +59,9 @@ REDUCED_ENERGY_KEYS = ("vdd", "swing_V", "expected_fJ")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 CPU_LIST = re.compile(r"\d+(-\d+)?(,\d+(-\d+)?)*")
 
-# the kit's tree as the project's plan states it; no run of this project has built it
-KIT_TREE = {"inputs": 16, "cells": 15, "area_um2": 131.4, "delay_ns": 0.60}
+# the report of make kit-tree, and the title of the table of every tree in the block's report
+KIT_TIMING = "build/kit/timing/timing.rpt"
+TREE_TABLE = "Every tree of the block beside the kit tree"
 
 
 class ReportError(RuntimeError):
@@ -662,7 +663,7 @@ def timing_section(rows, ours, kit, heights, stages, headers, files):
     rows_text = ", ".join(f"{our_height:.2f} um tall against {kit_height:.2f} um in the kit"
                           for our_height, kit_height in sorted(heights))
     supply = f"both at {ours[1]:g} V" if ours[1] == kit[1] else f"at {kit[1]:g} V and {ours[1]:g} V"
-    passes = [name for name in parity.GATES if name in {row[0] for row in rows}] or ["xor2tg_1"]
+    passes = [name for name in parity.PASS if name in {row[0] for row in rows}] or ["xor2tg_1"]
     several = len(passes) > 1
     lines += [
         "",
@@ -945,9 +946,23 @@ def rest_line(match, path, number, values):
     return rest | {"each": each, "total": total, "source": drawn[3]}
 
 
+TREE_ENERGY = re.compile(r"tree (\S+) (\S+) switching energy of one input edge ([0-9.]+) fJ: (.+)")
+TREE_ENERGY_NONE = re.compile(r"tree (\S+) (\S+) switching energy of one input edge has no figure: (.+)")
+
+
+def tree_energy(tree, cell, corner, value, path, line):
+    """Record one corner's switching energy of a tree, or the reason it has none; a corner given twice fails."""
+    if corner not in parity.CORNERS:
+        raise ReportError(f"{path}: cannot read the tree line {line!r}")
+    energies = tree.setdefault("energy", {})
+    if corner in energies:
+        raise ReportError(f"{path} gives the switching energy of the {cell} tree at {corner} twice")
+    energies[corner] = value
+
+
 def block_trees(path, listed, values=parity.VALUES):
-    """Each tree of the block from its own lines of the timing report: its outputs, cells, areas and worst delays,
-    and the rest current of the reduced tree's receivers.
+    """Each tree of the block from its own lines of the timing report: its outputs, cells, areas, worst delays and
+    switching energy, the rest current of the reduced tree's receivers, and the table of every tree.
 
     Every tree line must be read, and each tree must give each kind of line exactly once.
     """
@@ -955,16 +970,23 @@ def block_trees(path, listed, values=parity.VALUES):
     text = text_file.read_text(path, ReportError)
 
     # read every tree line, the delays below
-    trees = {cell: {} for cell in parity.GATES}
+    trees = {cell: {} for cell in parity.XORS}
     rest = None
     for number, line in enumerate(text.splitlines(), 1):
         if not line.startswith("tree "):
             continue
         delay, cells, drawn = parity.DELAY.fullmatch(line), TREE_CELLS.fullmatch(line), TREE_REST.fullmatch(line)
-        cell = (delay or cells or drawn or [None, None])[1]
+        spent, unspent = TREE_ENERGY.fullmatch(line), TREE_ENERGY_NONE.fullmatch(line)
+        cell = (delay or cells or drawn or spent or unspent or [None, None])[1]
         if cell not in trees:
             raise ReportError(f"{path}:{number}: cannot read the tree line {line!r}")
         if delay:
+            continue
+        if spent:
+            tree_energy(trees[cell], cell, spent[2], decimal(spent[3], path, number), path, line)
+            continue
+        if unspent:
+            tree_energy(trees[cell], cell, unspent[2], unspent[3], path, line)
             continue
         if cells:
             if "counts" in trees[cell]:
@@ -975,7 +997,7 @@ def block_trees(path, listed, values=parity.VALUES):
                                   f"are {sum(counts.values())}")
             if not counts[cell]:
                 raise ReportError(f"{path}:{number}: the {cell} tree holds no {cell}")
-            area, logic_area = float(cells[6]), float(cells[7])
+            area, logic_area = decimal(cells[6], path, number), decimal(cells[7], path, number)
             if logic_area > area:
                 raise ReportError(f"{path}:{number}: the {cell} tree has more area without its buffers than with")
             buffers = {name for name in counts if is_buffer(name, listed[name])}
@@ -995,20 +1017,206 @@ def block_trees(path, listed, values=parity.VALUES):
         raise ReportError(f"{path} gives no cells of the {' and '.join(missing)} tree; run make timing")
     if rest is None:
         raise ReportError(f"{path} gives no rest current of the {parity.REDUCED} tree; run make timing")
+    missing = [f"{cell} at {corner}" for cell, tree in trees.items() for corner in parity.CORNERS
+               if corner not in tree.get("energy", {})]
+    if missing:
+        raise ReportError(f"{path} gives no switching energy of the tree of {', '.join(missing)}; run make timing")
 
-    # each tree's delays, checked by the block's reader to be there once and to give the block's worst
+    # each tree's delays, checked by the block's reader to be there once and the slowest to give the block's worst
     try:
-        delays = parity.tree_delays(text, path)
+        delays = parity.tree_delays(text, path, cells=parity.XORS)
     except parity.BlockError as error:
         raise ReportError(str(error)) from None
     for cell, tree in trees.items():
-        tree["corners"] = {corner: (float(delays[(cell, corner)][0]), float(delays[(cell, corner)][1]))
-                           for corner in parity.CORNERS}
-        for corner, (plain_ns, derated_ns) in tree["corners"].items():
-            if plain_ns <= 0 or derated_ns <= 0:
-                raise ReportError(f"{path} gives the {cell} tree at {corner} {plain_ns:g} ns and {derated_ns:g} ns "
-                                  "with the derate, and a tree takes more than 0 ns")
-    return timing | {"trees": trees, "rest": rest}
+        tree["corners"] = tree_corners(cell, delays, path)
+    return timing | {"trees": trees, "rest": rest, "table": tree_table(text, path)}
+
+
+def tree_corners(cell, delays, path):
+    """A tree's worst delays at each corner, without and with the derate, each above zero."""
+    corners = {corner: (float(delays[(cell, corner)][0]), float(delays[(cell, corner)][1]))
+               for corner in parity.CORNERS}
+    for corner, (plain_ns, derated_ns) in corners.items():
+        if plain_ns <= 0 or derated_ns <= 0:
+            raise ReportError(f"{path} gives the {cell} tree at {corner} {plain_ns:g} ns and {derated_ns:g} ns "
+                              "with the derate, and a tree takes more than 0 ns")
+    return corners
+
+
+def tree_table(text, path):
+    """The table of every tree that block/trees.py writes, as {row label: {column: text}}, and the columns."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith(TREE_TABLE)]
+    if len(starts) != 1:
+        raise ReportError(f"{path} gives the table of every tree {len(starts)} times, not once; run make timing")
+    rows = []
+    for line in lines[starts[0] + 1:]:
+        if not line.strip() or not re.match(r"\S+(\s\S+)*\s{2,}", line):
+            break
+        rows.append(re.split(r"\s{2,}", line.strip()))
+    if not rows or rows[0][0] != "Figure":
+        raise ReportError(f"{path}: the table of every tree has no header row")
+    columns = rows[0][1:]
+    table = {}
+    for row in rows[1:]:
+        if len(row) != len(rows[0]) or row[0] in table:
+            raise ReportError(f"{path}: cannot read the row {'  '.join(row)!r} of the table of every tree")
+        table[row[0]] = dict(zip(columns, row[1:]))
+    return {"columns": columns, "rows": table}
+
+
+# the kit tree's output buffer and the words of its empty column, as ovrail.kit_tree writes them; that module
+# takes the point slew from this one, so it cannot be imported here
+KIT_BUFFER = "sky130_fd_sc_hd__buf_2"
+KIT_NOT_RUN = "make kit-tree has not run"
+KIT_ENERGY = re.compile(r"tree (\S+) (\S+) switching energy of one input edge through the worst path ([0-9.]+) fJ: "
+                        r"(.+)")
+KIT_CELLS = re.compile(r"tree (\S+): outputs (\w+), (\d+) cells \(([^()]*)\), ([0-9.]+) um2 of cells, "
+                       r"([0-9.]+) um2 without the output buffers")
+
+
+def kit_trees(path, kit_cell):
+    """The kit's tree from its own lines of the report of make kit-tree, or the reason that it has none.
+
+    A missing report means that make kit-tree has not run, and the tree has no figures; a report that lacks a
+    line or gives one twice fails, as block/trees.py does.
+    """
+    path = Path(path)
+    if not path.is_file():
+        return {"cell": kit_cell, "missing": KIT_NOT_RUN, "path": str(path)}
+    text = text_file.read_text(path, ReportError)
+    tree = {"cell": kit_cell, "missing": None, "path": str(path)}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("tree "):
+            continue
+        delay, cells, spent = parity.DELAY.fullmatch(line), KIT_CELLS.fullmatch(line), KIT_ENERGY.fullmatch(line)
+        if not (delay or cells or spent) or (delay or cells or spent)[1] != kit_cell:
+            raise ReportError(f"{path}:{number}: cannot read the tree line {line!r}")
+        if spent:
+            tree_energy(tree, kit_cell, spent[2], decimal(spent[3], path, number), path, line)
+        elif cells:
+            if "counts" in tree:
+                raise ReportError(f"{path} gives the cells of the {kit_cell} tree twice")
+            counts = tree_counts(cells[4], path, number, {kit_cell: None, KIT_BUFFER: None})
+            if sum(counts.values()) != int(cells[3]) or not counts[kit_cell]:
+                raise ReportError(f"{path}:{number}: the {kit_cell} tree gives {cells[3]} cells, but {cells[4]}")
+            area, logic_area = decimal(cells[5], path, number), decimal(cells[6], path, number)
+            if logic_area > area:
+                raise ReportError(f"{path}:{number}: the {kit_cell} tree has more area without its buffers than with")
+            tree |= {"outputs": (cells[2],), "cells": int(cells[3]), "counts": counts,
+                     "logic": Counter({name: count for name, count in counts.items() if name != KIT_BUFFER}),
+                     "buffers": Counter({name: count for name, count in counts.items() if name == KIT_BUFFER}),
+                     "area_um2": area, "logic_um2": logic_area}
+    if "counts" not in tree:
+        raise ReportError(f"{path} gives no cells of the {kit_cell} tree; run make kit-tree")
+    missing = [corner for corner in parity.CORNERS if corner not in tree.get("energy", {})]
+    if missing:
+        raise ReportError(f"{path} gives no switching energy of the {kit_cell} tree at {' and '.join(missing)}; "
+                          "run make kit-tree")
+    try:
+        delays = parity.tree_delays(text, path, cells=(kit_cell,))
+    except parity.BlockError as error:
+        raise ReportError(str(error)) from None
+    tree["corners"] = tree_corners(kit_cell, delays, path)
+    return tree
+
+
+NUMBERS = {2: "two", 3: "three", 4: "four"}
+# rows of the table of every tree, each with the figure of a tree that it gives
+DELAY_ROWS = [(f"Worst delay at {corner}{kind} (ns)", f"Delay at {corner}{kind} over the kit tree's", corner, index)
+              for index, kind in enumerate(("", " with the derate")) for corner in parity.CORNERS]
+ENERGY_ROWS = [(f"Energy of one input edge at {corner} (fJ)", f"Energy at {corner} over the kit tree's", corner)
+               for corner in parity.CORNERS]
+AREA_RATIO = "Area over the kit tree's"
+# a ratio that this page works out from the figures of the tree lines may differ from the table's by one in the
+# last place, since the table divides the figures before they are rounded for the lines
+RATIO_SLACK = Decimal("0.0011")
+
+
+def tree_ratios(trees, kit, path):
+    """Each tree's figures over the kit tree's, worked out from the tree lines and checked against the table of
+    every tree; figures that the table gives beside those of the lines must agree with them too."""
+    table = trees["table"]
+    columns, rows = table["columns"], table["rows"]
+    if columns != [*trees["trees"], kit["cell"]]:
+        raise ReportError(f"{path}: the table of every tree has the columns {', '.join(columns)}, not "
+                          f"{', '.join([*trees['trees'], kit['cell']])}; run make timing")
+
+    def cell_of(row, column):
+        if row not in rows:
+            raise ReportError(f"{path}: the table of every tree has no row {row!r}; run make timing")
+        return rows[row][column]
+
+    def agree(row, column, shown, what):
+        if cell_of(row, column) != shown:
+            raise ReportError(f"{path}: the table of every tree gives {cell_of(row, column)!r} in {row!r} for "
+                              f"{column}, but {what} gives {shown!r}; run make timing after make kit-tree")
+
+    # the kit's column must say what its report says
+    if kit["missing"]:
+        for row in rows:
+            agree(row, kit["cell"], kit["missing"], f"{kit['path']}, which does not exist,")
+    every = dict(trees["trees"]) | ({} if kit["missing"] else {kit["cell"]: kit})
+    for column, tree in every.items():
+        source = kit["path"] if column == kit["cell"] else "its own line"
+        agree("Cells", column, str(tree["cells"]), source)
+        agree("Cell area (um2)", column, f"{tree['area_um2']:.2f}", source)
+        for row, _, corner, index in DELAY_ROWS:
+            agree(row, column, f"{Decimal(str(tree['corners'][corner][index])):.4f}", source)
+        # the lines round each energy before the table's one place, so the two may differ by one in that place
+        for row, _, corner in ENERGY_ROWS:
+            energy = tree["energy"][corner]
+            if not isinstance(energy, Decimal):
+                agree(row, column, "none", source)
+                continue
+            try:
+                close = abs(Decimal(cell_of(row, column)) - energy) <= Decimal("0.0501")
+            except InvalidOperation:
+                close = False
+            if not close:
+                agree(row, column, f"{energy:.1f}", source)
+
+    # the rest current of the reduced tree's receivers, and no other
+    rest = trees["rest"]
+    for corner in parity.CORNERS:
+        row = f"Rest current of the receivers at {corner} (nA)"
+        for column in trees["trees"]:
+            shown = ("-" if column != parity.REDUCED else "none" if "missing" in rest
+                     else parity.plain(rest["total"][corner]))
+            agree(row, column, shown, "its own line")
+
+    # each ratio from the lines, against the table's
+    ratios = {}
+    for column, tree in trees["trees"].items():
+        found = {}
+        wanted = [(AREA_RATIO, "area", tree["area_um2"], None if kit["missing"] else kit["area_um2"])]
+        wanted += [(row, (corner, index), Decimal(str(tree["corners"][corner][index])),
+                    None if kit["missing"] else Decimal(str(kit["corners"][corner][index])))
+                   for _, row, corner, index in DELAY_ROWS]
+        wanted += [(row, ("energy", corner), tree["energy"][corner], None if kit["missing"] else kit["energy"][corner])
+                   for _, row, corner in ENERGY_ROWS]
+        for row, key, ours, theirs in wanted:
+            shown = cell_of(row, column)
+            if kit["missing"]:
+                agree(row, column, "no kit tree", f"{kit['path']}, which does not exist,")
+                found[key] = None
+                continue
+            if not isinstance(ours, Decimal):
+                agree(row, column, "none", "its own line")
+                found[key] = None
+                continue
+            value = ours / theirs
+            try:
+                given = Decimal(shown)
+            except InvalidOperation:
+                raise ReportError(f"{path}: the table of every tree gives {shown!r} in {row!r} for {column}, "
+                                  "not a ratio") from None
+            if abs(value - given) > RATIO_SLACK:
+                raise ReportError(f"{path}: the table of every tree gives {row.lower()} of {column} as {shown}, but "
+                                  f"its lines give {ours} over {theirs}, {value:.3f}; run make timing")
+            found[key] = value
+        ratios[column] = found
+    return ratios
 
 
 def check_tree_cells(trees, counts, buffers, path, netlist):
@@ -1146,12 +1354,15 @@ def energy_lines(cell, energy, path, reduced=False):
     return [" ".join(lines), ""]
 
 
-def tree_row(cell, tree):
+def tree_row(cell, tree, whose="the"):
     counts = ", ".join(f"{count} `{name}`" for name, count in sorted(tree["logic"].items(),
                                                                    key=lambda item: (item[0] != cell, item[0])))
     corners = tree["corners"]
-    return (f"| the `{cell}` tree, this run | {', '.join(tree['outputs'])} | {counts} | {tree['logic_um2']:.1f} | "
-            f"{corners['tt'][0]:.3f} | {corners['tt'][1]:.3f} | {corners['ss'][0]:.3f} | {corners['ss'][1]:.3f} |")
+    energies = " | ".join(f"{energy:.1f}" if isinstance(energy, Decimal) else "none"
+                          for energy in (tree["energy"][corner] for corner in parity.CORNERS))
+    return (f"| {whose} `{cell}` tree | {', '.join(tree['outputs'])} | {counts} | {tree['logic_um2']:.1f} | "
+            f"{tree['area_um2']:.1f} | {corners['tt'][0]:.3f} | {corners['tt'][1]:.3f} | {corners['ss'][0]:.3f} | "
+            f"{corners['ss'][1]:.3f} | {energies} |")
 
 
 def tree_section(tree, kit_cell, derate, timing, energy, reduced, paths=None):
@@ -1159,7 +1370,7 @@ def tree_section(tree, kit_cell, derate, timing, energy, reduced, paths=None):
     paths = {"derate": DERATE, "timing": TIMING, "netlist": NETLIST, "energy": ENERGY} | (paths or {})
     factor, flags = derate
     xor, kit = tree["xor"], tree["kit"]
-    ours, pn = timing["trees"]["xor2tg_1"], timing["trees"][parity.REDUCED]
+    pn = timing["trees"][parity.REDUCED]
     lines = [
         "## xor2tg_1 in a parity tree",
         "",
@@ -1194,40 +1405,74 @@ def tree_section(tree, kit_cell, derate, timing, energy, reduced, paths=None):
     lines += [f"| a node of the kit's tree | `{kit_cell}` | {kit['area']:.3f} | {kit['delay']:.1f} | - | "
               f"{kit['energy']:.3f} |", ""]
 
-    # both trees of the block
+    # every tree of the block and the kit's
+    kit = timing["kit"]
     held = {name: " and ".join(f"{count} `{cell}`" for cell, count in sorted(found["buffers"].items())) or "none"
             for name, found in timing["trees"].items()}
     buffers = (f"{next(iter(held.values()))} in each tree" if len(set(held.values())) == 1
                else "; ".join(f"{text} in the `{name}` tree" for name, text in held.items()))
+    shapes = []
+    for name, found in timing["trees"].items():
+        others = sorted(cell for cell in found["logic"] if cell != name)
+        kept = (f"with {spoken([f'`{cell}`' for cell in others])} between its nodes" if others
+                else f"of `{name}` alone")
+        shapes.append(f"the `{name}` tree drives {' and '.join(found['outputs'])} and is built {kept}")
     lines += [
         "## Parity block",
         "",
-        f"The routed block (`{paths['netlist']}`) holds two parity trees on the same inputs. The `xor2tg_1` tree "
-        f"drives {' and '.join(ours['outputs'])}. The `{parity.REDUCED}` tree drives "
-        f"{' and '.join(pn['outputs'])}, and two `inv_1` restore the output of each of its nodes. "
-        f"`{paths['timing']}` gives each tree's cells, found from its outputs back to the inputs, and its worst "
-        f"input-to-output delay through its output buffers, which the kit's tree does not have, timed with an "
-        f"input slew of {timing['slew_ns'] * 1000:.1f} ps and no output load. The taps, fillers, decaps, antenna "
-        f"diodes, tie cell and the spares tied to it belong to neither tree. The cells and logic area below leave "
-        f"out the output buffers ({buffers}).",
-        "",
-        "| Tree | Outputs | Cells | Logic area (um2) | tt (ns) | tt with the derate (ns) | ss (ns) "
-        "| ss with the derate (ns) |",
-        "|---|---|---|---|---|---|---|---|",
-        tree_row("xor2tg_1", ours),
-        tree_row(parity.REDUCED, pn),
-        f"| the kit's tree, stated in the plan | - | {KIT_TREE['cells']} `{kit_cell}` | {KIT_TREE['area_um2']:.1f} | "
-        f"{KIT_TREE['delay_ns']:.2f} | - | - | - |",
-        "",
-        f"The kit's tree is a {KIT_TREE['inputs']}-input parity tree of {KIT_TREE['cells']} `{kit_cell}`, built "
-        "by the OpenROAD flow scripts on sky130hd at tt with no port buffers, no input slew and no output load. "
-        "Its figures are stated in the project's plan and are not a run of this project. The project builds "
-        "the kit's tree with `xor2s_1`, whose row stands in `signoff/pending`. Against those figures, the "
-        f"`xor2tg_1` tree takes {ours['corners']['tt'][0] / KIT_TREE['delay_ns']:.2f} times the delay at tt "
-        f"({ours['corners']['tt'][1] / KIT_TREE['delay_ns']:.2f} times with the derate) and "
-        f"{tree['tree_area'] / KIT_TREE['area_um2']:.2f} times the logic area.",
+        f"The routed block (`{paths['netlist']}`) holds {NUMBERS.get(len(timing['trees']), len(timing['trees']))} "
+        "parity trees on the same inputs. "
+        f"{spoken(shapes)[0].upper()}{spoken(shapes)[1:]}. `{paths['timing']}` gives each tree's cells, found from "
+        "its outputs back to the inputs, its worst input-to-output delay through its output buffers, timed with "
+        f"an input slew of {timing['slew_ns'] * 1000:.1f} ps and no output load, and the switching energy of the "
+        "input edge that starts its worst path. The taps, fillers, decaps, antenna diodes, tie cell and the spares "
+        f"tied to it belong to no tree. The cells and logic area below leave out the output buffers ({buffers}).",
         "",
     ]
+    if kit["missing"]:
+        lines += [f"The kit's `{kit['cell']}` tree has no figures in this run, because `{kit['path']}` does not "
+                  f"exist: {kit['missing']}. Run `make kit-tree` and then `make timing` to give its row and the "
+                  "ratios.", ""]
+    else:
+        kit_buffers = " and ".join(f"{count} `{cell}`" for cell, count in sorted(kit["buffers"].items())) or "none"
+        lines += [f"The kit's tree is the users' tree of `{kit['cell']}` that `make kit-tree` builds, timed with the "
+                  "kit cells as this project measured them at our tt and ss, and read from "
+                  f"`{kit['path']}`. It gives {' and '.join(kit['outputs'])} alone through {kit_buffers}, and "
+                  "its cells carry no derate, so its delays with the derate equal those without.", ""]
+    lines += [
+        "| Tree | Outputs | Cells | Logic area (um2) | Cell area (um2) | tt (ns) | tt with the derate (ns) | ss (ns) "
+        "| ss with the derate (ns) | Energy at tt (fJ) | Energy at ss (fJ) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    lines += [tree_row(name, found) for name, found in timing["trees"].items()]
+    if kit["missing"]:
+        lines.append(f"| the kit's `{kit['cell']}` tree |" + f" {kit['missing']} |" * 10)
+    else:
+        lines.append(tree_row(kit["cell"], kit, "the kit's"))
+    lines.append("")
+    unspent = [f"The `{name}` tree's energy at {corner} has no figure: {energy}"
+               for name, found in timing["trees"].items() for corner, energy in found["energy"].items()
+               if not isinstance(energy, Decimal)]
+    if unspent:
+        lines += [". ".join(unspent) + ".", ""]
+    lines += ["Only the pass trees carry the late derate. Each energy is one input edge with every cell and net of "
+              "the tree that it switches, and the kit tree's edge switches its path alone.", ""]
+    if kit["missing"]:
+        lines += ["No tree is set against the kit's, since make kit-tree has not run.", ""]
+    else:
+        lines += [
+            f"Each figure of a tree over the kit tree's, worked out from the lines of `{paths['timing']}` and "
+            f"`{kit['path']}` and checked against the table of every tree in `{paths['timing']}`. The area is "
+            "the whole cell area, output buffers included.",
+            "",
+            "| Tree | Cell area | tt | tt with the derate | ss | ss with the derate | Energy at tt | Energy at ss |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for name, found in timing["ratios"].items():
+            keys = ["area", ("tt", 0), ("tt", 1), ("ss", 0), ("ss", 1), ("energy", "tt"), ("energy", "ss")]
+            lines.append(f"| the `{name}` tree | "
+                         + " | ".join("none" if found[key] is None else f"{found[key]:.3f}" for key in keys) + " |")
+        lines.append("")
 
     # the reduced tree: its thresholds, derate and receivers
     own, main = reduced["percent"], reduced["main_percent"]
@@ -1320,7 +1565,7 @@ def write(out, listed, ours, kit, figures, verdict, y_wiring, stages, run, site_
         "|---|---|---|---|---|---|---|",
     ]
     sizes, heights = size_rows(listed, ours, kit, site_width)
-    passes = [name for name in parity.GATES if name in listed] or ["xor2tg_1"]
+    passes = [name for name in parity.XORS if name in listed] or ["xor2tg_1"]
     lines += sizes
     rows = ", ".join(f"{ours_height:.2f} um tall here and {kit_height:.2f} um in the kit"
                      for ours_height, kit_height in sorted(heights))
@@ -1384,6 +1629,7 @@ def main(argv=None):
     parser.add_argument("--derate", default=DERATE)
     parser.add_argument("--timing", default=TIMING)
     parser.add_argument("--netlist", default=NETLIST)
+    parser.add_argument("--kit-timing", default=KIT_TIMING, help="the report of make kit-tree")
     parser.add_argument("--energy", default=ENERGY, help="the folder of the input energy bench's CELL/result.json")
     parser.add_argument("--values", default=parity.VALUES,
                         help="the sign-off's values, from which the timing report must take the rest current")
@@ -1422,9 +1668,11 @@ def main(argv=None):
     derate = derate_factor(args.derate, "xor2tg_1")
     trees = block_trees(args.timing, listed, args.values)
     check_tree_cells(trees["trees"], *block_cells(args.netlist, listed), args.timing, args.netlist)
+    trees["kit"] = kit_trees(args.kit_timing, kit_cell)
+    trees["ratios"] = tree_ratios(trees, trees["kit"], args.timing)
     ours_tree = trees["trees"]["xor2tg_1"]
     nodes = tree_figures(by_cell, sizes, kit_cell, derate[0], ours_tree["logic"])
-    if abs(nodes["tree_area"] - ours_tree["logic_um2"]) > 1e-3:
+    if abs(nodes["tree_area"] - float(ours_tree["logic_um2"])) > 1e-3:
         raise ReportError(f"{args.timing} gives the xor2tg_1 tree {ours_tree['logic_um2']:g} um2 of logic, but its "
                           f"cells take {nodes['tree_area']:.4f} um2 in the committed LEF; run make timing")
     if parity.REDUCED not in listed:
