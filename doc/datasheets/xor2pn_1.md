@@ -174,7 +174,7 @@ The largest is 4.8 pA in state `!a&b` at tt and 4.6 pA in state `a&!b` at ss. Th
 
 ## Source of the figures
 
-The figures come from the run of `make test` on commit 93dc234, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_pn_tt.lib` and `lib/ovrail_pn_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/xor2pn_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/xor2pn_1.gds`.
+The figures come from the run of `make test` on commit 85fab4c, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_pn_tt.lib` and `lib/ovrail_pn_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/xor2pn_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/xor2pn_1.gds`.
 
-The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended OPEN at 2026-12-20 09:31 UTC (`build/signoff/ovrail/report.json`).
+The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 11:18 UTC (`build/signoff/ovrail/report.json`).
 The figures of the pass inputs come from `benches/input_energy.py` on the same commit, on `build/extracted/xor2pn_1.spice`, in the run folders `build/datasheet/input_energy/xor2pn_1/tt`, `build/datasheet/input_energy/xor2pn_1/ss`.
