@@ -1008,7 +1008,7 @@ def test_trees_command_writes_every_tree(tmp_path):
     assert ("tree xor2pn_1: its xor2pn_1 outputs drive 2 inv_1, and at rest they draw 2 x 115.9212 nA = 231.8424 nA at "
             "tt and 2 x 51.7902 nA = 103.5804 nA at ss") in text
 
-    # The table: one column a tree and the kit's last, with the figures of the cases worked out by hand
+    # The table: one column a tree and the kit's last, with the figures of the cases from a hand calculation
     rows = table(text)
     print(rows)
     assert rows["Cells"] == ["8", "8", "6", "16"]

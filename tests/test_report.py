@@ -444,7 +444,7 @@ def test_tree_section_by_hand(tree, listed):
             "| 13.000 |") in text
     assert f"| a node of the kit's tree | `{KIT}` | 9.000 | 150.0 | - | 16.000 |" in text
     assert f"| the kit's `{KIT}` tree | p | 3 `{KIT}` | 40.0 | 46.0 | 0.600 | 0.600 | 0.800 | 0.800 | 25.0 | 24.0 |" in text
-    # 69 / 46, 0.9 / 0.6 and 19.5 / 24, worked out by hand
+    # 69 / 46, 0.9 / 0.6 and 19.5 / 24, a hand calculation
     assert "| the `xor2s_1` tree | 1.500 | 1.500 | 1.500 | 1.500 | 1.500 | 1.200 | 1.208 |" in text
     assert "| the `xor2pn_1` tree | 1.957 | 1.333 | 4.000 | 1.250 | 3.750 | 0.800 | 0.812 |" in text
     assert "timed with an input slew of 50.0 ps and no output load" in text
