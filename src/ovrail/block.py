@@ -49,8 +49,6 @@ TREES = (Tree("xor2tg_1", "", "p", "pn"), Tree("xor2pn_1", "pn_", "q", "qn"), Tr
 XORS = tuple(tree.cell for tree in TREES)
 # XORs whose b and bn pass through to y, so that only a restoring gate may drive them
 PASS = ("xor2tg_1", "xor2pn_1")
-# the pass trees, the only ones that ovrail.report reads and the default of tree_delays for it
-GATES = PASS
 # the XOR whose high output stops near 1.1 V after an edge, so that only an inverter may take it
 REDUCED = "xor2pn_1"
 # the XOR whose complement comes from a twin on the same inputs with a and an exchanged
@@ -626,7 +624,7 @@ def rest_current(receivers, figure):
     return {corner: receivers * value for corner, value in figure.items()}
 
 
-def tree_delays(text, where, cells=GATES, corners=CORNERS):
+def tree_delays(text, where, cells=XORS, corners=CORNERS):
     """Worst input-to-output delay of each tree at each corner, without and with the derate, from the lines that
     block/timing.tcl writes."""
     found = {}
