@@ -8,7 +8,7 @@ SIGNED = echo "make: the sign-off's items are in build/signoff/ovrail/report.jso
 # ngspice sessions at once, one for each core that this process may use
 JOBS ?= $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 
-.PHONY: all setup template cells lef extract lib verilog views netlist block taps pin-access published model-sets study derate chain timing kit-tree tree-check datasheets signoff unit test report pass-driver clean
+.PHONY: all setup template cells lef extract lib verilog views netlist block taps pin-access published model-sets study derate chain timing kit-tree tree-check history datasheets signoff unit test report pass-driver clean
 
 all: signoff
 
@@ -104,7 +104,7 @@ test:
 	tools/stage.sh liberty $(MAKE) --no-print-directory -o lef verilog derate
 	tools/stage.sh block $(MAKE) --no-print-directory -o lef block taps pin-access
 	tools/stage.sh signoff signoff run signoff/ovrail.toml
-	tools/stage.sh study $(MAKE) --no-print-directory kit-tree timing tree-check study published chain model-sets
+	tools/stage.sh study $(MAKE) --no-print-directory kit-tree timing tree-check history study published chain model-sets
 	@echo "stage times:"; cat build/stages.txt
 	@$(SIGNED); echo "make: the stage times are in build/stages.txt"
 
@@ -134,6 +134,11 @@ timing:
 # against OpenSTA; make extract and make timing come first
 tree-check: setup
 	$(PYTHON) benches/tree_check.py --out build/tree_check
+
+# The committed Liberty at the points of benches/history.toml, each edge from rest and 6 ns after the opposite
+# edge, in ngspice on the extracted cells; make extract comes first
+history: setup
+	$(PYTHON) benches/history.py --jobs $(JOBS) --out build/history
 
 # The users' tree of sky130_fd_sc_hd__xor2_1 on the sky130hd platform, placed, routed and timed as the block with
 # the kit cells measured at our own tt and ss, and checked at tt against the kit's own Liberty
