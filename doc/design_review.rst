@@ -154,3 +154,23 @@ One reader went through the plan's new parts (the support-cell generator, batch 
      - not rated
      - The project characterises the kit cells of that tree at its own tt and ss, with the kit's tt Liberty as a cross-check.
      - ``make kit-tree`` extracts ``sky130_fd_sc_hd__xor2_1`` and ``sky130_fd_sc_hd__buf_2`` from the kit's GDS and CDL with ``signoff extract signoff/kit.toml``, measures them with ``ovrail.characterize`` at the project's tt and ss (27 C, 1.8 V) into ``build/kit/kit_tt.lib`` and ``build/kit/kit_ss.lib``, and places, routes and times the users' tree of 15 ``xor2_1`` and one ``buf_2`` with the block's own scripts and those two files. It then prints the cross-check against the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib``: the rise from A to X with B low at a 0.0531 ns input slew and 2.68 fF, and the capacitance of A, each with its difference in percent. The kit's file is at 25 C and ours at 27 C. In the run of ``make test`` on commit 85fab4c on 2 cores, the delay was 137.9 ps against the kit's 127.0 ps (+8.6 %), the transition 108.0 ps against 97.1 ps (+11.2 %) and the capacitance 4.436 fF against 4.377 fF (+1.3 %). The tree took 0.916 ns at tt and 1.154 ns at ss. ``block/timing.tcl`` on the same routed tree with the kit's own Liberty files, in a scratch run that ``make kit-tree`` does not repeat, gave 0.845 ns at tt, 1.572 ns in ss_100C_1v60 and 1.411 ns in ss_n40C_1v76, 36 % and 22 % above our ss. ``tests/test_kit_tree.py::test_cross_check_by_hand`` holds the differences of a small case against a hand calculation, ``test_cross_check_reads_the_kit_liberty`` reads the kit's own table point, and ``test_missing_kit_files_fail`` and ``test_trees_command_fails_in_one_line_without_the_kit_liberty`` refuse a missing file. ``make kit-tree`` runs in the study stage of every ``make test``, so CI repeats the cross-check and the tree's figures.
+
+Findings in use
+---------------
+
+Each row below came from a check run on the built library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``xor2s_1`` and ``xor2pn_1`` tables held the faster input history, the other up to 69 % slower.
+     - high
+     - Edges are measured from rest and 6 ns after the opposite edge, and tables hold the slower.
+     - ``make history``, every ``make test``.

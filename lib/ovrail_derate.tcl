@@ -2,7 +2,7 @@
 # Late cell-delay derate of each pass cell for inv_1 driving every pass input, measured by ngspice on the extracted netlists at tt and ss against OpenSTA on build/lib/ovrail_tt.lib, build/lib/ovrail_pn_tt.lib, build/lib/ovrail_ss.lib, build/lib/ovrail_pn_ss.lib.
 # Every arc and edge, loads from the next inv_1 alone to the limit in 2.5 fF steps, input slews 10 to 282 ps.
 # Read it after the Liberty and the netlist are linked.
-# Worst point of xor2tg_1: ss, a arc, b low, y rise, 12.5 fF, 10.0 ps input slew, 103.7 ps over the static-timing sum on a 85.1 ps cell delay.
+# Worst point of xor2tg_1: ss, a arc, b low, y rise, 12.5 fF, 10.0 ps input slew, 103.6 ps over the static-timing sum on a 85.1 ps cell delay.
 set_timing_derate -late -cell_delay 2.218 [get_lib_cells {*/xor2tg_1}]
 # Worst point of xor2pn_1: ss, b arc, a low, y rise, 2.64056 fF, 23.1 ps input slew, 243.5 ps over the static-timing sum on a 10.4 ps cell delay.
-set_timing_derate -late -cell_delay 24.411 [get_lib_cells {*/xor2pn_1}]
+set_timing_derate -late -cell_delay 24.410 [get_lib_cells {*/xor2pn_1}]

@@ -159,7 +159,7 @@ def settled_values(cell, level):
     for row, _ in enumerate(cell.slews):
         for arc in cell.arcs():
             for column, _ in enumerate(cell.loads):
-                for number, (_, out_edge) in enumerate(ch.edges(arc)):
+                for number, _, _, out_edge, _ in ch.measured_edges(arc):
                     rail = 1.8 if out_edge == "rise" else 0.0
                     values[f"v{row}_{arc.index}_{column}_{number}"] = rail
     return values
@@ -238,19 +238,36 @@ def test_inputs_outside_the_gate_are_held_low_in_the_deck():
     assert "Xl5 hi lo hi Y1_l5 Y2_l5 0 0 s_l5 s_l5 multi_pair_1" in text
 
 
-def test_leakage_runs_in_a_session_of_its_own():
+def test_each_group_of_instances_runs_in_a_session_of_its_own():
     cell = pair_cell()
     assert ch.sessions(cell) == [("transient", "multi_pair_1.sp", "ngspice.log"),
+                                 ("reversed", "multi_pair_1_reversed.sp", "reversed.log"),
+                                 ("charge", "multi_pair_1_charge.sp", "charge.log"),
                                  ("leakage", "multi_pair_1_leakage.sp", "leakage.log")]
     transient = ch.deck(cell, TT, PAIR, "models.lib", "transient")
+    charge = ch.deck(cell, TT, PAIR, "models.lib", "charge")
     leakage = ch.deck(cell, TT, PAIR, "models.lib", "leakage")
     whole = ch.deck(cell, TT, PAIR, "models.lib")
-    assert "Xt0_0 " in transient and "XqA2_1 " in transient and "Xl" not in transient and "leak_" not in transient
+    assert "Xt0_0 " in transient and "Xq" not in transient and "Xl" not in transient and "leak_" not in transient
+    assert "XqA2_1 " in charge and "Xt" not in charge and "Vin_" not in charge and "Xl" not in charge
     assert "print leak_7" in leakage and "tran " not in leakage and "meas " not in leakage and "tran " in transient
+    # the charge session runs the slew of the pin capacitance alone
+    runs = [len(re.findall(r"^tran ", text, re.MULTILINE)) for text in (charge, transient)]
+    assert runs == [1, len(cell.slews)]
     # the leakage comes from the operating point of the whole plan, as it did in one session
     cut = whole.index(".control")
-    assert leakage[:cut] == whole[:cut] and transient[:transient.index(".control")] == whole[:cut].replace(
-        "".join(line + "\n" for line in whole[:cut].splitlines() if re.match(r"(Vs_l|Xl)\d", line)), "")
+    assert leakage[:cut] == whole[:cut]
+    kept = [line for line in whole[:cut].splitlines() if not re.match(r"(Vs_l|Xl|Vs_q|Xq|Vq_|C\w+_q)", line)]
+    assert transient[:transient.index(".control")] == "\n".join(kept) + "\n"
+
+
+@pytest.mark.parametrize("part", ["transient", "reversed", "charge"])
+def test_session_saves_what_its_measurements_read(part):
+    text = ch.deck(pair_cell(), TT, PAIR, "models.lib", part)
+    saved = next(line for line in text.splitlines() if line.startswith("save ")).split()[1:]
+    read = re.findall(r"\b[vi]\(\w+\)", text[text.index("\nop\n"):])
+    assert read and sorted(set(read)) == sorted(saved)
+    assert "save " not in ch.deck(pair_cell(), TT, PAIR, "models.lib", "leakage")
 
 
 def test_cell_without_transients_runs_one_session(tmp_path):
@@ -338,7 +355,7 @@ def test_leakage_subtracted_from_an_arc_is_that_of_the_whole_state():
     cell.slews = (0.0531329,)
     values = {f"leak_{number}": (number + 1) * 1e-9 for number in range(8)}
     for arc, column, load in ch.plan(cell)[0]:
-        for number, (_, out_edge) in enumerate(ch.edges(arc)):
+        for number, _, _, out_edge, _ in ch.measured_edges(arc):
             name = f"0_{arc.index}_{column}_{number}"
             values |= {f"d{name}": 1e-11, f"s{name}": 1e-11, f"e{name}": 0.0,
                        f"v{name}": 1.8 if out_edge == "rise" else 0.0}
@@ -347,6 +364,58 @@ def test_leakage_subtracted_from_an_arc_is_that_of_the_whole_state():
     # rising A1 ends in A1&!A2&!B2 (state 4), falling A1 in state 0
     assert tables[0]["fall_power"][0][0] == pytest.approx(-(5e-9 * 1.8 * middle + 0.5 * 0.0005e-12 * 1.8 ** 2) * 1e12)
     assert tables[0]["rise_power"][0][0] == pytest.approx(-(1e-9 * 1.8 * middle + 0.5 * 0.0005e-12 * 1.8 ** 2) * 1e12)
+
+
+def history_values(cell, delays, slews):
+    """Values of a one-slew plan whose numbered edges take the given delays and slews in s, every rail reached."""
+    values = {f"leak_{number}": 0.0 for number, _ in enumerate(ch.plan(cell)[2])}
+    for arc, column, _ in ch.plan(cell)[0]:
+        for number, kind, _, out_edge, _ in ch.measured_edges(arc):
+            name = f"0_{arc.index}_{column}_{number}"
+            values |= {f"d{name}": delays[number], f"s{name}": slews[number],
+                       f"v{name}": 1.8 if out_edge == "rise" else 0.0}
+            if kind == "t":
+                values |= {f"e{name}": -1e-15 * (number + 1), f"w{name}": 0.0}
+    return values
+
+
+@pytest.mark.parametrize("rest, after", [(10e-12, 13e-12), (13e-12, 10e-12)])
+def test_each_table_holds_the_slower_history(rest, after):
+    # the inverter falls on edges 0 (from rest) and 3 (6 ns after a fall) and rises on edges 1 and 2
+    cell = pair_cell()
+    cell.slews = (0.0531329,)
+    inverter = next(arc for arc in cell.arcs() if arc.output == "Y1")
+    assert [(number, out_edge, history) for number, _, _, out_edge, history in ch.measured_edges(inverter)] == [
+        (0, "fall", "rest"), (1, "rise", "after"), (2, "rise", "rest"), (3, "fall", "after")]
+    delays = {0: rest, 3: after, 1: 2 * after, 2: 2 * rest}
+    # the slews are slower the other way round, so that each figure is picked on its own
+    slews = {0: after, 3: rest, 1: 2 * rest, 2: 2 * after}
+    tables = ch.tables(cell, TT, history_values(cell, delays, slews))[inverter.index]
+    slower = max(rest, after) * 1e9
+    assert tables["cell_fall"][0][0] == pytest.approx(slower)
+    assert tables["fall_transition"][0][0] == pytest.approx(slower)
+    assert tables["cell_rise"][0][0] == pytest.approx(2 * slower)
+    assert tables["rise_transition"][0][0] == pytest.approx(2 * slower)
+    # energy comes from the plain instance alone, edge 0 falling and edge 1 rising
+    assert tables["fall_power"][0][0] == pytest.approx(1e-15 * 1.8 * 1e12 - 0.5 * 0.0005 * 1.8 ** 2)
+    assert tables["rise_power"][0][0] == pytest.approx(2e-15 * 1.8 * 1e12 - 0.5 * 0.0005 * 1.8 ** 2)
+
+
+def test_reversed_session_starts_each_pin_high(tmp_path):
+    cell = ch.make_cell("xor2tg_1", XOR_ENTRY, netlist(tmp_path))
+    cell.slews = (0.0531329,)
+    plain = ch.deck(cell, TT, tmp_path / "xor2tg_1.spice", "models.lib", "transient")
+    flipped = ch.deck(cell, TT, tmp_path / "xor2tg_1.spice", "models.lib", "reversed")
+    arc = next(arc for arc in cell.arcs() if arc.pin == "a" and arc.state == {"b": 0})
+    assert f"Xt{arc.index}_0 in_{arc.index} in_{arc.index}n lo hi y_t{arc.index}_0" in plain
+    assert f"Xr{arc.index}_0 in_{arc.index}n in_{arc.index} lo hi y_r{arc.index}_0" in flipped
+    assert "Xr" not in plain and "Xt" not in flipped and "Xq" not in flipped and "meas tran qr_" not in flipped
+    # the pin falls first in the reversed instance, and its rise comes 6 ns later
+    assert (f"meas tran d0_{arc.index}_0_2 trig v(in_{arc.index}n) val=0.9 fall=1 "
+            f"targ v(y_r{arc.index}_0) val=0.9 fall=1") in flipped
+    assert (f"meas tran d0_{arc.index}_0_3 trig v(in_{arc.index}n) val=0.9 rise=1 "
+            f"targ v(y_r{arc.index}_0) val=0.9 rise=1") in flipped
+    assert f"meas tran e0_{arc.index}_0_2" not in flipped and f"meas tran e0_{arc.index}_0_1" in plain
 
 
 # Inputs without arcs
@@ -545,7 +614,7 @@ def rise_and_fall(cell, rise, fall=0.0):
     for row, _ in enumerate(cell.slews):
         for arc in cell.arcs():
             for column, _ in enumerate(cell.loads):
-                for number, (_, out_edge) in enumerate(ch.edges(arc)):
+                for number, _, _, out_edge, _ in ch.measured_edges(arc):
                     values[f"v{row}_{arc.index}_{column}_{number}"] = rise if out_edge == "rise" else fall
     return values
 
@@ -586,7 +655,7 @@ def test_rise_level_is_the_lowest_on_the_heaviest_load(tmp_path, first, second):
     cell.slews = (0.01, 0.05)
     values = rise_and_fall(cell, 1.2)
     heaviest = len(cell.loads) - 1
-    rising = [(arc.index, number) for arc in cell.arcs() for number, (_, out_edge) in enumerate(ch.edges(arc))
+    rising = [(arc.index, number) for arc in cell.arcs() for number, _, _, out_edge, _ in ch.measured_edges(arc)
               if out_edge == "rise"]
     values[f"v0_{rising[0][0]}_{heaviest}_{rising[0][1]}"] = first
     values[f"v1_{rising[-1][0]}_{heaviest}_{rising[-1][1]}"] = second
@@ -727,7 +796,9 @@ def test_command_writes_each_library_on_its_own(tmp_path, root, monkeypatch):
         (tmp_path / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 1.840 BY 4.080 ;\nEND {name}\n")
 
     # stand in for the sessions with figures of the right shape
-    monkeypatch.setattr(ch, "characterize", lambda cell, *args: pn_figures(cell, cell.library == "pn"))
+    monkeypatch.setattr(ch, "run_session", lambda *args: {})
+    monkeypatch.setattr(ch, "gathered", lambda *args: {})
+    monkeypatch.setattr(ch, "figures_of", lambda cell, *args: pn_figures(cell, cell.library == "pn"))
     ch.main(["--list", str(tmp_path / "cells.toml"), "--extracted", str(tmp_path), "--lef", str(tmp_path),
              "--corner-file", str(root / "signoff" / "ovrail.limits.toml"), "--out", str(tmp_path / "lib"),
              "--runs", str(tmp_path / "runs"), "--jobs", "1"])
@@ -927,7 +998,8 @@ def test_inverter_beside_a_nand2_matches_inv_1_alone(tmp_path, inverter, models)
     assert len(ch.leakages(cell, TT, values)) == 8
 
 
-SECOND_DECK = """* xor2pn_1 at tt, written for this test: one b edge each way with a low, and one a edge each way with b low
+SECOND_DECK = """* xor2pn_1 at tt, written for this test: one b edge each way with a low, and one a edge each way with b low,
+* each from both starting levels
 .lib "{models}" tt
 .include "{netlist}"
 .temp 27
@@ -940,6 +1012,11 @@ Xb yb b bn lo hi hi 0 hi 0 xor2pn_1
 Cb yb 0 {load}
 Xa ya lo hi b bn hi 0 hi 0 xor2pn_1
 Ca ya 0 {load}
+* the same with each pair on the other source, so that the pin falls first
+Xbr ybr bn b lo hi hi 0 hi 0 xor2pn_1
+Cbr ybr 0 {load}
+Xar yar lo hi bn b hi 0 hi 0 xor2pn_1
+Car yar 0 {load}
 .control
 set num_threads=1
 tran 0.5p {stop}n
@@ -953,6 +1030,14 @@ meas tran ya_up when v(ya)=0.54 rise=1
 meas tran ya_down when v(ya)=0.54 fall=1
 meas tran ya_low when v(ya)=0.18 rise=1
 meas tran ya_high when v(ya)=0.81 rise=1
+meas tran ybr_up when v(ybr)=0.54 rise=1
+meas tran ybr_down when v(ybr)=0.54 fall=1
+meas tran ybr_low when v(ybr)=0.18 rise=1
+meas tran ybr_high when v(ybr)=0.81 rise=1
+meas tran yar_up when v(yar)=0.54 rise=1
+meas tran yar_down when v(yar)=0.54 fall=1
+meas tran yar_low when v(yar)=0.18 rise=1
+meas tran yar_high when v(yar)=0.81 rise=1
 .endc
 .end
 """
@@ -962,6 +1047,7 @@ meas tran ya_high when v(ya)=0.81 rise=1
 def test_pn_delay_at_its_own_thresholds_matches_a_second_simulation(tmp_path, models):
     # The characteriser's b and a arcs against a deck written with PWL sources and crossing times.
     # In the hand deck the a arc toggles the pair on the b sources, so a and b there are the same edges.
+    # Each table holds the slower of the edge from rest and the edge 6 ns after the opposite one.
     path = ROOT / "tests" / "cases" / "derate_xor2pn_1.spice"
     entry = PN_ENTRY | {"functions": {"y": "(!a&an&b) | (a&!an&bn)"}}
     cell = ch.make_cell("xor2pn_1", entry, path)
@@ -986,19 +1072,30 @@ def test_pn_delay_at_its_own_thresholds_matches_a_second_simulation(tmp_path, mo
     (tmp_path / "second").mkdir()
     (tmp_path / "second" / "second.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path / "second", capture_output=True, text=True)
-    found = ch.read_values(run.stdout, ["b_rise", "b_fall", "yb_up", "yb_down", "yb_low", "yb_high", "ya_up",
-                                        "ya_down", "ya_low", "ya_high"], "second simulation")
-    hand = {"b rise": found["yb_up"] - found["b_rise"], "b fall": found["yb_down"] - found["b_fall"],
-            "b slew": found["yb_high"] - found["yb_low"], "a rise": found["ya_up"] - found["b_rise"],
-            "a fall": found["ya_down"] - found["b_fall"], "a slew": found["ya_high"] - found["ya_low"]}
+    found = ch.read_values(run.stdout, ["b_rise", "b_fall"] + [f"{y}_{kind}" for y in ("yb", "ya", "ybr", "yar")
+                                                            for kind in ("up", "down", "low", "high")],
+                           "second simulation")
+    histories = {}
+    for pin in ("b", "a"):
+        plain, flipped = f"y{pin}", f"y{pin}r"
+        histories[f"{pin} rise"] = (found[f"{plain}_up"] - found["b_rise"], found[f"{flipped}_up"] - found["b_fall"])
+        histories[f"{pin} fall"] = (found[f"{plain}_down"] - found["b_fall"],
+                                    found[f"{flipped}_down"] - found["b_rise"])
+        histories[f"{pin} slew"] = (found[f"{plain}_high"] - found[f"{plain}_low"],
+                                    found[f"{flipped}_high"] - found[f"{flipped}_low"])
+    hand = {figure: max(pair) for figure, pair in histories.items()}
     liberty = {"b rise": b_arc["cell_rise"][0][0], "b fall": b_arc["cell_fall"][0][0],
                "b slew": b_arc["rise_transition"][0][0], "a rise": a_arc["cell_rise"][0][0],
                "a fall": a_arc["cell_fall"][0][0], "a slew": a_arc["rise_transition"][0][0]}
     for figure, seconds in hand.items():
         print(f"xor2pn_1 {figure} at 30 % (slews 10 % to 45 %), {load * 1e3:g} fF: characteriser "
-              f"{liberty[figure] * 1e3:.2f} ps, second simulation {seconds * 1e12:.2f} ps")
+              f"{liberty[figure] * 1e3:.2f} ps, second simulation {seconds * 1e12:.2f} ps, the slower of "
+              f"{histories[figure][0] * 1e12:.2f} ps from the pin low and {histories[figure][1] * 1e12:.2f} ps "
+              f"from it high")
         assert liberty[figure] * 1e-9 == pytest.approx(seconds, rel=0.002)
 
-    # rise and fall differ by far more than the tolerance, so a swapped edge cannot pass
+    # the b arc's rise and fall, and the two histories of each fall, differ by far more than the tolerance, so
+    # neither a swapped edge nor the faster history can pass
     assert abs(b_arc["cell_rise"][0][0] / b_arc["cell_fall"][0][0] - 1) > 0.1
-    assert abs(a_arc["cell_rise"][0][0] / a_arc["cell_fall"][0][0] - 1) > 0.1
+    for figure in ("b fall", "a fall"):
+        assert abs(histories[figure][1] / histories[figure][0] - 1) > 0.1

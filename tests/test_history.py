@@ -239,3 +239,37 @@ def test_run_without_its_figures_fails(tmp_path, monkeypatch, script, message):
     with pytest.raises(history.HistoryError, match=message):
         history.simulate("* deck\n.end\n", tmp_path / "run", "case")
 
+
+@pytest.fixture(scope="module")
+def models():
+    path = os.path.join(os.environ.get("PDK_ROOT", ""), ch.MODELS)
+    if not os.path.isfile(path):
+        pytest.skip("the kit's models are not here")
+    return path
+
+
+def test_both_histories_match_the_characteriser(tmp_path, models):
+    # The check's runs against the characteriser's four edges of the b arc at one point, a second simulation
+    # written apart from it: edges 0 and 3 of the characteriser rise, 1 and 2 fall, and 0 and 2 come from rest.
+    slew, load = B_CASE.points[0]
+    entry = {"inputs": ["a", "an", "b", "bn"], "outputs": ["y"], "functions": {"y": "(!a&an&b) | (a&!an&bn)"},
+             "pairs": PAIRS, "pass_inputs": ["b", "bn"], "loads_pf": [load * (step + 1) for step in range(7)],
+             "library": "pn", "thresholds": {"input": 0.3, "output": 0.3, "slew": [0.1, 0.45]}, "high_level": 0.5}
+    cell = ch.make_cell("xor2pn_1", entry, PN_NETLIST)
+    cell.loads, cell.slews = [load], (slew,)
+    values = ch.simulate(cell, TT, PN_NETLIST, models, tmp_path / "characterize")
+    arc = next(arc for arc in cell.arcs() if arc.pin == "b")
+    library = history.read_library(LIBERTY)
+    found = {edge: history.simulate(history.deck(B_CASE, (slew, load), edge, library, PN_PORTS, PAIRS, "y", TT,
+                                                 models, PN_NETLIST, True), tmp_path / edge, edge)
+             for edge in ("rise", "fall")}
+    numbers = {("rise", "rest"): 0, ("fall", "after"): 1, ("fall", "rest"): 2, ("rise", "after"): 3}
+    for (edge, name), number in numbers.items():
+        key = f"0_{arc.index}_0_{number}"
+        for figure, kind in (("delay", "d"), ("transition", "s")):
+            theirs = values[f"{kind}{key}"] * 1e12
+            print(f"xor2pn_1 b when !a, y {edge} {name}: {figure} {found[edge][name][figure]:.2f} ps here, "
+                  f"{theirs:.2f} ps in the characteriser")
+            assert found[edge][name][figure] == pytest.approx(theirs, rel=0.005)
+    # the two histories of the fall differ by far more than the tolerance, so a swapped history cannot pass
+    assert found["fall"]["after"]["transition"] > 1.1 * found["fall"]["rest"]["transition"]

@@ -129,12 +129,13 @@ The first drawing (commit 692fca0) had three pairs, each with a 1.0 um A3 pfet a
 
 ## Liberty and Verilog
 
-`ovrail.characterize` measures every cell on the netlist that `signoff extract` writes into `build/extracted/`, with the kit's combined models. Two single-threaded ngspice sessions cover one cell at one corner, one for the transients and one for the leakage of every input state, in their own run folder under `build/characterize/CORNER/CELL/`, and `make lib` runs as many sessions at once as the cores it may use. The corners (tt and ss, 27 C, 1.8 V) are read from `signoff/ovrail.limits.toml`.
+`ovrail.characterize` measures every cell on the netlist that `signoff extract` writes into `build/extracted/`, with the kit's combined models. Up to four single-threaded ngspice sessions cover one cell at one corner, in their own run folder under `build/characterize/CORNER/CELL/`: the timing runs that start with each toggled pin low, those that start with it high, the pin charge runs and the leakage of every input state. `make lib` runs as many sessions at once as the cores it may use, the longest first. The corners (tt and ss, 27 C, 1.8 V) are read from `signoff/ovrail.limits.toml`.
 
 | Item | How it is measured |
 |---|---|
 | Input edges | straight ramps; the slew index is the kit's (0.01 to 1.5 ns, 20 % to 80 %) |
 | Delay and transition | at 50 %, and between 20 % and 80 % of the supply, with no slew derating |
+| Input history | each output edge twice, as the first edge after the DC operating point and 6 ns after the end of the opposite edge; each delay and transition table holds the slower of the two |
 | Load index | `loads_pf` of each cell in `cells/cells.toml`: the kit's `inv_1` index for `inv_1`, the kit's `xor2_1` index (to 76.9 fF) for `xor2tg_1` |
 | Arcs | one timing group for each input and each state of the other inputs of its output's function, with its `when`, and the inputs of the cell's other gates held low; `an` and `bn` carry the arcs of `a` and `b` with the opposite sense, since each pair switches together |
 | Pin capacitance | charge over swing of the pin's own source, at a 0.0531 ns slew with each output on its smallest load, the largest over the states of the other inputs of the functions that read the pin |
@@ -144,6 +145,8 @@ The first drawing (commit 692fca0) had three pairs, each with a 1.0 um A3 pfet a
 The rails of `xor2tg_1` feed only its wells, because y is charged through b and bn. Its Liberty leakage (6 to 12 pW at tt) and energy (about 2 fJ an edge, of opposite signs on the two edges) are the wells' alone. At tt the operating point also draws about 445 pW from the inputs that hold b and bn, which no Liberty figure of the cell carries.
 
 `xor2pn_1` is characterised into a library of its own on lower thresholds (see Reduced-swing baseline), and the table above holds for every other cell.
+
+The history matters where a cell holds charge on an inner node or stops short of a rail. The inner node of the `xor2s_1` pull-up keeps part of its charge 6 ns after y falls and loses it at rest, so y rises more slowly from rest. A high y of `xor2pn_1` stands higher at rest than a few ns after it rose, so it falls later from rest, and its fall soon after a rise has the slower transition. The sign-off's `arcs` check takes every edge from the DC operating point alone. `make history` (`benches/history.py`, in the study stage of `make test`) therefore re-simulates the committed Liberty apart from the characteriser, at the points of `benches/history.toml` at tt and ss, with each edge from rest and 6 ns after the opposite edge, and fails unless each table of the pin and of its complement lies within 5 % or 2 ps of one history and not below the other by more.
 
 `ovrail.verilog` writes a model of each cell from the tt Liberty that holds it. Each `specify` path takes cell_rise and cell_fall at the third slew and the third load of its table, as the file's first lines state. The paths are written as full connections (`+*>`), which equal parallel ones for one-bit ports, so that Yosys reads the same file with and without `-specify`.
 
@@ -399,12 +402,13 @@ The derate and chain figures of this section come from the run of `make test` on
 | `make derate` | the derate of each pass XOR, `xor2tg_1` and `xor2pn_1`, in `build/derate/ovrail_derate.tcl`, with every point in `build/derate/points.txt` |
 | `make kit-tree` | the users' tree of `sky130_fd_sc_hd__xor2_1` on the sky130hd platform, with the kit cells measured at our tt and ss, in `build/kit/` |
 | `make tree-check` | the worst path of the `xor2s_1` tree at tt in ngspice against OpenSTA |
+| `make history` | the committed Liberty at the points of `benches/history.toml`, each edge from rest and 6 ns after the opposite edge, in `build/history/table.md` |
 | `make chain` | four levels of `inv_1` and `xor2tg_1`, and four of `xor2pn_1` restored by `inv_1` pairs, ngspice against OpenSTA with and without the derate |
 | `make timing` | the routed block's worst delay in OpenSTA with its own parasitics; the paths are in `build/block/timing/timing.rpt` |
 | `make datasheets` | `doc/datasheets/` from the last `make test` |
 | `make report` | `doc/cells.md` from the last `make test` |
 | `make signoff` | `signoff run signoff/ovrail.toml` on the committed views |
-| `make test` | unit tests, layout and abstracts, Liberty and Verilog, the block and its taps, sign-off, then the kit's tree, the block's timing and tree table, the tree check, the study, the published netlists, the chains and the model sets, with stage times |
+| `make test` | unit tests, layout and abstracts, Liberty and Verilog, the block and its taps, sign-off, then the kit's tree, the block's timing and tree table, the tree check, the history check, the study, the published netlists, the chains and the model sets, with stage times |
 
 The sign-off reads the committed views in `lef/`, `lib/` and `verilog/`, and its `[[rebuilt]]` entries compare each with its twin in `build/`, so a stale committed view fails CI.
 
