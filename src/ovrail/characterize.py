@@ -361,7 +361,7 @@ def deck(cell, corner, netlist, models, part="whole"):
              f".param vdd={corner.vdd:g}",
              "Vhi hi 0 dc {vdd}",
              "Vlo lo 0 dc 0",
-             # KLU gives the same figures as the default solver, a fifth sooner
+             # KLU gave the same figures as the default solver on the xor2s_1 deck, a fifth sooner
              ".option klu"]
 
     # timing instances, one pulse source for each arc
@@ -400,7 +400,7 @@ def deck(cell, corner, netlist, models, part="whole"):
     lines += [".control", "set num_threads=1"]
     transients = transient_lines(cell, corner, timing, charge, reversed_runs) if (timing or charge) and \
         part != "leakage" else []
-    # keep only what the measurements read, which gives the same figures a sixth sooner
+    # Keep only what the measurements read, which gave the same figures on the xor2s_1 deck a sixth sooner
     if transients:
         read = sorted(set(re.findall(r"\b[vi]\(\w+\)", "\n".join(transients))))
         read += [f"i(vs_l{number})" for number, _ in enumerate(leakage)]
