@@ -540,7 +540,7 @@ def sessions(cell):
     the plain and the reversed timing instances, which run side by side, the pin charge instances, which need
     only the slew of the pin capacitance, and the leakage. The leakage session solves the operating point of
     the whole plan without the reversed instances, the circuit whose operating point gave the leakage when one
-    session ran everything, so the figures do not move.
+    session ran everything, so the figures move only by the solver's rounding.
     """
     timing, charge, _ = plan(cell)
     if not (timing or charge):
@@ -616,10 +616,13 @@ def gathered(cell, corner, folder, parts):
     return values
 
 
-def simulate(cell, corner, netlist, models, folder):
-    """Every session of a cell at a corner, one after the other."""
+def simulate(cell, corner, netlist, models, folder, jobs=None):
+    """Every session of a cell at a corner, as many at once as the cores this process may use."""
     prepare(folder)
-    parts = [run_session(cell, corner, netlist, models, folder, session) for session in sessions(cell)]
+    jobs = jobs or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        parts = list(pool.map(lambda session: run_session(cell, corner, netlist, models, folder, session),
+                              sessions(cell)))
     return gathered(cell, corner, folder, parts)
 
 
