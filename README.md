@@ -116,16 +116,18 @@ The first drawing (commit 692fca0) had three pairs, each with a 1.0 um A3 pfet a
 
 `buf_2` and `spare_1` added 958 s to the `liberty` stage of `make test` on 2 cores (`taskset -c 0,1`), from 430 s on commit c1d178c to 1388 s on commit 692fca0, with the first drawing of `spare_1`, whose sessions took 811 s at tt and 822 s at ss against about 120 s for `xor2tg_1`. The redrawn `spare_1` takes 613 s and 557 s (run of commit 93dc234); why its five arcs take that long was not worked out.
 
-| Stage of `make test` on 2 cores | 692fca0 | 93dc234 | 85fab4c |
-|---|---|---|---|
-| unit | 310 s | 267 s | 334 s |
-| liberty | 1388 s | 1073 s | 1203 s |
-| block | 9 s | 7 s | 13 s |
-| signoff | 83 s | 72 s | 96 s |
-| study | 111 s | 106 s | 349 s |
-| whole run | 1910 s | 1558 s | 2029 s |
+| Stage of `make test` on 2 cores | 692fca0 | 93dc234 | 85fab4c | a0d6900 |
+|---|---|---|---|---|
+| unit | 310 s | 267 s | 334 s | 565 s |
+| liberty | 1388 s | 1073 s | 1203 s | 3030 s |
+| block | 9 s | 7 s | 13 s | 23 s |
+| signoff | 83 s | 72 s | 96 s | 183 s |
+| study | 111 s | 106 s | 349 s | 1093 s |
+| whole run | 1910 s | 1558 s | 2029 s | 4903 s |
 
 `xor2pn_1` added sessions of 48 s at tt and 52 s at ss to the characterisation, which run beside those of `spare_1`, and 149 s and 145 s of derate sessions, which run beside those of `xor2tg_1`, so the `liberty` stage still waits on `spare_1`. The block stage no longer holds the timing, which moved after the sign-off into the study stage. On commit 85fab4c `xor2s_1` and its tree added 130 s to the `liberty` stage, and the study stage grew by 243 s, nearly all of it `make kit-tree`, which characterises the kit's `xor2_1` and `buf_2` and routes their tree. `.ci/run` on a clean clone of that commit with an empty HOME on 2 cores (`taskset -c 2,3`) took 2045 s of `make test`.
+
+Since commit 379d56c every output edge is measured in both histories (see Liberty and Verilog), which doubles the characteriser's timing runs. On commit a0d6900 the two timing sessions of `spare_1` took 780 and 782 s at tt and 727 and 726 s at ss, those of the kit's `xor2_1` in `make kit-tree` 241 to 308 s, and `make history` 199 s of ngspice, and the whole run took 4903 s, past the budget of 60 minutes on 2 cores (see Listed misses). The unit stage grew with the characteriser's tests, whose sessions run side by side since commit 6156728.
 
 ## Liberty and Verilog
 
@@ -154,12 +156,13 @@ The history matters where a cell holds charge on an inner node or stops short of
 
 | Figure | Compared with | Result |
 |---|---|---|
-| Delay | the published starter of "Size the NOR to Match the NAND" (example 1), 10 fF, 50 ps edges | within 0.16 % on all four delays |
+| Delay | the published starter of "Size the NOR to Match the NAND" (example 1), 10 fF, 50 ps edges | within 0.40 % on all four delays, the rise from a (160.23 ps against 159.6 ps) being the slower of its two histories |
+| Delay and transition in both histories | a deck of PWL sources that starts each pair of `xor2pn_1` at both levels, 20 fF, 53 ps edges | within 0.03 ps on all six figures, where the two histories of each fall differ by 17 and 33 % |
 | Pin capacitance | a hand sum of gate and overlap capacitance of `inv_1` from the models' oxide thickness and overlap values | 2.14 fF measured on the schematic, against 2.46 fF from the hand sum |
 | Leakage | the settled supply current of a transient run | within 0.1 % in both states of `inv_1` |
 | Energy | C V2 of the kit's largest `inv_1` load, 181.3 fF | 591.3 fJ drawn a cycle against 587.4 fJ |
 
-These figures were printed by `pytest -s tests/test_characterize.py` on commit f7a5c91.
+The delay rows were printed by `pytest -s tests/test_characterize.py` on commit 6156728, and the others on commit f7a5c91.
 
 ## Model sets
 
@@ -224,12 +227,12 @@ Each tree's two outputs leave through a `buf_2`. One `conb_1` ties off a spare `
 | Tree | Cells, without the output buffers | Logic area | Worst delay at tt and ss | With the derate |
 |---|---|---|---|---|
 | `xor2tg_1` | 15 `xor2tg_1`, 23 `inv_1` | 242.1 um2 | 0.760 and 0.925 ns | 0.972 and 1.179 ns |
-| `xor2pn_1` | 15 `xor2pn_1`, 30 `inv_1` | 366.0 um2 | 0.813 and 0.996 ns | 5.861 and 6.793 ns |
-| `xor2s_1` | 30 `xor2s_1` | 281.5 um2 | 1.200 and 1.566 ns | no derate |
+| `xor2pn_1` | 15 `xor2pn_1`, 30 `inv_1` | 366.0 um2 | 0.813 and 0.996 ns | 5.860 and 6.791 ns |
+| `xor2s_1` | 30 `xor2s_1` | 281.5 um2 | 1.210 and 1.581 ns | no derate |
 
-The delays run from an input to a tree's output through its output buffer. A path of the `xor2pn_1` tree adds its cells' delays, taken at 30 % of the supply, to those of `inv_1` and `buf_2`, taken at 50 %, so its delays are not comparable with the other tree's, and its derated delays carry the factor of 24.411 (see Reduced-swing baseline). The 15 receivers of the `xor2pn_1` outputs draw 15 x 115.9 = 1738.8 nA at rest at tt and 15 x 51.8 = 776.9 nA at ss, from the study's `pn_rest`, which uses a receiver of nfet 1 um and pfet 2 um at the level at rest; the block's `inv_1` is smaller, and after an edge y stands lower for microseconds. `make timing` runs after the sign-off in `make test`, because it reads `pn_rest` from the sign-off's values, and fails when that figure is missing.
+The delays run from an input to a tree's output through its output buffer. A path of the `xor2pn_1` tree adds its cells' delays, taken at 30 % of the supply, to those of `inv_1` and `buf_2`, taken at 50 %, so its delays are not comparable with the other tree's, and its derated delays carry the factor of 24.410 (see Reduced-swing baseline). The 15 receivers of the `xor2pn_1` outputs draw 15 x 115.9 = 1738.8 nA at rest at tt and 15 x 51.8 = 776.9 nA at ss, from the study's `pn_rest`, which uses a receiver of nfet 1 um and pfet 2 um at the level at rest; the block's `inv_1` is smaller, and after an edge y stands lower for microseconds. `make timing` runs after the sign-off in `make test`, because it reads `pn_rest` from the sign-off's values, and fails when that figure is missing.
 
-These figures come from the run of `make test` on commit 85fab4c on 2 cores (`taskset -c 0,1`). The `routed` check does not judge the block's timing, antennas or density. The block uses every row cell of the library, and it has no clock or timing constraints; its timing is reported, not gated.
+These figures come from the run of `make test` on commit 85fab4c on 2 cores (`taskset -c 0,1`), and the delays of the `xor2pn_1` tree with the derate and of the `xor2s_1` tree from that of commit a0d6900, after each edge was measured in both histories. The `routed` check does not judge the block's timing, antennas or density. The block uses every row cell of the library, and it has no clock or timing constraints; its timing is reported, not gated.
 
 Magic writes no cut layers into a LEF, so `ovrail.cells` adds the mcon cuts inside each signal pin's li1 to that pin. Without them the router dropped an mcon that overlapped the cell's own by 5 nm on the an pin of `xor2tg_1`, which both DRC decks rejected. `tap_1` is written as `CORE WELLTAP` and `fill_1` as `CORE SPACER`.
 
@@ -280,14 +283,14 @@ Against the published first netlist on the same bench (`make published`, the sam
 
 `xor2pn_1` has its own Liberty, `lib/ovrail_pn_tt.lib` and `lib/ovrail_pn_ss.lib`, because after an edge y reaches only about 1.1 V within 2 ns and then creeps up over microseconds. On the heaviest load of its index (76.9 fF) y stands at 0.996 V at ss at the end of its window, 6 ns after the input ramp, so delays are taken at 30 % of the supply at inputs and outputs alike and slews between 10 % and 45 %, as the header states. Inputs are taken at 30 % too, because y follows b through a pass device and would otherwise cross its threshold before b crosses 50 %. The characteriser requires each rising y to stand at 50 % or more at the end of its window. The library's leakage is zero, because no device touches VPWR or VPB. The `[[cell]]` entry of `signoff/ovrail.toml` gives the logic check `levels = { y = [0.18, 0.9] }`: the lowest 1 lies 0.15 V below `pn_switch` at ss. The Liberty and Verilog pass `logic`, `liberty`, `arcs` and `rebuilt` in the sign-off.
 
-`ovrail.derate` measures `xor2pn_1` as it measures `xor2tg_1`. Its derate is 24.411, worst at ss on the b arc with a low and y rising into the next `inv_1` alone at a 23.1 ps input slew, where the real delay is 243.5 ps over the static-timing sum on a 10.4 ps cell delay. The excess is the slow creep of y from 30 % of the supply up to the switching point of the next `inv_1`, about 0.86 V, which no threshold below y's level removes. The factor multiplies every arc of the cell, so it is far too pessimistic on the a arcs, and the derated delays of the `xor2pn_1` tree below mean little. `benches/chain.py` runs four levels of `xor2pn_1` restored as in the block beside the chain of `xor2tg_1`, and the derated OpenSTA figure stays above ngspice's.
+`ovrail.derate` measures `xor2pn_1` as it measures `xor2tg_1`. Its derate is 24.410 (run of commit a0d6900), worst at ss on the b arc with a low and y rising into the next `inv_1` alone at a 23.1 ps input slew, where the real delay is 243.5 ps over the static-timing sum on a 10.4 ps cell delay. The excess is the slow creep of y from 30 % of the supply up to the switching point of the next `inv_1`, about 0.86 V, which no threshold below y's level removes. The factor multiplies every arc of the cell, so it is far too pessimistic on the a arcs, and the derated delays of the `xor2pn_1` tree below mean little. `benches/chain.py` runs four levels of `xor2pn_1` restored as in the block beside the chain of `xor2tg_1`, and the derated OpenSTA figure stays above ngspice's.
 
 | Corner | Input edge | ngspice | OpenSTA | OpenSTA with the derate |
 |---|---|---|---|---|
-| tt | rise | 2246.8 ps | 895.1 ps | 7240.2 ps |
-| tt | fall | 1001.7 ps | 650.8 ps | 6103.3 ps |
-| ss | rise | 3363.3 ps | 1164.0 ps | 8838.4 ps |
-| ss | fall | 1361.5 ps | 804.4 ps | 7146.8 ps |
+| tt | rise | 2246.8 ps | 895.2 ps | 7240.8 ps |
+| tt | fall | 1001.7 ps | 684.1 ps | 6901.2 ps |
+| ss | rise | 3363.3 ps | 1164.6 ps | 8842.2 ps |
+| ss | fall | 1361.5 ps | 844.0 ps | 8053.5 ps |
 
 The swing-limit fault raises the limit of `pn_y01` to 1.375 V in a copy of the limits, just above the level at ss and below the one at tt; see Planted faults.
 
@@ -331,22 +334,22 @@ At tt the kit's own Liberty is a cross-check (C5 in `doc/design_review.rst`). Fo
 |---|---|---|---|---|
 | Cells | 40 | 47 | 32 | 16 |
 | Cell area | 257.12 um2 | 380.99 um2 | 296.53 um2 | 136.38 um2 |
-| Worst delay at tt | 0.760 ns | 0.813 ns | 1.200 ns | 0.916 ns |
-| Worst delay at ss | 0.925 ns | 0.996 ns | 1.566 ns | 1.154 ns |
-| Worst delay at tt with the derate | 0.972 ns | 5.861 ns | 1.200 ns | 0.916 ns |
-| Worst delay at ss with the derate | 1.179 ns | 6.793 ns | 1.566 ns | 1.154 ns |
+| Worst delay at tt | 0.760 ns | 0.813 ns | 1.210 ns | 0.919 ns |
+| Worst delay at ss | 0.925 ns | 0.996 ns | 1.581 ns | 1.157 ns |
+| Worst delay at tt with the derate | 0.972 ns | 5.860 ns | 1.210 ns | 0.919 ns |
+| Worst delay at ss with the derate | 1.179 ns | 6.791 ns | 1.581 ns | 1.157 ns |
 | Energy of one input edge at tt | 209.6 fJ | 112.0 fJ | 171.7 fJ | 129.2 fJ |
-| Energy of one input edge at ss | 209.1 fJ | 110.6 fJ | 169.6 fJ | 121.8 fJ |
+| Energy of one input edge at ss | 209.1 fJ | 110.6 fJ | 169.6 fJ | 129.3 fJ |
 | Rest current of the receivers at tt and ss | | 1738.8 and 776.9 nA | | |
 | Area over the kit tree's | 1.885 | 2.794 | 2.174 | 1 |
-| Delay at tt over the kit tree's | 0.830 | 0.888 | 1.311 | 1 |
-| Delay at ss over the kit tree's | 0.802 | 0.863 | 1.358 | 1 |
-| Delay at tt with the derate over the kit tree's | 1.062 | 6.401 | 1.311 | 1 |
+| Delay at tt over the kit tree's | 0.827 | 0.884 | 1.317 | 1 |
+| Delay at ss over the kit tree's | 0.799 | 0.860 | 1.366 | 1 |
+| Delay at tt with the derate over the kit tree's | 1.058 | 6.377 | 1.317 | 1 |
 | Energy at tt over the kit tree's | 1.622 | 0.867 | 1.329 | 1 |
 
-The delays run from an input to the tree's output through its output buffer. The energy is that of one input edge through the worst path: the internal energy of every cell that the edge switches, at OpenSTA's slews and loads, and half C V2 of every net it switches, complements, inverters and twins included, with the `xor2pn_1` outputs at C V times their swing after an edge (`pn_switch`). It leaves out the input wire that the three trees share, the creep of a high `xor2pn_1` output after the edge, and the current that a receiver of a reduced high draws. Against the kit's tree, at tt and without derates, the `xor2tg_1` tree takes 0.83 of its delay, 1.89 of its cell area and 1.62 of its energy; the `xor2s_1` tree 1.31, 2.17 and 1.33; and the `xor2pn_1` tree 0.89, 2.79 and 0.87, while its receivers draw 1738.8 nA at rest. With its derate the `xor2tg_1` tree takes 1.06 of the kit tree's delay at tt. The `xor2s_1` tree is the slowest: its pull-up is two 0.42 um pfets in series, which gives rise slews of about 0.4 ns, and each node drives two gates. These figures come from the run of `make test` on commit 85fab4c on 2 cores, in which `make kit-tree` took part of the 349 s study stage (106 s without it and the tree check on commit 93dc234).
+The delays run from an input to the tree's output through its output buffer. The energy is that of one input edge through the worst path: the internal energy of every cell that the edge switches, at OpenSTA's slews and loads, and half C V2 of every net it switches, complements, inverters and twins included, with the `xor2pn_1` outputs at C V times their swing after an edge (`pn_switch`). It leaves out the input wire that the three trees share, the creep of a high `xor2pn_1` output after the edge, and the current that a receiver of a reduced high draws. Against the kit's tree, at tt and without derates, the `xor2tg_1` tree takes 0.83 of its delay, 1.89 of its cell area and 1.62 of its energy; the `xor2s_1` tree 1.32, 2.17 and 1.33; and the `xor2pn_1` tree 0.88, 2.79 and 0.87, while its receivers draw 1738.8 nA at rest. With its derate the `xor2tg_1` tree takes 1.06 of the kit tree's delay at tt. The `xor2s_1` tree is the slowest: its pull-up is two 0.42 um pfets in series, which gives rise slews of about 0.4 ns, and each node drives two gates. These figures come from the run of `make test` on commit a0d6900 on 2 cores, in which `make kit-tree` took part of the 1093 s study stage (349 s on commit 85fab4c, before each edge was measured in both histories, and 106 s without the kit's tree and the tree check on commit 93dc234).
 
-`make tree-check` simulates the worst path of the `xor2s_1` tree at tt in ngspice from the extracted cells, with each routed net's capacitance from the OpenRCX SPEF as one grounded capacitor and no wire resistance, and compares it with OpenSTA's figure for the same path: 1177.7 ps against 1200.3 ps (-1.9 %), inside the 10 % that it allows. One stage, an `xor2s_1` rising on level 3, comes out 42 ps under OpenSTA, because the two gates that it drives draw less than their Liberty pin capacitance during that edge (scratch runs of that stage alone, not repeated by `make tree-check`).
+`make tree-check` simulates the worst path of the `xor2s_1` tree at tt in ngspice from the extracted cells, with each routed net's capacitance from the OpenRCX SPEF as one grounded capacitor and no wire resistance, and compares it with OpenSTA's figure for the same path: 1177.7 ps against 1210.0 ps (-2.7 %, run of commit a0d6900), inside the 10 % that it allows. One stage, an `xor2s_1` rising on level 3, comes out 47.5 ps under OpenSTA, because the two gates that it drives draw less than their Liberty pin capacitance during that edge (scratch runs of that stage alone, not repeated by `make tree-check`).
 
 ## Pass inputs and timing
 
@@ -357,7 +360,7 @@ A pass input (b and bn of a pass XOR) drives y through the transmission gates, s
 | Figure | Value |
 |---|---|
 | Derate | 2.218 |
-| Worst point | ss, the a arc with b low, y rising, 12.5 fF, 10 ps input slew: 103.7 ps over the static-timing sum on an 85.1 ps cell delay |
+| Worst point | ss, the a arc with b low, y rising, 12.5 fF, 10 ps input slew: 103.6 ps over the static-timing sum on an 85.1 ps cell delay |
 | Load limit | 20 fF on y |
 
 The a arc is the worst, because the `inv_1` that holds b or bn charges y through the gate, while Liberty measured that arc with b held by an ideal source. A single factor has to cover that arc, so the derate is pessimistic on the b arcs.
@@ -373,7 +376,7 @@ The a arc is the worst, because the `inv_1` that holds b or bn charges y through
 
 `block/timing.tcl` extracts the routed block's parasitics with OpenRCX and the platform's rules and times it in OpenSTA with the committed Liberty of each corner and a 53 ps input slew, and `block/trees.py` gives each tree's worst path (see Parity block). The worst input-to-output delay of the `xor2tg_1` tree, through its output buffers, is 0.760 ns at tt (0.972 ns with the derate) and 0.925 ns at ss (1.179 ns with the derate), from the run of `make test` on commit 85fab4c. The largest load on any y of the block is 8.19 fF, inside the load limit. With the tree alone it was 0.725 ns at tt (run of commit 692fca0), before the antenna diodes and the output buffers 0.634 ns (run of commit 3662f4a), and with the diodes alone 0.666 ns (run of commit c1d178c). Level 1 takes b and bn straight from the block's inputs, whose drivers the derate does not cover. The plan states 0.60 ns at tt for the users' tree of `sky130_fd_sc_hd__xor2_1`, built by the OpenROAD flow scripts on sky130hd with no input slew and timed with the kit's own Liberty. `make kit-tree` builds that tree with this project's scripts and times it with the kit cells measured at our corners (see Trees beside the kit's).
 
-The derate and chain figures of this section come from the run of `make test` on commit 93dc234 on 2 cores (`taskset -c 0,1`), unless a commit is named.
+The derate and chain figures of this section come from the run of `make test` on commit a0d6900 on 2 cores (`taskset -c 0,1`), unless a commit is named.
 
 ## Datasheets
 
@@ -425,6 +428,8 @@ The specification's swap fault has two halves, each with its own patch and `[[fa
 | the swing limit of `pn_y01` raised from 1.35 V to 1.375 V in a copy of `signoff/ovrail.limits.toml`, just above the level of `xor2pn_1` at ss and below the one at tt | `tests/faults/swing_limit.patch` | `spec:pn_y01` at ss, with tt passing |
 
 ## Listed misses
+
+`make test` on 2 cores (`taskset -c 0,1`) took 4903 s on commit a0d6900, past the budget of 60 minutes, because the characteriser measures every edge in both histories at every point of every table (see Buffer and spare for the stages). Each session keeps its fixed time step of a twentieth of the input slew, between 0.5 and 5 ps, across the whole 6 ns window, and that step, not the solver, sets most of its time.
 
 `xor2pn_1` is 7 sites wide and misses the stretch row `pn_width` at 3.60 um (see Reduced-swing baseline); its stretch rows of rest current and delay are missed too, which is the problem that the baseline stands for.
 

@@ -90,6 +90,6 @@ The tt corner of ovrail is at 27 C and 1.8 V, and the kit's tt Liberty at 25 C a
 
 ## Source of the figures
 
-The figures come from the run of `make test` on commit 85fab4c, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/fill_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/fill_1.gds`. The well junction's figures come from `build/gds/fill_1.gds` and the model card `sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice`.
+The figures come from the run of `make test` on commit a0d6900, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/fill_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/fill_1.gds`. The well junction's figures come from `build/gds/fill_1.gds` and the model card `sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice`.
 
-The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 11:18 UTC (`build/signoff/ovrail/report.json`).
+The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 21:08 UTC (`build/signoff/ovrail/report.json`).

@@ -69,6 +69,6 @@ The specification has no row for this cell.
 
 ## Source of the figures
 
-The figures come from the run of `make test` on commit 85fab4c, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/inv_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/inv_1.gds`.
+The figures come from the run of `make test` on commit a0d6900, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/inv_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/inv_1.gds`.
 
-The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 11:18 UTC (`build/signoff/ovrail/report.json`).
+The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 21:08 UTC (`build/signoff/ovrail/report.json`).

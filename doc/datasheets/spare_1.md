@@ -86,7 +86,7 @@ The gate computes Y3 = `(!(A3|B3))`.
 
 | Figure | `spare_1` at tt | `spare_1` at ss | `sky130_fd_sc_hd__nor2_1` at tt |
 |---|---|---|---|
-| Delay (ps) | 54.3 (A3 to Y3, when !B3, rise) | 65.5 (A3 to Y3, when !B3, rise) | 99.3 (A to Y, negative unate, rise) |
+| Delay (ps) | 54.7 (A3 to Y3, when !B3, rise) | 66.1 (A3 to Y3, when !B3, rise) | 99.3 (A to Y, negative unate, rise) |
 | Transition (ps) | 42.0 (B3 to Y3, when !A3, rise) | 50.0 (B3 to Y3, when !A3, rise) | 78.1 (A to Y, negative unate, rise) |
 | Input capacitance (fF) | 5.87 (A3) | 5.74 (A3) | 2.37 (A) |
 | Switching energy (fJ) | 16.856 (A3 to Y3, when !B3) | 17.086 (A3 to Y3, when !B3) | 10.341 (A to Y) |
@@ -101,14 +101,14 @@ The leakage belongs to the cell as a whole, every gate at once. `spare_1` leaks 
 | `!A1&!A2&!B2&!A3&B3` | 0.71 | 0.1104 |
 | `!A1&!A2&!B2&A3&!B3` | 0.71 | 0.1104 |
 | `!A1&!A2&!B2&A3&B3` | 0.05416 | 0.03398 |
-| `!A1&!A2&B2&!A3&!B3` | 0.02036 | 0.01963 |
+| `!A1&!A2&B2&!A3&!B3` | 0.02036 | 0.01964 |
 | `!A1&!A2&B2&!A3&B3` | 0.7101 | 0.1104 |
 | `!A1&!A2&B2&A3&!B3` | 0.7101 | 0.1104 |
-| `!A1&!A2&B2&A3&B3` | 0.05429 | 0.03401 |
+| `!A1&!A2&B2&A3&B3` | 0.05429 | 0.034 |
 | `!A1&A2&!B2&!A3&!B3` | 0.02538 | 0.02453 |
 | `!A1&A2&!B2&!A3&B3` | 0.7151 | 0.1153 |
 | `!A1&A2&!B2&A3&!B3` | 0.7151 | 0.1153 |
-| `!A1&A2&!B2&A3&B3` | 0.0593 | 0.0389 |
+| `!A1&A2&!B2&A3&B3` | 0.05931 | 0.0389 |
 | `!A1&A2&B2&!A3&!B3` | 1.169 | 0.1234 |
 | `!A1&A2&B2&!A3&B3` | 1.858 | 0.2142 |
 | `!A1&A2&B2&A3&!B3` | 1.858 | 0.2142 |
@@ -154,6 +154,6 @@ A margin is the distance from a value to its limit as a fraction of the limit, t
 
 ## Source of the figures
 
-The figures come from the run of `make test` on commit 85fab4c, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/spare_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/spare_1.gds`.
+The figures come from the run of `make test` on commit a0d6900, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/spare_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/spare_1.gds`.
 
-The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 11:18 UTC (`build/signoff/ovrail/report.json`).
+The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 21:08 UTC (`build/signoff/ovrail/report.json`).

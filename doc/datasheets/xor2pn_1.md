@@ -22,7 +22,7 @@ The layout is drawn from its GDS, with the layers in these colours: nwell pale g
 
 | Pin | Direction | Use | Layer | Capacitance at tt (fF) | Capacitance at ss (fF) |
 |---|---|---|---|---|---|
-| a | input | signal | li1 | 1.889 | 1.847 |
+| a | input | signal | li1 | 1.888 | 1.847 |
 | an | input | signal | li1 | 1.889 | 1.847 |
 | b | input | signal | li1 | 3.282 | 3.357 |
 | bn | input | signal | li1 | 3.291 | 3.365 |
@@ -144,7 +144,7 @@ The largest is 4.8 pA in state `!a&b` at tt and 4.6 pA in state `a&!b` at ss. Th
 
 | Flags | Factor |
 |---|---|
-| `-late -cell_delay` | 24.411 |
+| `-late -cell_delay` | 24.41 |
 
 ### Chain check
 
@@ -152,10 +152,10 @@ The largest is 4.8 pA in state `!a&b` at tt and 4.6 pA in state `a&!b` at ss. Th
 
 | Corner | Input edge | ngspice (ps) | OpenSTA (ps) | OpenSTA with the derate (ps) |
 |---|---|---|---|---|
-| tt | rise | 2246.8 | 895.1 | 7240.2 |
-| tt | fall | 1001.7 | 650.8 | 6103.3 |
-| ss | rise | 3363.3 | 1164.0 | 8838.4 |
-| ss | fall | 1361.5 | 804.4 | 7146.8 |
+| tt | rise | 2246.8 | 895.2 | 7240.8 |
+| tt | fall | 1001.7 | 684.1 | 6901.2 |
+| ss | rise | 3363.3 | 1164.6 | 8842.2 |
+| ss | fall | 1361.5 | 844.0 | 8053.5 |
 
 ## Specification
 
@@ -174,7 +174,7 @@ The largest is 4.8 pA in state `!a&b` at tt and 4.6 pA in state `a&!b` at ss. Th
 
 ## Source of the figures
 
-The figures come from the run of `make test` on commit 85fab4c, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_pn_tt.lib` and `lib/ovrail_pn_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/xor2pn_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/xor2pn_1.gds`.
+The figures come from the run of `make test` on commit a0d6900, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_pn_tt.lib` and `lib/ovrail_pn_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/xor2pn_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/xor2pn_1.gds`.
 
-The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 11:18 UTC (`build/signoff/ovrail/report.json`).
+The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 21:08 UTC (`build/signoff/ovrail/report.json`).
 The figures of the pass inputs come from `benches/input_energy.py` on the same commit, on `build/extracted/xor2pn_1.spice`, in the run folders `build/datasheet/input_energy/xor2pn_1/tt`, `build/datasheet/input_energy/xor2pn_1/ss`.

@@ -47,7 +47,7 @@ Every figure is read from the Liberty tables at an input slew of 0.0531329 ns (2
 
 | Figure | `xor2s_1` at tt | `xor2s_1` at ss | `sky130_fd_sc_hd__xor2_1` at tt |
 |---|---|---|---|
-| Delay (ps) | 158.1 (b to y, when a, rise) | 198.2 (b to y, when a, rise) | 147.2 (A to X, positive unate, fall) |
+| Delay (ps) | 162.2 (b to y, when a, rise) | 204.0 (b to y, when a, rise) | 147.2 (A to X, positive unate, fall) |
 | Transition (ps) | 147.0 (a to y, when b, rise) | 181.8 (a to y, when b, rise) | 83.2 (A to X, negative unate, rise) |
 | Input capacitance (fF) | 2.19 (bn) | 2.15 (bn) | 4.38 (A) |
 | Switching energy (fJ) | 11.852 (b to y, when a) | 11.892 (b to y, when a) | 16.669 (A to X) |
@@ -88,6 +88,6 @@ The tt corner of ovrail is at 27 C and 1.8 V, and the kit's tt Liberty at 25 C a
 
 ## Source of the figures
 
-The figures come from the run of `make test` on commit 85fab4c, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/xor2s_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/xor2s_1.gds`.
+The figures come from the run of `make test` on commit a0d6900, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/xor2s_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/xor2s_1.gds`.
 
-The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 11:18 UTC (`build/signoff/ovrail/report.json`).
+The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 21:08 UTC (`build/signoff/ovrail/report.json`).

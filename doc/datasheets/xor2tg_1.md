@@ -61,7 +61,7 @@ The energy and leakage of `xor2tg_1` here are those of its wells alone, and its 
 |---|---|---|---|
 | `!a&!b` | 0.01207 | 0.01165 | 0.009526 |
 | `!a&b` | 0.005586 | 0.005173 | 0.00339 |
-| `a&!b` | 0.005586 | 0.005173 | 0.001623 |
+| `a&!b` | 0.005587 | 0.005173 | 0.001623 |
 | `a&b` | 0.01207 | 0.01165 | 0.002572 |
 
 ## Conditions
@@ -121,7 +121,7 @@ The largest is 244.0 pA in state `!a&b` at tt and 27.8 pA in state `a&!b` at ss.
 | tt | rise | 1260.1 | 845.4 | 1490.7 |
 | tt | fall | 1169.1 | 876.4 | 1478.8 |
 | ss | rise | 1581.1 | 1062.2 | 1887.1 |
-| ss | fall | 1497.1 | 1111.2 | 1897.7 |
+| ss | fall | 1497.1 | 1111.2 | 1897.6 |
 
 ## Specification
 
@@ -139,7 +139,7 @@ The largest is 244.0 pA in state `!a&b` at tt and 27.8 pA in state `a&!b` at ss.
 
 ## Source of the figures
 
-The figures come from the run of `make test` on commit 85fab4c, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/xor2tg_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/xor2tg_1.gds`.
+The figures come from the run of `make test` on commit a0d6900, which could use 2 CPUs (0,1). The Liberty figures come from the committed `lib/ovrail_tt.lib` and `lib/ovrail_ss.lib`, which `ovrail.characterize` wrote from the extracted netlists. Pins and size come from `lef/xor2tg_1.lef`. The kit's figures come from `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd.lef`. The picture is drawn from `build/gds/xor2tg_1.gds`.
 
-The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 11:18 UTC (`build/signoff/ovrail/report.json`).
+The specification's values come from `build/signoff/ovrail/spec/values.csv`, written by the sign-off run that ended PASS at 2026-12-20 21:08 UTC (`build/signoff/ovrail/report.json`).
 The figures of the pass inputs come from `benches/input_energy.py` on the same commit, on `build/extracted/xor2tg_1.spice`, in the run folders `build/datasheet/input_energy/xor2tg_1/tt`, `build/datasheet/input_energy/xor2tg_1/ss`.
