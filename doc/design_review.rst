@@ -174,3 +174,8 @@ Each row below came from a check run on the built library.
      - high
      - Edges are measured from rest and 6 ns after the opposite edge, and tables hold the slower.
      - ``make history``, every ``make test``.
+   * - U2
+     - README bounded neither the library to 27 C and 1.8 V, the derate to 282 ps slews nor the ``xor2pn_1`` chain to 20 fF, and omitted that pairs cross together.
+     - medium
+     - Stated where a reader looks.
+     - The README alone.

@@ -131,7 +131,7 @@ Since commit 379d56c every output edge is measured in both histories (see Libert
 
 ## Liberty and Verilog
 
-`ovrail.characterize` measures every cell on the netlist that `signoff extract` writes into `build/extracted/`, with the kit's combined models. Up to four single-threaded ngspice sessions cover one cell at one corner, in their own run folder under `build/characterize/CORNER/CELL/`: the timing runs that start with each toggled pin low, those that start with it high, the pin charge runs and the leakage of every input state. `make lib` runs as many sessions at once as the cores it may use, the longest first. The corners (tt and ss, 27 C, 1.8 V) are read from `signoff/ovrail.limits.toml`.
+`ovrail.characterize` measures every cell on the netlist that `signoff extract` writes into `build/extracted/`, with the kit's combined models. Up to four single-threaded ngspice sessions cover one cell at one corner, in their own run folder under `build/characterize/CORNER/CELL/`: the timing runs that start with each toggled pin low, those that start with it high, the pin charge runs and the leakage of every input state. `make lib` runs as many sessions at once as the cores it may use, the longest first. The corners (tt and ss, 27 C, 1.8 V) are read from `signoff/ovrail.limits.toml`. Every figure, row and Liberty table of the project holds at 27 C and 1.8 V, and no other temperature or supply was run. Scratch runs at ss, -40 C and 1.62 V, not repeated by `make test`, saw two cases fail: `decap_4` stayed off long after power-up (see Support cells), and the `xor2pn_1` tree of the block did not give its output within 8 ns of an input edge.
 
 | Item | How it is measured |
 |---|---|
@@ -139,7 +139,7 @@ Since commit 379d56c every output edge is measured in both histories (see Libert
 | Delay and transition | at 50 %, and between 20 % and 80 % of the supply, with no slew derating |
 | Input history | each output edge twice, as the first edge after the DC operating point and 6 ns after the end of the opposite edge; each delay and transition table holds the slower of the two |
 | Load index | `loads_pf` of each cell in `cells/cells.toml`: the kit's `inv_1` index for `inv_1`, the kit's `xor2_1` index (to 76.9 fF) for `xor2tg_1` |
-| Arcs | one timing group for each input and each state of the other inputs of its output's function, with its `when`, and the inputs of the cell's other gates held low; `an` and `bn` carry the arcs of `a` and `b` with the opposite sense, since each pair switches together |
+| Arcs | one timing group for each input and each state of the other inputs of its output's function, with its `when`, and the inputs of the cell's other gates held low; `an` and `bn` carry the arcs of `a` and `b` with the opposite sense, since each pair switches together, both pins crossing the input threshold at the same time; on the 30 % thresholds of `xor2pn_1` two ramps that start together cross 40 % of the ramp apart, and a cell driven so is off its tables by up to that much |
 | Pin capacitance | charge over swing of the pin's own source, at a 0.0531 ns slew with each output on its smallest load, the largest over the states of the other inputs of the functions that read the pin |
 | Leakage | from the operating point of each input state, drawn through VPWR and VPB |
 | Internal energy | supply energy of each edge less leakage, and less half the load's C V2 on each edge where the cell's own supplies charge the load, so rise plus fall is the cycle's energy less C V2 |
@@ -179,7 +179,7 @@ These figures come from the run of `make test` on commit 3662f4a. A whole path d
 
 `ovrail.support` draws every tap, fill and decap cell at any width in sites from `tech/rules.toml` alone, with no layout source: rails, wells, implants and markers as for a drawn cell, and the taps' and decaps' diffusion, poly and contacts placed by the kit rules that the table names. It passes what it draws through the drawer's template check, so a rule-table change that the generated cells cannot follow stops the build. `cells/cells.toml` gives each such cell its `kind` and `sites`. The narrowest decap is 3 sites; a narrower one, a tap of no sites or an unknown kind stops the build with one line that says why.
 
-`decap_4` holds an nfet (W 0.84 um, L 1.00 um) whose gate is the pfet's drain and a pfet (W 1.10 um, L 1.00 um) whose gate is the nfet's drain. Each device turns the other on, so both channels are inverted and their gates hold 1.94 um2 of capacitance between the rails, while no gate is tied straight to a rail, where an edge on the supply would stress it. `benches/decap.sp` reads the capacitance between the rails from a small-signal run at 1 MHz and the current between them at 1.8 V. `tests/test_decap.py` compares the capacitance on the schematic with the gate area times the oxide capacitance of the kit's models (`toxe` of the nfet and pfet bins in `libs.tech/combined/continuous/models_fet.spice`): 15.36 fF against 15.97 fF, inside its 15 % tolerance, which half or twice the gate area breaks.
+`decap_4` holds an nfet (W 0.84 um, L 1.00 um) whose gate is the pfet's drain and a pfet (W 1.10 um, L 1.00 um) whose gate is the nfet's drain. Each device turns the other on, so both channels are inverted and their gates hold 1.94 um2 of capacitance between the rails, while no gate is tied straight to a rail, where an edge on the supply would stress it. That was run at 27 C and 1.8 V only. In a scratch run at ss, -40 C and 1.62 V, not repeated by `make test`, the pair stayed off long after power-up. `benches/decap.sp` reads the capacitance between the rails from a small-signal run at 1 MHz and the current between them at 1.8 V. `tests/test_decap.py` compares the capacitance on the schematic with the gate area times the oxide capacitance of the kit's models (`toxe` of the nfet and pfet bins in `libs.tech/combined/continuous/models_fet.spice`): 15.36 fF against 15.97 fF, inside its 15 % tolerance, which half or twice the gate area breaks.
 
 `diode_2` is an n diffusion of 0.65 by 0.84 um (0.546 um2, 2.98 um of perimeter) in the substrate under the kit's diode marker (`areaid.diode`, 81/23), so Magic extracts it as `sky130_fd_pr__diode_pw2nd_05v5`. Its LEF pin DIODE carries `ANTENNADIFFAREA 0.546`, and `ovrail.cells` drops the `ANTENNAGATEAREA` that Magic also writes for it, which would add gate area to every net that a diode sits on and lower the antenna ratios that the router checks. Its Liberty cell has the pin and its capacitance and no arc. `benches/diode.sp` measures the reverse current at 1.8 V with ngspice's gmin lowered to 1e-18 S, because the default gmin passes about 800 times the diode's own current, and the voltage with 100 uA drawn out of DIODE. `tests/test_diode.py` compares that voltage with the diode equation from the model's `js`, `jsw` and `n` (`libs.tech/combined/continuous/models_diodes.spice`, model `ndiode`): the bench reads -0.819736 V against -0.819723 V.
 
@@ -283,7 +283,7 @@ Against the published first netlist on the same bench (`make published`, the sam
 
 `xor2pn_1` has its own Liberty, `lib/ovrail_pn_tt.lib` and `lib/ovrail_pn_ss.lib`, because after an edge y reaches only about 1.1 V within 2 ns and then creeps up over microseconds. On the heaviest load of its index (76.9 fF) y stands at 0.996 V at ss at the end of its window, 6 ns after the input ramp, so delays are taken at 30 % of the supply at inputs and outputs alike and slews between 10 % and 45 %, as the header states. Inputs are taken at 30 % too, because y follows b through a pass device and would otherwise cross its threshold before b crosses 50 %. The characteriser requires each rising y to stand at 50 % or more at the end of its window. The library's leakage is zero, because no device touches VPWR or VPB. The `[[cell]]` entry of `signoff/ovrail.toml` gives the logic check `levels = { y = [0.18, 0.9] }`: the lowest 1 lies 0.15 V below `pn_switch` at ss. The Liberty and Verilog pass `logic`, `liberty`, `arcs` and `rebuilt` in the sign-off.
 
-`ovrail.derate` measures `xor2pn_1` as it measures `xor2tg_1`. Its derate is 24.410 (run of commit a0d6900), worst at ss on the b arc with a low and y rising into the next `inv_1` alone at a 23.1 ps input slew, where the real delay is 243.5 ps over the static-timing sum on a 10.4 ps cell delay. The excess is the slow creep of y from 30 % of the supply up to the switching point of the next `inv_1`, about 0.86 V, which no threshold below y's level removes. The factor multiplies every arc of the cell, so it is far too pessimistic on the a arcs, and the derated delays of the `xor2pn_1` tree below mean little. `benches/chain.py` runs four levels of `xor2pn_1` restored as in the block beside the chain of `xor2tg_1`, and the derated OpenSTA figure stays above ngspice's.
+`ovrail.derate` measures `xor2pn_1` as it measures `xor2tg_1`. Its derate is 24.410 (run of commit a0d6900), worst at ss on the b arc with a low and y rising into the next `inv_1` alone at a 23.1 ps input slew, where the real delay is 243.5 ps over the static-timing sum on a 10.4 ps cell delay. The excess is the slow creep of y from 30 % of the supply up to the switching point of the next `inv_1`, about 0.86 V, which no threshold below y's level removes. The factor multiplies every arc of the cell, so it is far too pessimistic on the a arcs, and the derated delays of the `xor2pn_1` tree below mean little. `benches/chain.py` runs four levels of `xor2pn_1` restored as in the block beside the chain of `xor2tg_1`, with 20 fF on every y, and with that load the derated OpenSTA figure stays above ngspice's. With only the next gates on each y, at ss, it falls below the transistors' figure in scratch runs not repeated by `make test`: y creeps across the threshold of the first restoring `inv_1`, both restoring inverters then switch slowly, and the derate, taken at the first `inv_1`'s output, leaves that out.
 
 | Corner | Input edge | ngspice | OpenSTA | OpenSTA with the derate |
 |---|---|---|---|---|
@@ -363,7 +363,7 @@ A pass input (b and bn of a pass XOR) drives y through the transmission gates, s
 | Worst point | ss, the a arc with b low, y rising, 12.5 fF, 10 ps input slew: 103.6 ps over the static-timing sum on an 85.1 ps cell delay |
 | Load limit | 20 fF on y |
 
-The a arc is the worst, because the `inv_1` that holds b or bn charges y through the gate, while Liberty measured that arc with b held by an ideal source. A single factor has to cover that arc, so the derate is pessimistic on the b arcs.
+The a arc is the worst, because the `inv_1` that holds b or bn charges y through the gate, while Liberty measured that arc with b held by an ideal source. A single factor has to cover that arc, so the derate is pessimistic on the b arcs. The derate holds only for the input slews that it was measured at, up to 282 ps, while the Liberty allows 1.5 ns. With slower inputs at the load limit it falls short of the transistors: with a 1.5 ns slew into the driving `inv_1` and 20 fF on y, ngspice is slower than OpenSTA with the derate at tt, in scratch runs not repeated by `make test`.
 
 `benches/chain.py` strings four levels of `inv_1` and `xor2tg_1` from the extracted netlists, with 20 fF on every y and every pass input driven by `inv_1`, and compares ngspice with OpenSTA, with and without the derate. The derated figure must not be below ngspice's, and `make test` fails if it is.
 
