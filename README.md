@@ -148,7 +148,7 @@ The rails of `xor2tg_1` feed only its wells, because y is charged through b and 
 
 `xor2pn_1` is characterised into a library of its own on lower thresholds (see Reduced-swing baseline), and the table above holds for every other cell.
 
-The history matters where a cell holds charge on an inner node or stops short of a rail. The inner node of the `xor2s_1` pull-up keeps part of its charge 6 ns after y falls and loses it at rest, so y rises more slowly from rest. A high y of `xor2pn_1` stands higher at rest than a few ns after it rose, so it falls later from rest, and its fall soon after a rise has the slower transition. The sign-off's `arcs` check takes every edge from the DC operating point alone. `make history` (`benches/history.py`, in the study stage of `make test`) therefore re-simulates the committed Liberty apart from the characteriser, at the points of `benches/history.toml` at tt and ss, with each edge from rest and 6 ns after the opposite edge, and fails unless each table of the pin and of its complement lies within 5 % or 2 ps of one history and not below the other by more.
+The history matters where a cell holds charge on an inner node or stops short of a rail. The inner node of the `xor2s_1` pull-up keeps part of its charge 6 ns after y falls and loses it at rest, so y rises more slowly from rest. A high y of `xor2pn_1` stands higher at rest than a few ns after it rose, so it falls later from rest, and its fall soon after a rise has the slower transition. The sign-off's `arcs` check takes every edge from the DC operating point alone. `make history` (`benches/history.py`, in the study stage of `make test`) therefore re-simulates the committed Liberty apart from the characteriser, at the points of `benches/history.toml` at tt and ss, with each edge from rest and 6 ns after the opposite edge, and fails unless each table of the pin and of its complement lies within 5 % or 2 ps of one history and not below the other by more. All 120 figures held in the run of commit a0d6900, where the slower history of an `xor2s_1` edge is up to 23 % and that of an `xor2pn_1` edge up to 75 % above the faster (`build/history/table.md`).
 
 `ovrail.verilog` writes a model of each cell from the tt Liberty that holds it. Each `specify` path takes cell_rise and cell_fall at the third slew and the third load of its table, as the file's first lines state. The paths are written as full connections (`+*>`), which equal parallel ones for one-bit ports, so that Yosys reads the same file with and without `-specify`.
 
