@@ -429,7 +429,7 @@ The specification's swap fault has two halves, each with its own patch and `[[fa
 
 ## Listed misses
 
-`make test` on 2 cores (`taskset -c 0,1`) took 4903 s on commit a0d6900, past the budget of 60 minutes, because the characteriser measures every edge in both histories at every point of every table (see Buffer and spare for the stages). Each session keeps its fixed time step of a twentieth of the input slew, between 0.5 and 5 ps, across the whole 6 ns window, and that step, not the solver, sets most of its time.
+`make test` on 2 cores (`taskset -c 0,1`) took 4903 s on commit a0d6900, past the budget of 60 minutes, because the characteriser measures every edge in both histories at every point of every table (see Buffer and spare for the stages). Each session keeps its fixed time step of a twentieth of the input slew, between 0.5 and 5 ps, across the whole 6 ns window, and that step, not the solver, sets most of its time. On 8 cores, `.ci/run` on a clean clone of commit 62d9df2 with an empty HOME took 2465 s of `make test` (unit 584, liberty 1060, study 661 s).
 
 `xor2pn_1` is 7 sites wide and misses the stretch row `pn_width` at 3.60 um (see Reduced-swing baseline); its stretch rows of rest current and delay are missed too, which is the problem that the baseline stands for.
 
