@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -17,6 +16,7 @@ sys.path.insert(0, str(REPO / "src"))
 
 from ovrail import catalog  # noqa: E402
 from ovrail import characterize as ch  # noqa: E402
+from ovrail import derate  # noqa: E402
 from ovrail import text as text_file  # noqa: E402
 from ovrail import verilog  # noqa: E402
 
@@ -306,20 +306,13 @@ def deck(case, point, edge, library, cell_ports, pairs, output, corner, models, 
 def simulate(text, folder, where):
     """Delay and transition in ps of each history from one deck."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    ch.prepare(folder)
     (folder / "history.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "history.sp"], cwd=folder, capture_output=True, stdin=subprocess.DEVNULL)
-    log = text_file.write_log(run.stdout + run.stderr, folder / "ngspice.log", HistoryError)
-    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))
-              or "failed" in line.lower()]
-    if run.returncode != 0 or errors:
-        raise HistoryError(f"{where}: ngspice failed (see {folder / 'ngspice.log'}): "
-                           f"{'; '.join(errors[:3]) or 'exit ' + str(run.returncode)}")
+    names = [f"{kind}_{history}" for kind in "ds" for history in HISTORIES]
     try:
-        values = ch.read_values(log, [f"{kind}_{history}" for kind in "ds" for history in HISTORIES],
-                                f"{where} (see {folder / 'ngspice.log'})")
-    except ch.CharacterizeError as error:
+        log, _ = derate.run_tool(["ngspice", "-b", "history.sp"], folder, "ngspice.log", where)
+        values = derate.spice_values(log, names, f"{where} (see {folder / 'ngspice.log'})")
+    except derate.DerateError as error:
         raise HistoryError(str(error)) from None
     found = {}
     for history in HISTORIES:

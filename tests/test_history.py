@@ -273,3 +273,9 @@ def test_both_histories_match_the_characteriser(tmp_path, models):
             assert found[edge][name][figure] == pytest.approx(theirs, rel=0.005)
     # the two histories of the fall differ by far more than the tolerance, so a swapped history cannot pass
     assert found["fall"]["after"]["transition"] > 1.1 * found["fall"]["rest"]["transition"]
+
+
+def test_run_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(history.HistoryError, match="ngspice is not on the PATH"):
+        history.simulate("* deck\n.end\n", tmp_path / "run", "case")
